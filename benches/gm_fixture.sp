@@ -1,0 +1,10 @@
+* gm_r2r fixture: bias, a fixed handover reference and outputs held at 0.9 V.
+* A deck that includes it drives vdd and the sources vip, vin and vcm, and places xg.
+iib 0 ib 1u
+rib ib 0 100meg
+cib ib 0 1p
+vref vref 0 0.75
+vop outp 0 0.9
+von outn 0 0.9
+rsp ip_src inp 10k
+rsn in_src inn 10k

@@ -1,0 +1,150 @@
+"""Measurements on ngspice results, shared by the bench post-scripts."""
+import math
+import re
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A result that can't be measured: missing, garbled or too short."""
+
+
+def _finite(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise MeasureError("%s is empty" % name)
+    if not np.all(np.isfinite(array)):
+        raise MeasureError("%s holds a non-finite value" % name)
+    return array
+
+
+def read_columns(path, count):
+    """Read a wrdata file: rows of numbers, `count` columns each."""
+    rows = []
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MeasureError("can't read %s: %s" % (path, error)) from None
+    with handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != count:
+                raise MeasureError("%s line %d has %d columns, expected %d" % (path, number, len(words), count))
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError:
+                raise MeasureError("%s line %d is not numeric" % (path, number)) from None
+    if not rows:
+        raise MeasureError("%s holds no data" % path)
+    return np.array(rows).T
+
+
+def read_points(text, tag):
+    """Rows printed by a deck as 'TAG a b c ...', returned as float tuples."""
+    points = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == tag:
+            try:
+                points.append(tuple(float(word) for word in words[1:]))
+            except ValueError:
+                raise MeasureError("garbled %s line: %r" % (tag, line)) from None
+    if not points:
+        raise MeasureError("no %s lines in the log" % tag)
+    return points
+
+
+def uniform(time, value, start, stop, count):
+    """Resample a transient waveform on `count` even steps over [start, stop)."""
+    time = _finite(time, "time")
+    value = _finite(value, "value")
+    if time.size != value.size:
+        raise MeasureError("time and value differ in length")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    if start < time[0] - 1e-15 or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError("window %.3g to %.3g s lies outside the run (%.3g to %.3g s)" % (start, stop, time[0], time[-1]))
+    grid = start + (stop - start) * np.arange(count) / count
+    return grid, np.interp(grid, time, value)
+
+
+def tone(time, value, frequency, start, stop, count=4096):
+    """Complex amplitude of one tone over a window holding whole periods of it."""
+    periods = (stop - start) * frequency
+    if periods < 1 or abs(periods - round(periods)) > 1e-6 * max(periods, 1):
+        raise MeasureError("the window holds %.4f periods of %.4g Hz, not a whole number" % (periods, frequency))
+    grid, samples = uniform(time, value, start, stop, count)
+    phase = np.exp(-2j * math.pi * frequency * grid)
+    return 2 * np.mean(samples * phase)
+
+
+def thd_db(time, value, fundamental, start, stop, harmonics=range(2, 10)):
+    """Total harmonic distortion in dB: harmonics 2 to 9 against the fundamental."""
+    first = abs(tone(time, value, fundamental, start, stop))
+    if first == 0:
+        raise MeasureError("no fundamental")
+    power = sum(abs(tone(time, value, order * fundamental, start, stop)) ** 2 for order in harmonics)
+    return 10 * math.log10(power / first ** 2) if power > 0 else -math.inf
+
+
+def worst_gain_deviation_db(common_modes, gains, reference):
+    """Largest |gain - gain at `reference`| in dB over a common-mode sweep (gains as magnitudes)."""
+    common_modes = _finite(common_modes, "common modes")
+    gains = _finite(gains, "gains")
+    if common_modes.size != gains.size:
+        raise MeasureError("common modes and gains differ in length")
+    if np.any(gains <= 0):
+        raise MeasureError("a gain is not positive")
+    match = np.flatnonzero(np.isclose(common_modes, reference, atol=1e-6))
+    if match.size != 1:
+        raise MeasureError("the sweep holds no single point at %.4g V" % reference)
+    decibels = 20 * np.log10(gains)
+    return float(np.max(np.abs(decibels - decibels[match[0]])))
+
+
+def settle_time(time, value, final, band):
+    """Time after which `value` stays within `band` of `final`; the run's end if it never settles."""
+    time = _finite(time, "time")
+    value = _finite(value, "value")
+    if time.size != value.size:
+        raise MeasureError("time and value differ in length")
+    if band <= 0:
+        raise MeasureError("band must be positive")
+    outside = np.flatnonzero(np.abs(value - final) > band)
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == time.size - 1:
+        return float(time[-1])
+    return float(time[last + 1])
+
+
+def overshoot_pct(time, value, step_time, settle_from):
+    """Overshoot of a step response, in % of the step, from the level before `step_time`
+    and the mean after `settle_from`; the sign follows the step's direction."""
+    time = _finite(time, "time")
+    value = _finite(value, "value")
+    before = value[time < step_time]
+    after = value[time >= settle_from]
+    if before.size == 0 or after.size == 0:
+        raise MeasureError("no samples before the step or after settling")
+    initial, final = before[-1], float(np.mean(after))
+    step = final - initial
+    if step == 0:
+        raise MeasureError("the step response does not move")
+    window = value[time >= step_time]
+    peak = np.max(window) if step > 0 else np.min(window)
+    return float(max(0.0, (peak - final) / step * 100))
+
+
+def figures(text):
+    """'name = number' lines of a log, as a dict; a repeated name keeps its last value."""
+    found = {}
+    for name, number in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", text):
+        try:
+            found[name] = float(number)
+        except ValueError:
+            continue
+    return found

@@ -1,0 +1,1 @@
+"""Production-test arithmetic and stimulus for diverserailfilter."""

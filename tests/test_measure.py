@@ -1,0 +1,126 @@
+import math
+
+import numpy as np
+import pytest
+
+import measure
+
+CASES = __import__("os").path.join(__import__("os").path.dirname(__file__), "cases")
+
+
+def sine(amplitude=0.2, frequency=20e3, third=0.0, second=0.0, stop=150e-6, points=30001, phase=0.3):
+    time = np.linspace(0, stop, points)
+    angle = 2 * math.pi * frequency * time + phase
+    value = amplitude * (np.sin(angle) + third * np.sin(3 * angle) + second * np.cos(2 * angle))
+    return time, value
+
+
+def test_tone_amplitude():
+    time, value = sine(amplitude=0.2)
+    assert abs(measure.tone(time, value, 20e3, 50e-6, 150e-6)) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_tone_rejects_partial_periods():
+    time, value = sine()
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, value, 20e3, 50e-6, 140e-6)
+
+
+def test_tone_rejects_window_outside_run():
+    time, value = sine(stop=100e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, value, 20e3, 50e-6, 150e-6)
+
+
+@pytest.mark.parametrize("third, expected", [(0.01, -40.0), (0.1, -20.0), (0.005, -46.02)])
+def test_thd_known_answers(third, expected):
+    time, value = sine(third=third)
+    assert measure.thd_db(time, value, 20e3, 50e-6, 150e-6) == pytest.approx(expected, abs=0.05)
+
+
+def test_thd_adds_harmonics_in_power():
+    time, value = sine(third=0.01, second=0.01)
+    assert measure.thd_db(time, value, 20e3, 50e-6, 150e-6) == pytest.approx(-36.99, abs=0.05)
+
+
+def test_thd_rejects_nan():
+    time, value = sine()
+    value[100] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, value, 20e3, 50e-6, 150e-6)
+
+
+def test_gain_deviation_picks_the_worst_in_either_order():
+    common = [0.0, 0.9, 1.8]
+    assert measure.worst_gain_deviation_db(common, [1.1, 1.0, 0.9], 0.9) == pytest.approx(0.9151, abs=1e-3)
+    assert measure.worst_gain_deviation_db(common, [0.9, 1.0, 1.1], 0.9) == pytest.approx(0.9151, abs=1e-3)
+
+
+def test_gain_deviation_is_relative_to_the_reference_point():
+    assert measure.worst_gain_deviation_db([0.0, 0.9], [2.0, 1.0], 0.9) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_gain_deviation_needs_the_reference_and_positive_gains():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_gain_deviation_db([0.0, 1.8], [1.0, 1.0], 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_gain_deviation_db([0.0, 0.9], [-1.0, 1.0], 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_gain_deviation_db([0.0, 0.9], [1.0], 0.9)
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 100e-6, 100001)
+    value = 1.0 - np.exp(-time / 10e-6)
+    # within 20 mV of 1 V once exp(-t/tau) < 0.02, that is t = tau ln 50
+    assert measure.settle_time(time, value, 1.0, 0.02) == pytest.approx(10e-6 * math.log(50), rel=1e-3)
+
+
+def test_settle_time_reports_the_end_when_it_never_settles():
+    time = np.linspace(0, 1e-3, 1001)
+    assert measure.settle_time(time, time * 1000, 0.0, 0.02) == pytest.approx(1e-3)
+
+
+def test_overshoot_of_a_second_order_step():
+    damping = 0.5
+    omega = 2 * math.pi * 1e6
+    time = np.linspace(0, 20e-6, 200001)
+    after = np.clip(time - 1e-6, 0, None)
+    natural = omega * math.sqrt(1 - damping ** 2)
+    response = 1 - np.exp(-damping * omega * after) * (np.cos(natural * after) +
+                                                         damping / math.sqrt(1 - damping ** 2) * np.sin(natural * after))
+    expected = 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+    assert measure.overshoot_pct(time, 2e-6 + 3e-6 * response, 1e-6, 15e-6) == pytest.approx(expected, rel=1e-2)
+    assert measure.overshoot_pct(time, 5e-6 - 3e-6 * response, 1e-6, 15e-6) == pytest.approx(expected, rel=1e-2)
+
+
+def test_overshoot_of_a_flat_response_fails():
+    time = np.linspace(0, 1e-5, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot_pct(time, np.ones_like(time), 1e-6, 5e-6)
+
+
+def test_read_columns_and_garbled_files(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 0 1\n 1e-6 2\n")
+    time, value = measure.read_columns(good, 2)
+    assert list(value) == [1.0, 2.0]
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "missing.txt", 2)
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(__import__("os").path.join(CASES, "garbled_wrdata.txt"), 2)
+    (tmp_path / "empty.txt").write_text("\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "empty.txt", 2)
+
+
+def test_read_points():
+    assert measure.read_points("x\nacpoint 0.1 2\nacpoint 0.2 3\n", "acpoint") == [(0.1, 2.0), (0.2, 3.0)]
+    with pytest.raises(measure.MeasureError):
+        measure.read_points("nothing here", "acpoint")
+    with pytest.raises(measure.MeasureError):
+        measure.read_points("acpoint 0.1 nan-ish", "acpoint")
+
+
+def test_figures():
+    assert measure.figures("pm1_deg = 61.5\nnoise\nfc_khz = 2.5e+02\n") == {"pm1_deg": 61.5, "fc_khz": 250.0}
