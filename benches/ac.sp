@@ -4,7 +4,12 @@ ac: passband gain over the input common mode, and the cutoff at mid-rail
 .include $ROOT/benches/fixture.sp
 
 vdd vdd 0 {vdd}
-xdut inp inn outp outn ib sclk sdi rst_n tstp tstn vdd 0 diverserailfilter
+xdut inp inn outp outn ib rst_n test_en tstp tstn n1p n1n n1p n1n outp outn vdd 0
++ diverserailfilter_core
+
+* The controller stays in reset through this sweep, so test_en is held low here. Icarus in
+* d_cosim stops after about 60 restarts in one ngspice process, fewer than the sweep's analyses.
+vtest test_en 0 0
 
 vip ip_src 0 dc {vdd/2} ac 0.5
 vin in_src 0 dc {vdd/2} ac 0.5 180

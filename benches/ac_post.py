@@ -12,9 +12,14 @@ def main():
     points = measure.read_points(log, "acpoint")
     common_modes = [point[0] for point in points]
     gains = [point[1] for point in points]
-    if min(common_modes) > 1e-6 or abs(max(common_modes) - supply) > 1e-6:
-        raise measure.MeasureError("the sweep does not reach both rails")
-    print("gain_dev_db = %.4f" % measure.worst_gain_deviation_db(common_modes, gains, supply / 2))
+
+    # the deck runs the grid, then mid-rail, then VDD
+    middle = points[-2]
+    if abs(middle[0] - supply / 2) > 1e-6 or common_modes[0] != 0 or abs(common_modes[-1] - supply) > 1e-6:
+        raise measure.MeasureError("the sweep misses mid-rail or a rail")
+    if max(abs(b - a) for a, b in zip(common_modes[:-2], common_modes[1:-2] + [supply])) > 0.025 + 1e-6:
+        raise measure.MeasureError("the sweep has a gap wider than 25 mV")
+    print("gain_dev_db = %.4f" % measure.worst_gain_deviation_db(gains, middle[1]))
 
 
 if __name__ == "__main__":

@@ -4,8 +4,11 @@ cmfb: phase margin of both CMFB loops, broken at the sense gates with common-mod
 .include $ROOT/benches/fixture.sp
 
 vdd vdd 0 {vdd}
-xdut inp inn outp outn ib sclk sdi rst_n tstp tstn n1p n1n cs1p cs1n cs2p cs2n vdd 0
+xdut inp inn outp outn ib rst_n test_en tstp tstn n1p n1n cs1p cs1n cs2p cs2n vdd 0
 + diverserailfilter_core
+
+* controller in reset: test_en low
+vtest test_en 0 0
 
 vip ip_src 0 {vdd/2}
 vin in_src 0 {vdd/2}

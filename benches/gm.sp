@@ -10,10 +10,13 @@ vin in_src 0 dc 0 ac 0.5 180
 
 .control
 set num_threads=1
-save vop#branch von#branch
+save vdd vop#branch von#branch
 setplot const
-let supply = {vdd}
+let supply = 0
 let step = 0.01
+op
+setplot const
+let supply = op1.v(vdd)
 let count = floor(supply / step)
 echo "gmmid $&supply"
 let index = 0

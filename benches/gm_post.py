@@ -12,12 +12,12 @@ def main():
     log = open(os.path.join(os.environ["SIGNOFF_DIR"], "run.log")).read()
     supply = measure.read_points(log, "gmmid")[-1][0]
     points = measure.read_points(log, "gmpoint")
-    common = np.array([point[0] for point in points])
     gm = np.array([point[1] for point in points])
-    middle = np.flatnonzero(np.isclose(common, supply / 2, atol=1e-6))
-    if middle.size != 1 or np.any(gm <= 0):
-        raise measure.MeasureError("no single mid-rail point, or a gm that is not positive")
-    reference = gm[middle[0]]
+
+    # the deck runs the grid, then mid-rail, then VDD
+    if abs(points[-2][0] - supply / 2) > 1e-6 or np.any(gm <= 0):
+        raise measure.MeasureError("no mid-rail point, or a gm that is not positive")
+    reference = gm[-2]
     print("gm_mid_us = %.4f" % reference)
     print("gm_dev_pct = %.3f" % float(np.max(np.abs(gm - reference)) / reference * 100))
 

@@ -10,12 +10,17 @@ vin in_src 0 pwl(0 0.3 1u 0.3 1.01u 0.275)
 
 .control
 set num_threads=1
-save vop#branch von#branch
+save vdd vop#branch von#branch
 setplot const
+let supply = 0
+op
+setplot const
+let supply = op1.v(vdd)
+destroy all
 let points = vector(6)
 let points[0] = 0.3
-let points[1] = {vdd} / 2
-let points[2] = {vdd} - 0.3
+let points[1] = supply / 2
+let points[2] = supply - 0.3
 let points[3] = 0.70
 let points[4] = 0.75
 let points[5] = 0.80

@@ -89,19 +89,12 @@ def thd_db(time, value, fundamental, start, stop, harmonics=range(2, 10)):
     return 10 * math.log10(power / first ** 2) if power > 0 else -math.inf
 
 
-def worst_gain_deviation_db(common_modes, gains, reference):
-    """Largest |gain - gain at `reference`| in dB over a common-mode sweep (gains as magnitudes)."""
-    common_modes = _finite(common_modes, "common modes")
+def worst_gain_deviation_db(gains, reference):
+    """Largest |gain - reference| in dB over a sweep, gains and reference as magnitudes."""
     gains = _finite(gains, "gains")
-    if common_modes.size != gains.size:
-        raise MeasureError("common modes and gains differ in length")
-    if np.any(gains <= 0):
+    if np.any(gains <= 0) or not reference > 0:
         raise MeasureError("a gain is not positive")
-    match = np.flatnonzero(np.isclose(common_modes, reference, atol=1e-6))
-    if match.size != 1:
-        raise MeasureError("the sweep holds no single point at %.4g V" % reference)
-    decibels = 20 * np.log10(gains)
-    return float(np.max(np.abs(decibels - decibels[match[0]])))
+    return float(np.max(np.abs(20 * np.log10(gains / reference))))
 
 
 def settle_time(time, value, final, band):

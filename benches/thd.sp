@@ -6,8 +6,12 @@ thd: 400 mVpp differential at 20 kHz, input common mode at 0.3 V and VDD - 0.3 V
 vdd vdd 0 {vdd}
 xdut inp inn outp outn ib sclk sdi rst_n tstp tstn vdd 0 diverserailfilter
 
-vip ip_src 0 dc 0.3 sin(0.3 0.1 20k)
-vin in_src 0 dc 0.3 sin(0.3 -0.1 20k)
+* 0.3 V for the first 150 us, then VDD - 0.3 V: one transient, because the co-simulated
+* controller can't be restarted within a run
+vcmp ip_cm 0 pwl(0 0.3 150u 0.3 150.1u {vdd-0.3})
+vcmn in_cm 0 pwl(0 0.3 150u 0.3 150.1u {vdd-0.3})
+vip ip_src ip_cm dc 0 sin(0 0.1 20k)
+vin in_src in_cm dc 0 sin(0 -0.1 20k)
 vsclk sclk_src 0 0
 vsdi sdi_src 0 0
 vrst rst_src 0 0
@@ -15,17 +19,8 @@ vrst rst_src 0 0
 .control
 set num_threads=1
 save outp outn
-tran 20n 150u 0 20n
+tran 20n 300u 0 20n
 let out = v(outp) - v(outn)
-wrdata thd_low.txt out
-setplot const
-destroy all
-
-let high = {vdd} - 0.3
-alter @vip[sin] = [ $&high 0.1 20k ]
-alter @vin[sin] = [ $&high -0.1 20k ]
-tran 20n 150u 0 20n
-let out = v(outp) - v(outn)
-wrdata thd_high.txt out
+wrdata thd.txt out
 .endc
 .end

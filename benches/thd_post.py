@@ -1,4 +1,4 @@
-"""THD of the two runs that benches/thd.sp wrote, over the last two periods."""
+"""THD at the two common modes of the run that benches/thd.sp wrote, two periods each."""
 import os
 import sys
 
@@ -6,14 +6,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 FUNDAMENTAL = 20e3
-WINDOW = (50e-6, 150e-6)
+WINDOWS = {"low": (50e-6, 150e-6), "high": (200e-6, 300e-6)}
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    for case in ("low", "high"):
-        time, value = measure.read_columns(os.path.join(folder, "thd_%s.txt" % case), 2)
-        print("thd_%s_db = %.2f" % (case, measure.thd_db(time, value, FUNDAMENTAL, *WINDOW)))
+    time, value = measure.read_columns(os.path.join(os.environ["SIGNOFF_DIR"], "thd.txt"), 2)
+    for case, window in WINDOWS.items():
+        print("thd_%s_db = %.2f" % (case, measure.thd_db(time, value, FUNDAMENTAL, *window)))
 
 
 if __name__ == "__main__":

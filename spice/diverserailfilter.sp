@@ -1,8 +1,9 @@
 * diverserailfilter: second-order Butterworth gm-C lowpass, 250 kHz, rail-to-rail input
 
-* Filter core. The CMFB sense gates are brought out (cs1p cs1n, cs2p cs2n) so that the
-* CMFB bench can break each loop there; the top level below ties them to their nodes.
-.subckt diverserailfilter_core inp inn outp outn ib sclk sdi rst_n tstp tstn
+* Filter core, all of the analog circuit. The CMFB sense gates are brought out (cs1p cs1n,
+* cs2p cs2n) so that the CMFB bench can break each loop there, and test_en comes in from the
+* controller; the top level below ties the sense gates to their nodes and adds the controller.
+.subckt diverserailfilter_core inp inn outp outn ib rst_n test_en tstp tstn
 + n1p n1n cs1p cs1n cs2p cs2n vdd vss
 
 * bias mirrors: ib sinks 1 uA into the chip
@@ -34,7 +35,7 @@ xcf3 vref_int vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 
 * vref_in: replica of the N cell's lower edge, a level-shifter Vgs plus about one sink Vdsat
 xmrep vref_in vref_in rep vss sky130_fd_pr__nfet_01v8_lvt L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xrrep rep vss vss sky130_fd_pr__res_high_po_0p35 L=179 mult=1 m=1
+xrrep rep vss vss sky130_fd_pr__res_high_po_0p35 L=90 mult=1 m=1
 xcf4 vref_in vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 
 * input common-mode sense, 1.2 Mohm per side in six units
@@ -65,8 +66,8 @@ xc2a outp outn sky130_fd_pr__cap_mim_m3_1 W=52 L=52 MF=1 m=1
 xc2b outn outp sky130_fd_pr__cap_mim_m3_1 W=52 L=52 MF=1 m=1
 
 * common-mode feedback
-xcm1 cs1p cs1n vcmo ib_cm1 vdd vss cmfb
-xcm2 cs2p cs2n vcmo ib_cm2 vdd vss cmfb
+xcm1 n1p n1n cs1p cs1n vcmo ib_cm1 vdd vss cmfb
+xcm2 outp outn cs2p cs2n vcmo ib_cm2 vdd vss cmfb
 
 * test switches: S1 closed in normal mode, S2 in test mode
 xs1p o1p n1p normal_en vdd vss tgate
@@ -76,16 +77,9 @@ xs2n o1n tstn test_en vdd vss tgate
 xinvp normal_en test_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xinvn normal_en test_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
 
-* rst_n pull-down, about 0.2 uA when driven high
-xmpd rst_n vdd vss vss sky130_fd_pr__nfet_01v8 L=20 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-
-* test controller, co-simulated in Icarus: pins sensed at VDD/2, test_en driven at the corner's VDD
-.model ctrl_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
-.model ctrl_out dac_bridge(out_low=0 out_high={vdd})
-.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/test_ctrl.vvp"]
-actrl_in [sclk sdi rst_n] [sclk_d sdi_d rst_n_d] ctrl_in
-actrl [sclk_d sdi_d rst_n_d] [test_en_d] ctrl_rtl
-actrl_out [test_en_d] [test_en] ctrl_out
+* rst_n pull-down: two long devices in series, well under 1 uA when driven high
+xmpd1 rst_n vdd pd vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xmpd2 pd vdd vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 
 * estimated wire loads of the top-level routes
 cw1 n1p vss 10f
@@ -99,6 +93,15 @@ cw8 vref_in vss 5f
 .ends diverserailfilter_core
 
 .subckt diverserailfilter inp inn outp outn ib sclk sdi rst_n tstp tstn vdd vss
-xcore inp inn outp outn ib sclk sdi rst_n tstp tstn n1p n1n n1p n1n outp outn vdd vss
+xcore inp inn outp outn ib rst_n test_en tstp tstn n1p n1n n1p n1n outp outn vdd vss
 + diverserailfilter_core
+
+* test controller, co-simulated in Icarus: pins sensed at VDD/2, test_en driven at the corner's VDD
+.model ctrl_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
+.model ctrl_out dac_bridge(out_low=0 out_high={vdd})
+.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/test_ctrl.vvp"]
+actrl_in [sclk sdi rst_n] [sclk_d sdi_d rst_n_d] ctrl_in
+actrl [sclk_d sdi_d rst_n_d] [test_en_d] ctrl_rtl
+actrl_out [test_en_d] [test_en] ctrl_out
+
 .ends diverserailfilter

@@ -51,22 +51,23 @@ def test_thd_rejects_nan():
 
 
 def test_gain_deviation_picks_the_worst_in_either_order():
-    common = [0.0, 0.9, 1.8]
-    assert measure.worst_gain_deviation_db(common, [1.1, 1.0, 0.9], 0.9) == pytest.approx(0.9151, abs=1e-3)
-    assert measure.worst_gain_deviation_db(common, [0.9, 1.0, 1.1], 0.9) == pytest.approx(0.9151, abs=1e-3)
+    assert measure.worst_gain_deviation_db([1.1, 1.0, 0.9], 1.0) == pytest.approx(0.9151, abs=1e-3)
+    assert measure.worst_gain_deviation_db([0.9, 1.0, 1.1], 1.0) == pytest.approx(0.9151, abs=1e-3)
 
 
-def test_gain_deviation_is_relative_to_the_reference_point():
-    assert measure.worst_gain_deviation_db([0.0, 0.9], [2.0, 1.0], 0.9) == pytest.approx(6.0206, abs=1e-3)
+def test_gain_deviation_is_relative_to_the_reference():
+    assert measure.worst_gain_deviation_db([2.0, 1.0], 1.0) == pytest.approx(6.0206, abs=1e-3)
+    assert measure.worst_gain_deviation_db([2.0, 1.0], 2.0) == pytest.approx(6.0206, abs=1e-3)
+    assert measure.worst_gain_deviation_db([1.0, 1.0], 1.0) == 0.0
 
 
-def test_gain_deviation_needs_the_reference_and_positive_gains():
+def test_gain_deviation_needs_positive_gains():
     with pytest.raises(measure.MeasureError):
-        measure.worst_gain_deviation_db([0.0, 1.8], [1.0, 1.0], 0.9)
+        measure.worst_gain_deviation_db([-1.0, 1.0], 1.0)
     with pytest.raises(measure.MeasureError):
-        measure.worst_gain_deviation_db([0.0, 0.9], [-1.0, 1.0], 0.9)
+        measure.worst_gain_deviation_db([1.0, 1.0], 0.0)
     with pytest.raises(measure.MeasureError):
-        measure.worst_gain_deviation_db([0.0, 0.9], [1.0], 0.9)
+        measure.worst_gain_deviation_db([], 1.0)
 
 
 def test_settle_time_of_an_exponential():

@@ -4,12 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {Common-mode feedback: NMOS differential-difference sense of (inp + inn)/2 against vcm, PMOS injection into the same nodes} 0 -420 0 0 0.3 0.3 {}
+T {Common-mode feedback: NMOS differential-difference sense of (sensep + sensen)/2 against vcm, PMOS injection into inp and inn. The filter ties the sense gates to inp and inn; they are separate pins so that a bench can break the loop there.} 0 -420 0 0 0.3 0.3 {}
 T {ports} -400 -300 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -240 0 0 {name=p1 lab=inp}
 C {iopin.sym} -400 -200 0 0 {name=p2 lab=inn}
-C {ipin.sym} -400 -160 0 0 {name=p3 lab=vcm}
-C {ipin.sym} -400 -120 0 0 {name=p4 lab=ib}
+C {ipin.sym} -600 -240 0 0 {name=p7 lab=sensep}
+C {ipin.sym} -600 -200 0 0 {name=p8 lab=sensen}
+C {ipin.sym} -600 -160 0 0 {name=p3 lab=vcm}
+C {ipin.sym} -600 -120 0 0 {name=p4 lab=ib}
 C {iopin.sym} -400 -80 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -40 0 0 {name=p6 lab=vss}
 T {bias and tails} 0 -300 0 0 0.25 0.25 {}
@@ -40,16 +42,16 @@ C {lab_pin.sym} 420 -230 0 0 {name=l9 lab=tail2}
 C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 420 -170 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 420 -200 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MSP L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MSP L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {fixed 0.5 uA sink, balances the injection} 640 -260 0 0 0.2 0.2 {}
+T {fixed 1 uA sink, balances the injection} 640 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -230 0 0 {name=l13 lab=inp}
 C {lab_pin.sym} 580 -200 0 0 {name=l14 lab=ib}
 C {lab_pin.sym} 620 -170 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 620 -200 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MSN L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MSN L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -64,7 +66,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {regular Vt keeps the tails in saturation at vcmo} 40 0 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 30 0 0 {name=l21 lab=sum}
-C {lab_pin.sym} -20 60 0 0 {name=l22 lab=inp}
+C {lab_pin.sym} -20 60 0 0 {name=l22 lab=sensep}
 C {lab_pin.sym} 20 90 0 0 {name=l23 lab=tail1}
 C {lab_pin.sym} 20 60 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MB L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -80,7 +82,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 30 0 0 {name=l29 lab=sum}
-C {lab_pin.sym} 380 60 0 0 {name=l30 lab=inn}
+C {lab_pin.sym} 380 60 0 0 {name=l30 lab=sensen}
 C {lab_pin.sym} 420 90 0 0 {name=l31 lab=tail2}
 C {lab_pin.sym} 420 60 0 0 {name=l32 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MD L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -110,16 +112,16 @@ C {lab_pin.sym} 220 230 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 180 260 0 0 {name=l42 lab=ctrl}
 C {lab_pin.sym} 220 290 0 0 {name=l43 lab=ctrl}
 C {lab_pin.sym} 220 260 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 260 0 0 {name=MIP L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 260 0 0 {name=MIP L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {injection into inp, 1:1 with MPC} 440 200 0 0 0.2 0.2 {}
+T {injection into inp, 2:1 on MPC for +-1 uA of range} 440 200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 230 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 380 260 0 0 {name=l46 lab=ctrl}
 C {lab_pin.sym} 420 290 0 0 {name=l47 lab=inp}
 C {lab_pin.sym} 420 260 0 0 {name=l48 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 260 0 0 {name=MIN L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 260 0 0 {name=MIN L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
