@@ -141,3 +141,40 @@ def figures(text):
         except ValueError:
             continue
     return found
+
+
+def _transfer(inputs, outputs):
+    inputs = _finite(inputs, "inputs")
+    outputs = _finite(outputs, "outputs")
+    if inputs.size != outputs.size or inputs.size < 5:
+        raise MeasureError("a transfer curve needs at least 5 matching points")
+    if np.any(np.diff(inputs) <= 0):
+        raise MeasureError("the transfer curve's inputs do not rise")
+    return inputs, outputs
+
+
+def transfer_thd_db(inputs, outputs, peak, harmonics=range(2, 10), count=1024):
+    """THD in dB of a static transfer curve driven by a sine of the given peak."""
+    inputs, outputs = _transfer(inputs, outputs)
+    if peak <= 0 or -peak < inputs[0] - 1e-12 or peak > inputs[-1] + 1e-12:
+        raise MeasureError("the curve does not cover +-%.3g" % peak)
+    angle = 2 * math.pi * np.arange(count) / count
+    spectrum = np.fft.rfft(np.interp(peak * np.sin(angle), inputs, outputs)) / count
+    first = abs(spectrum[1])
+    if first == 0:
+        raise MeasureError("no fundamental")
+    power = sum(abs(spectrum[order]) ** 2 for order in harmonics)
+    return 10 * math.log10(power / first ** 2) if power > 0 else -math.inf
+
+
+def chord_over_slope(inputs, outputs, half_step):
+    """Chord (y(+d) - y(-d)) / 2d over the slope at zero, both from one transfer curve."""
+    inputs, outputs = _transfer(inputs, outputs)
+    if not 0 < half_step <= min(-inputs[0], inputs[-1]):
+        raise MeasureError("the curve does not cover +-%.3g" % half_step)
+    spacing = float(np.min(np.diff(inputs)))
+    slope = (np.interp(spacing, inputs, outputs) - np.interp(-spacing, inputs, outputs)) / (2 * spacing)
+    if slope == 0:
+        raise MeasureError("the curve is flat at zero")
+    chord = (np.interp(half_step, inputs, outputs) - np.interp(-half_step, inputs, outputs)) / (2 * half_step)
+    return float(chord / slope)

@@ -125,3 +125,28 @@ def test_read_points():
 
 def test_figures():
     assert measure.figures("pm1_deg = 61.5\nnoise\nfc_khz = 2.5e+02\n") == {"pm1_deg": 61.5, "fc_khz": 250.0}
+
+
+def test_transfer_thd_of_a_cubic():
+    # y = x - x^3/3 at a 0.2 peak: third harmonic (0.2^3/12) / (0.2 - 0.2^3/4)
+    inputs = np.linspace(-0.25, 0.25, 2001)
+    expected = 20 * math.log10((0.2 ** 3 / 12) / (0.2 - 0.2 ** 3 / 4))
+    assert measure.transfer_thd_db(inputs, inputs - inputs ** 3 / 3, 0.2) == pytest.approx(expected, abs=0.05)
+    assert measure.transfer_thd_db(inputs, -(inputs - inputs ** 3 / 3), 0.2) == pytest.approx(expected, abs=0.05)
+
+
+def test_transfer_thd_needs_the_range():
+    inputs = np.linspace(-0.1, 0.1, 201)
+    with pytest.raises(measure.MeasureError):
+        measure.transfer_thd_db(inputs, inputs, 0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.transfer_thd_db(inputs[::-1], inputs, 0.05)
+
+
+def test_chord_over_slope():
+    inputs = np.linspace(-0.1, 0.1, 2001)
+    # y = x + x^3: chord at d is 1 + d^2, slope at zero is 1
+    assert measure.chord_over_slope(inputs, inputs + inputs ** 3, 0.05) == pytest.approx(1.0025, abs=1e-4)
+    assert measure.chord_over_slope(inputs, -2 * (inputs + inputs ** 3), 0.05) == pytest.approx(1.0025, abs=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.chord_over_slope(inputs, inputs, 0.2)
