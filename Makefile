@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(patsubst xschem/%.sch,build/cells/%.spice,$(wildcard xschem/*.sch))
 TYPICAL_BENCHES := func ac idd
 
-.PHONY: all build cells logic table test pytest signoff clean
+.PHONY: all build cells logic table test pytest signoff review overload clean
 
 all: build table
 
@@ -37,6 +37,10 @@ pytest:
 signoff:
 	cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# runs outside the locked rows, at typical
+review overload: build
+	signoff sim signoff/diverserailfilter.toml $@ --corner tt --samples 0
 
 clean:
 	rm -rf build

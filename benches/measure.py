@@ -73,7 +73,7 @@ def uniform(time, value, start, stop, count):
 def tone(time, value, frequency, start, stop, count=4096):
     """Complex amplitude of one tone over a window holding whole periods of it."""
     periods = (stop - start) * frequency
-    if periods < 1 or abs(periods - round(periods)) > 1e-6 * max(periods, 1):
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6 * max(periods, 1):
         raise MeasureError("the window holds %.4f periods of %.4g Hz, not a whole number" % (periods, frequency))
     grid, samples = uniform(time, value, start, stop, count)
     phase = np.exp(-2j * math.pi * frequency * grid)

@@ -20,6 +20,11 @@ def test_tone_amplitude():
     assert abs(measure.tone(time, value, 20e3, 50e-6, 150e-6)) == pytest.approx(0.2, rel=1e-3)
 
 
+def test_tone_takes_one_period_despite_rounding():
+    time, value = sine(amplitude=0.2)
+    assert abs(measure.tone(time, value, 20e3, 100e-6, 150e-6)) == pytest.approx(0.2, rel=1e-3)
+
+
 def test_tone_rejects_partial_periods():
     time, value = sine()
     with pytest.raises(measure.MeasureError):

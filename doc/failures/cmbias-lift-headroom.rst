@@ -4,7 +4,7 @@ Lift mirror into the P output runs out of headroom
 The handover lift takes the smaller generator current from a series chain: a PMOS copy of
 the N half on top, a diode in the middle and an NMOS copy of the P half at the bottom. The
 diode's mirrors sink the lift from the P output node and from a PMOS mirror for the N output.
-With lvt devices in the chain, the operating-point scan ``/work/scratch/bias/satscan.py`` at
+With lvt devices in the chain, the operating-point scan a design-time scratch deck (not kept) at
 tt (vcm = 0.75 V, vref = 0.75 V) showed the mirror into the P output with 29 mV across it, so
 the lift it delivered there depended on node voltages rather than on the chain current.
 

@@ -3,7 +3,7 @@ Wide lvt output mirrors leak past the dead zone at ff, 70 C
 
 The dead zone pulls the gate of each output mirror to its rail, so a small share should give
 no current at all. With the P output made of eleven pfet_01v8_lvt units of W 1 um and L 4 um,
-the sweep in ``/work/scratch/bias/check.py`` at ff_hot (vref = 0.70 V, vcm = VDD/2) still put
+the sweep in a design-time scratch deck (not kept) at ff_hot (vref = 0.70 V, vcm = VDD/2) still put
 2.6 nA into bias_p, over the 1 nA limit. That is the off current of a wide lvt device at 0 V
 gate drive and 70 C.
 
@@ -13,5 +13,5 @@ from 1.49 uA to 0.80 uA (same sweep, ss_cold, vref = 0.72 V).
 
 The fix keeps lvt devices and runs them at a small W/L: units of W 0.5 um and L 8 um, six for
 the P output and three for the N output. The higher gate drive at full current gives a larger
-on/off ratio. In ``/work/scratch/bias/decks/tb_dc_ff_hot_0p700_src.spice`` (schematic netlist,
+on/off ratio. In a design-time scratch deck (not kept) (schematic netlist,
 ff_hot, vref = 0.70 V) the P output at vcm = VDD/2 is now 0.37 nA.

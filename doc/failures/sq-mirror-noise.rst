@@ -1,7 +1,7 @@
 Sinks and output mirrors dominate the noise of sqn
 ==================================================
 
-``/work/scratch/cells/meas/noise_sqn_tt.sp`` (tt, schematic netlist, 0.8 uA, vcm 1.0 V)
+a design-time scratch deck (not kept) (tt, schematic netlist, 0.8 uA, vcm 1.0 V)
 gives 165 uVrms input-referred from 100 Hz to 1 MHz for the cell alone. M1 to M4 make up
 only 42 % of that in rms terms. The largest contributors are the NMOS output mirrors (1 um by
 2 um, flicker noise from their small area), the sensor bias sinks M13 and M14, and the fold

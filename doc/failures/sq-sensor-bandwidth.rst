@@ -2,7 +2,7 @@ Long sensors and mirrors make the square-law cells slow
 =======================================================
 
 The first working sqn used 6 um by 8 um PMOS sensors and copies and 2 um by 8 um NMOS output
-mirrors, chosen for output resistance and matching. ``/work/scratch/cells/sqn/acg.sp`` at tt
+mirrors, chosen for output resistance and matching. a design-time scratch deck (not kept) at tt
 (schematic netlist, 0.8 uA, vcm 1.0 V) read a transconductance phase of -11.6 degrees at
 250 kHz and -44 degrees at 1 MHz, which would move the filter's Q far from 0.707.
 

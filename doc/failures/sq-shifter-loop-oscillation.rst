@@ -2,7 +2,7 @@ Level-shifter loop of sqn oscillates without compensation
 =========================================================
 
 The first sqn schematic had nothing on the gates of the shunt sinks M9 and M10. In
-``/work/scratch/cells/sqn/osc.sp`` at tt (schematic netlist, I_N = 0.8 uA, both inputs at
+a design-time scratch deck (not kept) at tt (schematic netlist, I_N = 0.8 uA, both inputs at
 1.0 V, outputs held at 0.9 V) the cell never reached a steady state. The shunt gate swung
 0.30 Vpp, the level-shifter drain 1.16 Vpp and the output currents about +-100 nA, with a
 period near 30 ns.
@@ -15,6 +15,6 @@ loop's unity gain well above it.
 A PMOS gate capacitor on each shunt gate (pfet_01v8_lvt, 4 um by 4 um, to vdd) makes that
 node the dominant pole, and a second one decouples the cascode bias vcp, which the moving
 source nodes had dragged by 0.3 Vpp. With them the 50 mV differential step in
-``/work/scratch/cells/sqn/step.sp`` overshoots 8.4 % at 0.8 uA and 3.9 % at 0.2 uA. A 3 um by
+a design-time scratch deck (not kept) overshoots 8.4 % at 0.8 uA and 3.9 % at 0.2 uA. A 3 um by
 3 um capacitor gave 16 %, so we kept the larger one. The P cell uses the same sizes on NMOS
 gates and overshoots 4.4 % (1.6 uA) to 6.3 % (0.4 uA).

@@ -3,7 +3,7 @@ Controller dead in the second analysis of one ngspice run
 
 The first testmode bench ran the normal-mode AC sweep and then the test-mode transient in one
 ngspice process, so that both would share one mismatch draw. At tt
-(``/work/scratch/tester/run_tt1/testmode.sp``) the AC sweep was fine, but in the transient
+(a design-time scratch deck (not kept)) the AC sweep was fine, but in the transient
 test_en stayed at 0 V through the whole key frame, and the bench stopped with "test mode was
 not entered". The log held "This VVP simulation has already run and can not be reused" and a
 d_cosim warning of 3/0 mismatched inputs, while ngspice still exited with 0.
