@@ -383,3 +383,56 @@ C {lab_pin.sym} 360 1850 0 1 {name=l173 lab=outp}
 C {lab_pin.sym} 320 1820 0 0 {name=l174 lab=vcp}
 C {lab_pin.sym} 360 1790 0 1 {name=l175 lab=y2}
 C {lab_pin.sym} 360 1820 0 1 {name=l176 lab=vdd}
+T {off-state clamp} 0 2000 0 0 0.25 0.25 {}
+T {With bias_p at zero every loop current is zero, so g9 and g10 hold their last voltage and M9 and M10 keep conducting after the bias has gone. A starved level shifter lets d3 or d4 rise to its source node, and MSD then turns MKL on, which pulls that gate to VDD.} 0 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MSD1 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2070 0 1 {name=l177 lab=k1}
+C {lab_pin.sym} -20 2100 0 0 {name=l178 lab=d3}
+C {lab_pin.sym} 20 2130 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 20 2100 0 1 {name=l180 lab=vss}
+T {d3 detector, regular Vt for margin over d3 in regulation} 40 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2100 0 0 {name=MSD2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 360 2070 0 1 {name=l181 lab=k2}
+C {lab_pin.sym} 320 2100 0 0 {name=l182 lab=d4}
+C {lab_pin.sym} 360 2130 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 360 2100 0 1 {name=l184 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 2100 0 0 {name=MSU1 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 740 2070 0 1 {name=l185 lab=vdd}
+C {lab_pin.sym} 700 2100 0 0 {name=l186 lab=pb}
+C {lab_pin.sym} 740 2130 0 1 {name=l187 lab=k1}
+C {lab_pin.sym} 740 2100 0 1 {name=l188 lab=vdd}
+T {weak pull-up from pb, about a tenth of M11} 760 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 2100 0 0 {name=MSU2 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1080 2070 0 1 {name=l189 lab=vdd}
+C {lab_pin.sym} 1040 2100 0 0 {name=l190 lab=pb}
+C {lab_pin.sym} 1080 2130 0 1 {name=l191 lab=k2}
+C {lab_pin.sym} 1080 2100 0 1 {name=l192 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2360 0 0 {name=MKL1 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2330 0 1 {name=l193 lab=vdd}
+C {lab_pin.sym} -20 2360 0 0 {name=l194 lab=k1}
+C {lab_pin.sym} 20 2390 0 1 {name=l195 lab=g9}
+C {lab_pin.sym} 20 2360 0 1 {name=l196 lab=vdd}
+T {clamp, regular Vt for low leakage when off} 40 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 2360 0 0 {name=MKL2 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 360 2330 0 1 {name=l197 lab=vdd}
+C {lab_pin.sym} 320 2360 0 0 {name=l198 lab=k2}
+C {lab_pin.sym} 360 2390 0 1 {name=l199 lab=g10}
+C {lab_pin.sym} 360 2360 0 1 {name=l200 lab=vdd}

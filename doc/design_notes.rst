@@ -1,0 +1,111 @@
+Design notes
+============
+
+This note explains how the first cut of diverserailfilter works, block by block, for a
+colleague who will pick it up. Figures come from schematic runs (cell netlists from xschem with
+estimated wire loads) and name the bench and corner that made them. The locked rows and their
+state at every corner are in the README and in ``signoff/pending``.
+
+Filter
+------
+
+The filter is a gm-C biquad. gm_in drives node 1 (n1p, n1n) through switch S1, gm_fw integrates
+node 1 onto node 2 (outp, outn), gm_fb feeds node 2 back to node 1 with its inputs crossed, and
+a second output pair of gm_fw (outcopy) is crossed onto node 1 as the damping term. Each floating
+capacitor is two cap_mim_m3_1 halves with swapped plates: 2 x 37 x 37 um for C1 and
+2 x 52 x 52 um for C2. Each node also carries 0.4 pF of MIM to vss per side inside its CMFB, which
+counts at half in the differential node capacitance. With G near 13 uS this puts the cutoff at
+265 kHz at tt (ac bench), inside the 170 to 350 kHz row at all three corners.
+
+Every transconductor is the same SPICE subcircuit gm_r2r: an N cell (sqn), a P cell (sqp) with
+inputs and outputs in parallel, and their bias generator (cmbias). gm_fw and gm_fb have their
+common-mode input at vhalf = VDD/2 and their handover reference at vref_int = 0.3 VDD. VDD/2 then
+lies well past the handover, so their P cells carry nothing. The review bench measured 0.012 nA
+of P bias in that state at tt.
+
+References and bias
+-------------------
+
+The 1 uA ib pin is sunk into an NMOS diode and folded once into a PMOS diode, whose copies give
+1 uA to each of the three generators, the two CMFBs and the vref_in replica. A ladder of ten
+180 kohm res_high_po_0p35 units (1 uA) gives vcmo = 0.6 VDD, vhalf = 0.5 VDD and
+vref_int = 0.3 VDD, each tap filtered by 0.8 pF of MIM. vref_in is a replica of the N cell's
+lower edge: a diode-connected nfet_01v8_lvt at 1 uA over a 90 kohm resistor. It sits at
+0.742 V at tt, 0.783 V at ss_cold and 0.695 V at ff_hot (operating point of the filter at
+mid-rail input).
+
+The input common mode is sensed by two strings of six 200 um res_high_po_0p35 units
+(1.2 Mohm per side). The benches drive the inputs through 10 kohm per side, where the 2.4 Mohm
+of differential input resistance costs under 0.05 dB.
+
+Square-law cells
+----------------
+
+sqn follows the paper's circuit (section III, Fig. 2). M1 to M4 are nfet_01v8_lvt at
+W/L = 1.08/8 um, each pair's bodies tied to its shared source node (this needs isolated p-wells
+in layout). The level shifters M3 and M4 run at the bias current I_N, held constant by a folded
+loop (M7 with its gate on an internal cascode bias, M9 as the shunt sink). The input drains go
+to flipped-follower current sensors held about one Vdsat below vdd, and PMOS copies of the
+sensors with NMOS low-voltage-cascode mirrors give outp = Id1 - Id2 and outn = Id2 - Id1.
+Every internal current is a copy of I_N, so at I_N = 0 the cell is off. At I_N = 0.8 uA the cell
+gives G = 12.99 uS and draws 11.6 uA at tt.
+
+sqp is the complement with pfet_01v8_lvt at 1.05/4.5 um, wells tied to their own sources, and
+runs at 1.57 uA per device for the same G. The P devices are in stronger inversion than the N
+devices, which makes the P cell's curve bend the other way from the N cell's at 0.2 V. This
+matters at 0.3 V common mode, where the P cell of gm_in is the input and the N cell of gm_fb the
+feedback (thd bench: -40.3 dB at tt, -39.1 dB at ff_hot).
+
+outcopy repeats the copy-and-mirror output stage of both cells from their sensor nodes.
+
+Bias generator
+--------------
+
+cmbias is the paper's N half and its complementary P half (section III, Fig. 3 and Fig. 4),
+with vcm only on the input gates and both level shifters on vref. Each half has a series
+current limiter. A handover lift takes the smaller of the two half currents through a series
+chain and adds a fitted share of it to both outputs. Each output has a dead zone, a fixed
+current subtracted with a floor at zero, so a small share is exactly nothing. The limits, the
+P scale, the lift and the dead zones were fitted to the gm(I) curves of the real sqn and sqp at
+tt. The gm bench gives 2.8 % of gm spread over 0 V to VDD at tt.
+
+At ss_cold the P cell's upper edge (about 0.60 V) falls below the N cell's lower edge (about
+0.72 V), so there is no window in which both can carry the handover, and the gain dips by
+almost 7 dB there. This is the plan's first risk, and it stays open. The ways forward are a
+lower P full-bias current, which puts the P devices in weaker inversion and widens their range,
+and isolated p-wells for the N cell's source nodes.
+
+Common-mode feedback
+--------------------
+
+Each cmfb is an NMOS differential-difference pair that compares (sensep + sensen)/2 with vcmo,
+a PMOS diode on the reference side, and PMOS copies that inject 1 uA into each node at balance
+against a fixed 1 uA sink, which gives +-1 uA of range. The sense gates are separate pins, tied
+to their nodes in the filter, so that the cmfb bench can break the loop there and inject a
+common-mode test signal. The grounded 0.4 pF per side sets the dominant pole whatever the
+output load, so the output loop holds 79.6 deg with no load and more with 1 pF at tt.
+
+Controller and switches
+-----------------------
+
+test_ctrl decodes a 16-bit key, 16'hA5C6, sent MSB first on rising sclk edges, with sdi
+changing only while sclk is low. The frame ends with a stop, sdi rising while sclk is high, in
+the 16th clock's high phase (the key's last bit is 0, so no extra edge is needed). test_en rises
+at a stop that closes exactly 16 bits equal to the key; any other frame locks the decoder out
+until rst_n goes low. rst_n is asynchronous, active low and pulled down on chip. In ngspice the
+RTL runs in Icarus through d_cosim. Icarus can't be restarted within one ngspice process, so a
+deck that includes the controller makes exactly one analysis. The ac and cmfb benches, which
+need many analyses or a broken loop, use the filter core with test_en held low (the reset
+state) instead.
+
+The switches are lvt transmission gates, W = 1 um and L = 0.35 um, with their own inverter:
+4.9 kohm at 0.9 V at tt and 10.1 kohm at ss_cold.
+
+Overload
+--------
+
+The overload run (``make overload``, tt, schematic) holds inp at 0 V and then at VDD for
+100 us each with a 20 kHz tone running. Supply current peaks at 141 uA with inp at 0 V and
+113 uA at VDD, no CMFB latches, both common modes are back within 20 mV 2.9 us and 2.8 us after
+release, they end 3.8 mV from vcmo, and the tone's gain is within 0.37 % of unity afterwards.
+The run has not been made at the other corners.
