@@ -3,7 +3,7 @@ The CMFB balances 26 mV below vcm
 
 With the P cell's off state fixed, the startup bench at tt still ended with both integrator
 common modes about 26 mV below vcmo (1.054 V and 1.055 V against 1.080 V). The operating
-point of the same circuit (scratch deck /work/scratch/startup/op_cm.sp, tt, schematic
+point of the same circuit (a design-time scratch deck, not kept, tt, schematic
 netlist) gives the same figures, so this is a static offset of the CMFB and not slow settling.
 
 The loop balances when the injection equals the fixed sink. In the first cmfb the tails were

@@ -47,6 +47,12 @@ Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in si
 the last line is SIGNOFF OPEN, which is not a sign-off. `.ci/run` installs what the project
 uses and runs `make test` from a clean build.
 
+The leaf cells are xschem schematics. cmfb and tgate were written by hand. sqn, sqp, outcopy and
+cmbias were first typed out from device tables by short design-time scripts that are not part
+of the project; the .sch files are now the sources and have been edited directly since. The
+levels above the cells, the benches and the controller are written by hand.
+`scripts/plots.py` makes the PNG plots in doc/ from a sign-off run folder.
+
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: sqn, sqp, cmbias, outcopy, cmfb, tgate |
