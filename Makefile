@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(patsubst xschem/%.sch,build/cells/%.spice,$(wildcard xschem/*.sch))
 TYPICAL_BENCHES := func ac idd
 
-.PHONY: all build cells logic table test pytest signoff review overload clean
+.PHONY: all build cells logic table test pytest signoff review overload model-sweeps clean
 
 all: build table
 
@@ -41,6 +41,11 @@ signoff:
 # runs outside the locked rows, at typical
 review overload: build
 	signoff sim signoff/diverserailfilter.toml $@ --corner tt --samples 0
+
+# the model's long records (THD against amplitude, SNR) from one fit at typical
+model-sweeps: build
+	signoff sim signoff/diverserailfilter.toml model --corner tt --samples 0
+	$(PYTHON) benches/model_sweeps.py build/signoff/diverserailfilter.sim.model/spec/model/tt
 
 clean:
 	rm -rf build

@@ -29,7 +29,7 @@ C {lab_pin.sym} 360 30 0 1 {name=l5 lab=vcnn}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=sn2}
 C {lab_pin.sym} 360 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 360 0 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=MCNN L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=MCNN L=20 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -157,8 +157,8 @@ C {lab_pin.sym} 20 490 0 1 {name=l65 lab=nm1}
 C {lab_pin.sym} -20 520 0 0 {name=l66 lab=vcnn}
 C {lab_pin.sym} 20 550 0 1 {name=l67 lab=nx1}
 C {lab_pin.sym} 20 520 0 1 {name=l68 lab=vss}
-T {nmos mirror} 40 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 520 0 0 {name=MND1 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {nmos mirror, long as in sqn} 40 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 520 0 0 {name=MND1 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 360 490 0 1 {name=l69 lab=nx1}
 C {lab_pin.sym} 320 520 0 0 {name=l70 lab=nm1}
 C {lab_pin.sym} 360 550 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 360 520 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 680 520 0 0 {name=MNN1 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 680 520 0 0 {name=MNN1 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -288,7 +288,7 @@ C {lab_pin.sym} 20 1010 0 1 {name=l129 lab=nm2}
 C {lab_pin.sym} -20 1040 0 0 {name=l130 lab=vcnn}
 C {lab_pin.sym} 20 1070 0 1 {name=l131 lab=nx2}
 C {lab_pin.sym} 20 1040 0 1 {name=l132 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 340 1040 0 0 {name=MND2 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 340 1040 0 0 {name=MND2 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 360 1010 0 1 {name=l133 lab=nx2}
 C {lab_pin.sym} 320 1040 0 0 {name=l134 lab=nm2}
 C {lab_pin.sym} 360 1070 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 360 1040 0 1 {name=l136 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1040 0 0 {name=MNN2 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 680 1040 0 0 {name=MNN2 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

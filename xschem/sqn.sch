@@ -47,7 +47,7 @@ C {lab_pin.sym} 1040 -30 0 1 {name=l13 lab=d4}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 1040 30 0 1 {name=l15 lab=s2}
 C {lab_pin.sym} 1040 0 0 1 {name=l16 lab=s2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 0 0 0 {name=M5 L=8 W=6.54 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 0 0 0 {name=M5 L=8 W=4.73 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -55,8 +55,8 @@ C {lab_pin.sym} 1380 30 0 1 {name=l17 lab=d3}
 C {lab_pin.sym} 1340 0 0 0 {name=l18 lab=bias_n}
 C {lab_pin.sym} 1380 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1380 0 0 1 {name=l20 lab=vdd}
-T {level shifter source} 1400 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=M6 L=8 W=6.54 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {level shifter source, width trimmed for G = 13 uS at 0.8 uA} 1400 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=M6 L=8 W=4.73 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 1720 30 0 1 {name=l21 lab=d4}
 C {lab_pin.sym} 1680 0 0 0 {name=l22 lab=bias_n}
 C {lab_pin.sym} 1720 -30 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1720 0 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M7 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M7 L=1 W=0.55 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -72,8 +72,8 @@ C {lab_pin.sym} 20 290 0 1 {name=l25 lab=g9}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=vcp}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=d3}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=d3}
-T {fold} 40 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 260 0 0 {name=M8 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {fold, narrow for a high Vsg at a small current} 40 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 260 0 0 {name=M8 L=1 W=0.55 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1040 230 0 1 {name=l37 lab=s2}
 C {lab_pin.sym} 1000 260 0 0 {name=l38 lab=g10}
 C {lab_pin.sym} 1040 290 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1040 260 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 260 0 0 {name=M11 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1360 260 0 0 {name=M11 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -106,8 +106,8 @@ C {lab_pin.sym} 1380 230 0 1 {name=l41 lab=g9}
 C {lab_pin.sym} 1340 260 0 0 {name=l42 lab=nb}
 C {lab_pin.sym} 1380 290 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1380 260 0 1 {name=l44 lab=vss}
-T {fold sink} 1400 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 260 0 0 {name=M12 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {fold sink, long and at a seventh of I_N for low gm} 1400 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 260 0 0 {name=M12 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 660 520 0 0 {name=l58 lab=bias_n}
 C {lab_pin.sym} 700 490 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 700 520 0 1 {name=l60 lab=vdd}
 T {bias input} 720 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 520 0 0 {name=MBN L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 520 0 0 {name=MBN L=8 W=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 1040 550 0 1 {name=l61 lab=nb}
 C {lab_pin.sym} 1000 520 0 0 {name=l62 lab=bias_n}
 C {lab_pin.sym} 1040 490 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1040 520 0 1 {name=l64 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 520 0 0 {name=MNB L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1360 520 0 0 {name=MNB L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 1380 490 0 1 {name=l65 lab=nb}
 C {lab_pin.sym} 1340 520 0 0 {name=l66 lab=nb}
 C {lab_pin.sym} 1380 550 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1380 520 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 520 0 0 {name=MNC L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1700 520 0 0 {name=MNC L=16 W=1.39 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 700 810 0 1 {name=l81 lab=vcn}
 C {lab_pin.sym} 660 780 0 0 {name=l82 lab=bias_n}
 C {lab_pin.sym} 700 750 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 700 780 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 780 0 0 {name=MCN L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1020 780 0 0 {name=MCN L=20 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 1720 810 0 1 {name=l93 lab=d2}
 C {lab_pin.sym} 1680 780 0 0 {name=l94 lab=sn2}
 C {lab_pin.sym} 1720 750 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 1720 780 0 1 {name=l96 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MF1 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MF1 L=1 W=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -225,8 +225,8 @@ C {lab_pin.sym} 20 1070 0 1 {name=l97 lab=sn1}
 C {lab_pin.sym} -20 1040 0 0 {name=l98 lab=vcp}
 C {lab_pin.sym} 20 1010 0 1 {name=l99 lab=d1}
 C {lab_pin.sym} 20 1040 0 1 {name=l100 lab=d1}
-T {sensor follower} 40 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1040 0 0 {name=MF2 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {sensor follower, narrow for a high Vsg at a small current} 40 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1040 0 0 {name=MF2 L=1 W=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 360 1070 0 1 {name=l101 lab=sn2}
 C {lab_pin.sym} 320 1040 0 0 {name=l102 lab=vcp}
 C {lab_pin.sym} 360 1010 0 1 {name=l103 lab=d2}
 C {lab_pin.sym} 360 1040 0 1 {name=l104 lab=d2}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1040 0 0 {name=M13 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 680 1040 0 0 {name=M13 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -242,8 +242,8 @@ C {lab_pin.sym} 700 1010 0 1 {name=l105 lab=sn1}
 C {lab_pin.sym} 660 1040 0 0 {name=l106 lab=nb}
 C {lab_pin.sym} 700 1070 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 700 1040 0 1 {name=l108 lab=vss}
-T {sensor bias} 720 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1040 0 0 {name=M14 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {sensor bias, long and at a seventh of I_N for low gm} 720 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1040 0 0 {name=M14 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -294,7 +294,7 @@ C {lab_pin.sym} 660 1300 0 0 {name=l130 lab=vcn}
 C {lab_pin.sym} 700 1330 0 1 {name=l131 lab=x1}
 C {lab_pin.sym} 700 1300 0 1 {name=l132 lab=vss}
 T {mirror input cascode} 720 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1300 0 0 {name=MD1 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1300 0 0 {name=MD1 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -302,8 +302,8 @@ C {lab_pin.sym} 1040 1270 0 1 {name=l133 lab=x1}
 C {lab_pin.sym} 1000 1300 0 0 {name=l134 lab=nm1}
 C {lab_pin.sym} 1040 1330 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 1040 1300 0 1 {name=l136 lab=vss}
-T {output mirror} 1060 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1300 0 0 {name=MN1 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {output mirror, long for low gm and flicker} 1060 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1300 0 0 {name=MN1 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -359,7 +359,7 @@ C {lab_pin.sym} 1380 1530 0 1 {name=l161 lab=nm2}
 C {lab_pin.sym} 1340 1560 0 0 {name=l162 lab=vcn}
 C {lab_pin.sym} 1380 1590 0 1 {name=l163 lab=x2}
 C {lab_pin.sym} 1380 1560 0 1 {name=l164 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1560 0 0 {name=MD2 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1560 0 0 {name=MD2 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -367,7 +367,7 @@ C {lab_pin.sym} 1720 1530 0 1 {name=l165 lab=x2}
 C {lab_pin.sym} 1680 1560 0 0 {name=l166 lab=nm2}
 C {lab_pin.sym} 1720 1590 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 1720 1560 0 1 {name=l168 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MN2 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MN2 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -383,3 +383,40 @@ C {lab_pin.sym} 360 1790 0 1 {name=l173 lab=outp}
 C {lab_pin.sym} 320 1820 0 0 {name=l174 lab=vcn}
 C {lab_pin.sym} 360 1850 0 1 {name=l175 lab=y2}
 C {lab_pin.sym} 360 1820 0 1 {name=l176 lab=vss}
+T {off-state clamp} 0 2000 0 0 0.25 0.25 {}
+T {With no current into bias_n every loop current is zero, so g9 and g10 keep their charge and M9 and M10 stay on. nb then falls to vss and vcp rises towards vdd, so MSD charges k from vcp and MKL pulls both gates to vss. With bias, MSD stays well below its threshold and MSW holds k at vss.} 0 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2140 0 0 {name=MSD L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2170 0 1 {name=l177 lab=k}
+C {lab_pin.sym} -20 2140 0 0 {name=l178 lab=nb}
+C {lab_pin.sym} 20 2110 0 1 {name=l179 lab=vcp}
+C {lab_pin.sym} 20 2140 0 1 {name=l180 lab=vdd}
+T {bias detector, regular Vt, body on vdd for margin} 40 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2140 0 0 {name=MSW L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 360 2110 0 1 {name=l181 lab=k}
+C {lab_pin.sym} 320 2140 0 0 {name=l182 lab=nb}
+C {lab_pin.sym} 360 2170 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 360 2140 0 1 {name=l184 lab=vss}
+T {weak pull-down from nb} 380 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MKL1 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2370 0 1 {name=l185 lab=g9}
+C {lab_pin.sym} -20 2400 0 0 {name=l186 lab=k}
+C {lab_pin.sym} 20 2430 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 20 2400 0 1 {name=l188 lab=vss}
+T {clamp, regular Vt for low leakage when off} 40 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2400 0 0 {name=MKL2 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 360 2370 0 1 {name=l189 lab=g10}
+C {lab_pin.sym} 320 2400 0 0 {name=l190 lab=k}
+C {lab_pin.sym} 360 2430 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 360 2400 0 1 {name=l192 lab=vss}

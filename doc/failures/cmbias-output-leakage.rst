@@ -15,3 +15,9 @@ The fix keeps lvt devices and runs them at a small W/L: units of W 0.5 um and L 
 the P output and three for the N output. The higher gate drive at full current gives a larger
 on/off ratio. In a design-time scratch deck (not kept) (schematic netlist,
 ff_hot, vref = 0.70 V) the P output at vcm = VDD/2 is now 0.37 nA.
+
+The output mirrors were later rebuilt from longer units to cut their mismatch (see the note on
+the spread of the full-bias currents): 13 units of W 0.5 um and L 20 um for the P output and 14
+units of W 1 um and L 20 um for the N output. The P output's total W/L is a little lower than
+before, and a scratch deck (``leak.sp``, schematic netlist, ff_hot, vref = 0.567 V, vcm = VDD/2)
+gives 0.29 nA into bias_p, against 0.33 nA for the six-unit version in the same deck.

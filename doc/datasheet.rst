@@ -1,0 +1,102 @@
+diverserailfilter datasheet
+===========================
+
+diverserailfilter is a fully differential second-order Butterworth gm-C lowpass with a 250 kHz
+cutoff and unity gain, for SKY130. Its input accepts a common mode from 0 V to VDD, single-ended
+or differential. Every figure below comes from ngspice runs of the schematic (xschem cell
+netlists with estimated wire loads and junction areas); nothing here comes from an extracted
+layout yet, and the Python model is not built yet. Offset is untrimmed.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - supply
+     - 1.71 V to 1.89 V
+   * - temperature
+     - 0 C to 70 C
+   * - bias current
+     - 1 uA sunk into ib
+   * - input source
+     - 10 kohm per side (every bench drives the inputs through it)
+   * - output load
+     - up to 1 pF per side
+   * - corners simulated
+     - tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, high R and C), ff_hot (ff, 1.89 V,
+       70 C, low R and C), sf and fs (1.8 V, 27 C), mismatch at tt with fixed seeds
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.71 V to 1.89 V
+   * - inp, inn
+     - input
+     - signal, common mode 0 V to VDD; 2.4 Mohm differential input resistance from the
+       common-mode sense
+   * - outp, outn
+     - output
+     - filter output, common mode 0.6 VDD
+   * - ib
+     - input
+     - 1 uA bias, sunk into the chip
+   * - sclk, sdi
+     - input
+     - serial key clock and data
+   * - rst_n
+     - input
+     - asynchronous reset, active low, pulled down on chip (normal mode when it floats)
+   * - tstp, tstn
+     - inout
+     - test pads; in test mode they carry gm_in's output current and must be held at VDD/2
+
+Test mode
+---------
+
+After rst_n rises, the tester sends the key 16'hA5C6 MSB first, one bit per rising sclk edge,
+changing sdi only while sclk is low, and raises sdi during the high phase of the 16th clock
+(the stop). Test mode then opens S1 and connects gm_in's outputs to tstp and tstn. The tester
+forces DC differential steps of 0, +-25 mV and +-50 mV at the input common modes it needs, and
+takes G as the linear term of a cubic fit of I_tstp - I_tstn against the step voltage, divided
+by 2. The cutoff follows as the half-power frequency of the biquad with that G and the node
+capacitances of the corner. rst_n low returns to normal mode at once. Any other frame locks the
+controller out until the next reset.
+
+Figures
+-------
+
+Noise is the .noise estimate of ngspice (inoise_total, 100 Hz to 1 MHz); ngspice's devices are
+silent in a transient. The rows still open are listed, with their reasons, in
+``signoff/pending``.
+
+.. include:: datasheet_figures.rst
+
+Recorded runs outside the rows (schematic, tt, ``make review`` and ``make overload``):
+
+.. include:: datasheet_runs.rst
+
+Area
+----
+
+No layout is drawn yet. The passives alone, from the netlists, are 10,530 um2 of MIM (C1 and
+C2 2,738 and 5,408 um2, the CMFB compensation 784 um2, the reference filters 1,600 um2) and
+1,500 um2 of res_high_po body (the reference ladder, the vref_in replica and the common-mode
+sense), before spacing. The drawn area will be reported with the layout.
+
+Plots
+-----
+
+.. image:: gain_vs_common_mode.png
+
+.. image:: gm_vs_common_mode.png
