@@ -20,8 +20,8 @@ counts at half in the differential node capacitance. With G near 13 uS this puts
 Every transconductor is the same SPICE subcircuit gm_r2r: an N cell (sqn), a P cell (sqp) with
 inputs and outputs in parallel, and their bias generator (cmbias). gm_fw and gm_fb have their
 common-mode input at vhalf = VDD/2 and their handover reference at vref_int = 0.3 VDD. VDD/2 then
-lies well past the handover, so their P cells carry nothing. The review bench measured 0.012 nA
-of P bias in that state at tt.
+lies well past the handover, so their P cells carry nothing. The review bench measured
+0.022 nA of P bias in that state at tt.
 
 References and bias
 -------------------
@@ -47,8 +47,16 @@ in layout). The level shifters M3 and M4 run at the bias current I_N, held const
 loop (M7 with its gate on an internal cascode bias, M9 as the shunt sink). The input drains go
 to flipped-follower current sensors held about one Vdsat below vdd, and PMOS copies of the
 sensors with NMOS low-voltage-cascode mirrors give outp = Id1 - Id2 and outn = Id2 - Id1.
-Every internal current is a copy of I_N, so at I_N = 0 the cell is off. At I_N = 0.8 uA the cell
-gives G = 12.99 uS and draws 11.6 uA at tt.
+Every internal current is a copy of I_N, so at I_N = 0 the cell is off. The output mirrors and
+the fold and sensor sinks are long and run at low current, because their thermal noise, not
+the input pair's, set the filter's noise in the first cut. At I_N = 0.8 uA the cell gives
+G = 13.01 uS and draws 8.7 uA at tt (cell-level run, schematic).
+
+Both cells carry an off-state clamp on the gates of their shunt devices. A cell whose bias is
+taken away otherwise keeps those gates charged and goes on conducting into its sensors, which
+held node 1's common mode off for about 100 us after power-up (see
+doc/failures/startup-p-cell-off-state.rst). In sqp the clamp fires when a starved level
+shifter's drain leaves its normal range, in sqn when the cell's own bias node falls.
 
 sqp is the complement with pfet_01v8_lvt at 1.05/4.5 um, wells tied to their own sources, and
 runs at 1.57 uA per device for the same G. The P devices are in stronger inversion than the N
@@ -67,7 +75,10 @@ current limiter. A handover lift takes the smaller of the two half currents thro
 chain and adds a fitted share of it to both outputs. Each output has a dead zone, a fixed
 current subtracted with a floor at zero, so a small share is exactly nothing. The limits, the
 P scale, the lift and the dead zones were fitted to the gm(I) curves of the real sqn and sqp at
-tt. The gm bench gives 2.8 % of gm spread over 0 V to VDD at tt.
+tt. The devices that define the full currents (the ib units, the limiters, the sense copies and
+the output mirrors) are W/L = 2/16 units or longer, which keeps the spread of the full N
+current at 1.3 % (sigma over the six fixed-seed samples of the review bench at tt) instead of
+5 % in the first sizing.
 
 At ss_cold the P cell's upper edge (about 0.60 V) falls below the N cell's lower edge (about
 0.72 V), so there is no window in which both can carry the handover, and the gain dips by

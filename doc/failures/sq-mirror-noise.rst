@@ -8,7 +8,11 @@ only 42 % of that in rms terms. The largest contributors are the NMOS output mir
 sinks M11 and M12, whose noise goes straight into the level-shifter current. Each of these
 is about as noisy as one input device.
 
-This is not fixed in the first cut. Larger and longer NMOS mirrors (with the cascodes
-keeping the output resistance) and smaller fold and sensor bias currents on long devices are
-the obvious moves. They trade against the sensor-node bandwidth described in
-"Long sensors and mirrors make the square-law cells slow".
+A breakdown of the whole filter's noise showed that, once the mirrors are long, the noise is
+thermal, so each device's share follows its gm. The fix lowers the gm of every non-input
+device: the NMOS output mirrors of sqn and outcopy went from W/L = 1/2 to 1/8, the fold and
+sensor sinks from 2/4 to 1/16 at 0.116 uA instead of 0.43 uA, and the cascode bias diodes got
+longer. The noise bench then gave 282 uVrms at tt, 288 at ss_cold and 299 at ff_hot
+(schematic), against 403 to 418 uVrms before. The price is a slower cell (-2.6 deg of phase at
+250 kHz instead of -1.8 deg) and less headroom at vcm = VDD, where gm now drops 4.1 % (gm
+bench at tt).

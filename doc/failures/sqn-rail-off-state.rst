@@ -3,7 +3,7 @@ The level-shifter detector does not see a starved N cell at a rail input
 
 The first off-state clamp for sqn copied the one in sqp: a regular-Vt PMOS on d3 (and on d4)
 that turns on when a starved level shifter pulls its drain down to the source node, and an
-NMOS clamp on each loop gate. In /work/scratch/sqn/clamp_work.sp (tt, schematic netlist, sqn
+NMOS clamp on each loop gate. In a design-time scratch deck, not kept (tt, schematic netlist, sqn
 alone, outputs held at 0.9 V) inp falls from 0.9 V to 0 V at 20 us while the bias current is
 removed. The clamp never fired. d3 and d4 both rose to about 1.5 V, and 40 us after the bias
 had gone the cell still drew 3.7 uA with 0.26 uA of differential output current.
@@ -22,7 +22,7 @@ fast as the leakage of its diode charges its decoupling capacitor.
 
 With full bias the detector sees 0.26 V of Vsg at tt and 0.50 V at ff_hot, a weak NMOS copy of
 nb holds the clamp gate within 2 uV of vss, and each clamp leaks under 2 pA
-(/work/scratch/sqn/clampoff_tt.sp and its corner copies, schematic netlist). At ff_hot the
+(a design-time scratch deck (not kept) and its corner copies, schematic netlist). At ff_hot the
 clamp already fires at 0.02 uA of bias, where the cell gives about 5 % of its full G.
 
 sqp's detector probably has the same blind spot with one input at vdd, which the startup bench
