@@ -26,40 +26,40 @@ otherwise; ``signoff/pending`` lists everything still open.
      - cmbias fitted to the cells' own gm(I) curves: limits and P scale from the curves, a
        handover lift from the smaller generator current, dead zones, 0.8 uA per N device.
      - gm bench (10 mV steps over the whole range), ac bench (25 mV grid)
-     - STATE_R1
+     - open: gm spread 4.1 % at tt, gain flatness 0.38 dB at tt, 6.7 dB at ss_cold (no handover window there)
    * - R2
      - The generator's subthreshold tail leaves a few % of bias in the integrators' P cells,
        which expand and spoil thd_high_cm.
      - high
      - A dead zone on each cmbias output, inside the cell.
      - R2/R17 run (P-cell bias current of gm_fb at vcm = vhalf); thd bench
-     - STATE_R2
+     - met: 0.022 nA (review, tt); thd_high_cm -50.6 to -52.3 dB over the five corners
    * - R3
      - P/N gm ratio drifts between corners and tilts across the P-only range with the n-well at
        VDD.
      - high
      - P sizes centred over the corners, P n-wells tied to their own sources.
      - ac at ss_cold and ff_hot; gain_flatness_mismatch
-     - STATE_R3
+     - open: gain flatness 1.61 dB at ff_hot, 0.54 dB at sf, 0.63 dB at fs
    * - R4
      - At 0.3 V the P cell is the input and the N cell the feedback, and their curves add.
      - high
      - P cell at twice the N current and in stronger inversion, W L >= 4 um2.
      - R4 run (cell distortion at 0.2 V peak); thd bench and its mismatch row
-     - STATE_R4
+     - open: cell THD -49.5 dB at 0.3 V (review, tt); thd_low_cm -39.6 dB at tt, -38.4 dB at ff_hot
    * - R5
      - At ss_cold, 1.71 V the N cell has almost no room at the handover reference.
      - high
      - vref_in tracks the N cell's lower edge (a replica), mid-rail runs use 100 mVpp and
        +-50 mV.
      - R5 run (smallest Vds - Vdsat of the level-shifter sources); func and testmode at ss_cold
-     - STATE_R5
+     - run: smallest margins 195 mV (N) and 136 mV (P) at tt; the ss_cold window is closed
    * - R6
      - A one-sided generator starves its P output at ss_cold.
      - high
      - The paper's N half and complementary P half, vcm only on the input gates.
      - R6 run (cmbias sweep)
-     - STATE_R6
+     - met at tt: P 1.558 uA at 0 V, N 0.799 uA at VDD, P 0.023 nA at 0.95 V (review); ss_cold checked only at cell level
    * - R7
      - The key rule had no frame end, and a wrapping counter accepts 32-bit frames.
      - medium
@@ -79,13 +79,13 @@ otherwise; ``signoff/pending`` lists everything still open.
      - Mid-rail is N alone in gm_in as in the integrators; total node capacitance used; long
        input devices.
      - testmode bench and its mismatch row
-     - STATE_R9
+     - met at the five corners (4.1 to 7.0 %); 9.4 % over mismatch, open
    * - R10
      - Overload and lead-off are undefined.
      - medium
      - An overload run outside the locked rows.
      - overload run (one input at each rail for 100 us, then released)
-     - STATE_R10
+     - run at tt only (make overload): peak 124 uA, recovery 3.6 us, 3.0 mV of common-mode error
    * - R11
      - A minimum regular-Vt switch is 61 kohm at ss_cold.
      - low
@@ -104,7 +104,7 @@ otherwise; ``signoff/pending`` lists everything still open.
      - medium
      - The model reports single-ended THD; the system run drives single-ended.
      - system bench; the model
-     - STATE_R13
+     - system run met (0.10 dB); the model's single-ended THD sweep is in make model-sweeps
    * - R14
      - The source impedance was unstated.
      - medium
@@ -116,38 +116,38 @@ otherwise; ``signoff/pending`` lists everything still open.
      - medium
      - G = 13 uS, node totals including parasitics and load.
      - idd, noise
-     - STATE_R15
+     - met: 58 uA at tt; noise 279 to 299 uVrms over the corners
    * - R16
      - Comparing two DC replicas turns their offsets into gain error.
      - high
      - No replica servo.
      - gain_flatness_mismatch
-     - none built
+     - no servo built; the mismatch row is open at 0.87 dB
    * - R17
      - VDD/2 inside the die-out width of the generator leaves current in the integrators' P
        cells.
      - high
      - Separate taps: vref_int = 0.3 VDD for the integrators, vref_in for gm_in.
      - R2/R17 run; thd_high_cm at ss_cold
-     - STATE_R17
+     - met at tt (0.022 nA); at ss_cold VDD/2 is only 72 mV above vref_in
    * - R18
      - A 50 mV chord reads 9 to 11 % above gm at low current.
      - medium
      - G as the linear term of a cubic fit over +-25 and +-50 mV; 0.8 uA per device.
      - tests/test_tester.py; testmode
-     - STATE_R18
+     - met: 50 mV chord 0.998 of gm at tt (review); fit tested in tests/test_tester.py
    * - R19
      - A slow replica loop could not meet the start-up row.
      - medium
      - Falls away with R16.
      - startup
-     - STATE_R19
+     - met where it runs: 17 to 22 us; the ss_cold run stops at its first timepoint
    * - R20
      - The budget items did not add up.
      - medium
      - G fixed at 13 uS, 72 uA budget.
      - idd at 0 V, VDD/2 and VDD
-     - STATE_R20
+     - met: 58 uA at tt
    * - V1
      - The binding rows would run on schematic cells, never the extracted input cell and bias
        generator.
@@ -161,21 +161,21 @@ otherwise; ``signoff/pending`` lists everything still open.
      - medium
      - Run gain flatness at sf and fs and keep the result.
      - ac at sf and fs
-     - STATE_V2
+     - open: sf and fs are corners of the project's configuration; gain flatness 0.54 and 0.63 dB
    * - V3
      - The output CMFB could lose its margin without its 1 pF load.
      - medium
      - Each CMFB carries its own grounded compensation; cmfb2 is reported as the worse of
        1 pF and no load.
      - cmfb bench
-     - STATE_V3
+     - met: 69 to 75 deg, the worse of 1 pF and no load
    * - V4
      - The start-up row passes if both nodes settle at a wrong common mode.
      - medium
      - Two more rows: final common modes within 20 mV of vcmo, and a tone after start-up at
        normal gain.
      - startup bench (startup, startup_common_mode, startup_gain)
-     - STATE_V4
+     - met where it runs: final common modes within 4 mV of vcmo, gain within 0.12 dB
    * - V5
      - A usual stop after a last bit of 1 adds a 17th edge, so the tester locks itself out.
      - medium
