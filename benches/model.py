@@ -441,12 +441,7 @@ def main():
         print("model bench: %s" % problem, file=sys.stderr)
         return 1
 
-    if not all(math.isfinite(value) for _, value in figures):
-        print("model bench: a figure is not finite: %r" % figures, file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print("%s = %.4g" % (name, value))
-    return 0
+    return tester_run.report("model", figures)
 
 
 if __name__ == "__main__":

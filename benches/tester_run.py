@@ -1,7 +1,9 @@
 """Whole-filter decks with the production tester attached, and their ngspice runs."""
+import math
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -138,3 +140,13 @@ def check_mode(time, test_en, vdd, high, low):
             if not wanted and np.max(inside) > 0.1 * vdd:
                 raise BenchError("the filter is in test mode where normal mode is due: test_en reaches "
                                  "%.3f V between %.3g and %.3g s" % (np.max(inside), start, stop))
+
+
+def report(bench, figures):
+    """Print each (name, value) as 'name = value' and return 0; a value that is not finite fails."""
+    if not all(math.isfinite(value) for _, value in figures):
+        print("%s bench: a figure is not finite: %r" % (bench, figures), file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print("%s = %.4g" % (name, value))
+    return 0

@@ -224,12 +224,7 @@ def main():
     figures = [("gm_test_%s_us" % name, value * 1e6) for name, value in gm.items()]
     figures += [("gm_settle_pct", settle), ("c1_pf", c1 * 1e12), ("c2_pf", c2 * 1e12),
                 ("fc_pred_khz", fc_pred / 1e3), ("fc_sim_khz", fc_sim / 1e3), ("fc_error_pct", error)]
-    if not all(math.isfinite(value) for _, value in figures):
-        print("testmode bench: a figure is not finite: %r" % figures, file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print("%s = %.4g" % (name, value))
-    return 0
+    return tester_run.report("testmode", figures)
 
 
 if __name__ == "__main__":

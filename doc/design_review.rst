@@ -141,7 +141,7 @@ otherwise; ``signoff/pending`` lists everything still open.
      - medium
      - Falls away with R16.
      - startup
-     - met where it runs: 17 to 22 us; the ss_cold run stops at its first timepoint
+     - met: 17 to 23 us over the five corners
    * - R20
      - The budget items did not add up.
      - medium
@@ -175,7 +175,7 @@ otherwise; ``signoff/pending`` lists everything still open.
      - Two more rows: final common modes within 20 mV of vcmo, and a tone after start-up at
        normal gain.
      - startup bench (startup, startup_common_mode, startup_gain)
-     - met where it runs: final common modes within 4 mV of vcmo, gain within 0.12 dB
+     - met: final common modes within 4.1 mV of vcmo, gain within 0.16 dB
    * - V5
      - A usual stop after a last bit of 1 adds a 17th edge, so the tester locks itself out.
      - medium

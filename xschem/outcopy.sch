@@ -29,13 +29,13 @@ C {lab_pin.sym} 360 30 0 1 {name=l5 lab=vcnn}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=sn2}
 C {lab_pin.sym} 360 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 360 0 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=MCNN L=20 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=MCNN L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 700 -30 0 1 {name=l9 lab=vcnn}
 C {lab_pin.sym} 660 0 0 0 {name=l10 lab=vcnn}
-C {lab_pin.sym} 700 30 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 700 30 0 1 {name=l11 lab=mcnn_mid}
 C {lab_pin.sym} 700 0 0 1 {name=l12 lab=vss}
 T {as in sqn} 720 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=MCNM L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -376,3 +376,12 @@ C {lab_pin.sym} 1040 1330 0 1 {name=l173 lab=outp}
 C {lab_pin.sym} 1000 1300 0 0 {name=l174 lab=vcpp}
 C {lab_pin.sym} 1040 1270 0 1 {name=l175 lab=py2}
 C {lab_pin.sym} 1040 1300 0 1 {name=l176 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 680 100 0 0 {name=MCNN2 L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 700 70 0 1 {name=lstacka lab=mcnn_mid}
+C {lab_pin.sym} 660 100 0 0 {name=lstackb lab=vcnn}
+C {lab_pin.sym} 700 130 0 1 {name=lstackc lab=vss}
+C {lab_pin.sym} 700 100 0 1 {name=lstackd lab=vss}
+T {two L = 10 um in series: the kit's model refuses W = 0.42 um at L = 20 um at ss} 720 140 0 0 0.2 0.2 {}

@@ -191,13 +191,13 @@ C {lab_pin.sym} 700 810 0 1 {name=l81 lab=vcn}
 C {lab_pin.sym} 660 780 0 0 {name=l82 lab=bias_n}
 C {lab_pin.sym} 700 750 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 700 780 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 780 0 0 {name=MCN L=20 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1020 780 0 0 {name=MCN L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1040 750 0 1 {name=l85 lab=vcn}
 C {lab_pin.sym} 1000 780 0 0 {name=l86 lab=vcn}
-C {lab_pin.sym} 1040 810 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 1040 810 0 1 {name=l87 lab=mcn_mid}
 C {lab_pin.sym} 1040 780 0 1 {name=l88 lab=vss}
 T {cascode bias, long for a high Vgs} 1060 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 780 0 0 {name=MS1 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -420,3 +420,12 @@ C {lab_pin.sym} 360 2370 0 1 {name=l189 lab=g10}
 C {lab_pin.sym} 320 2400 0 0 {name=l190 lab=k}
 C {lab_pin.sym} 360 2430 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 360 2400 0 1 {name=l192 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 880 0 0 {name=MCN2 L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1040 850 0 1 {name=lstacka lab=mcn_mid}
+C {lab_pin.sym} 1000 880 0 0 {name=lstackb lab=vcn}
+C {lab_pin.sym} 1040 910 0 1 {name=lstackc lab=vss}
+C {lab_pin.sym} 1040 880 0 1 {name=lstackd lab=vss}
+T {two L = 10 um in series: the kit's model refuses W = 0.42 um at L = 20 um at ss} 1060 920 0 0 0.2 0.2 {}

@@ -34,7 +34,7 @@ the review's findings with the run that covers each.
 
 The figures below come from one `signoff run signoff/diverserailfilter.toml` of the cells in
 this tree, on the schematic (xschem netlists with estimated wire loads), at tt and at the
-corner where each is worst of tt, ss_cold, ff_hot, sf and fs. doc/datasheet.rst has every row
+corner where each is worst (startup at ss_cold from a later `signoff sim` of that bench) of tt, ss_cold, ff_hot, sf and fs. doc/datasheet.rst has every row
 at every corner, and signoff/pending lists every row that is not met, with its reason.
 
 | row | limit | tt | worst corner | state |
@@ -51,7 +51,7 @@ at every corner, and signoff/pending lists every row that is not met, with its r
 | supply_current | <= 80 uA | 58 uA | tt only | met |
 | test_mode_prediction | <= 8 % | 5.8 % | 7.0 % (ff_hot) | met; 9.4 % over mismatch, open |
 | loop_stability (overshoot) | <= 20 % | 6.8 % | 8.1 % (ss_cold) | met |
-| startup | <= 100 us | 19.7 us | 22.0 us (sf) | open: the ss_cold run stops |
+| startup | <= 100 us | 19.7 us | 23.0 us (ss_cold) | met |
 | model_agreement (model cutoff) | <= 5 % | 0.64 % | 0.97 % (ss_cold) | open: the fs run stops |
 | gm_flatness (stretch) | <= 3 % | 4.1 % | 46 % (ss_cold) | missed |
 | logic_bench, logic_reset | 0 | 0, 0 | | met |
