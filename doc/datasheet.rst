@@ -4,8 +4,8 @@ diverserailfilter datasheet
 diverserailfilter is a fully differential second-order Butterworth gm-C lowpass with a 250 kHz
 cutoff and unity gain, for SKY130. Its input accepts a common mode from 0 V to VDD, single-ended
 or differential. Every figure below comes from ngspice runs of the schematic (xschem cell
-netlists with estimated wire loads and junction areas); nothing here comes from an extracted
-layout yet, and the Python model is not built yet. Offset is untrimmed.
+netlists with estimated wire loads and junction areas) unless it is marked as the model's;
+nothing here comes from an extracted layout yet. Offset is untrimmed.
 
 Operating conditions
 --------------------
@@ -81,6 +81,14 @@ silent in a transient. The rows still open are listed, with their reasons, in
 ``signoff/pending``.
 
 .. include:: datasheet_figures.rst
+
+The model bench (``benches/model.py``) fits the Python model to cell runs at each corner and
+compares its cutoff with an AC run of the whole filter at the same corner: 269.4 against
+267.7 kHz at tt (0.64 %), 244.4 against 242.0 kHz at ss_cold (0.97 %), 291.2 against 289.4 kHz
+at ff_hot (0.63 %) and 267.1 against 265.3 kHz at sf (0.67 %), from the five-corner sign-off run
+before the last change to sqn; at fs the bench stopped on its own hysteresis check. The
+model's THD against amplitude and its SNR come from ``make model-sweeps`` and are described in
+doc/model.rst.
 
 Recorded runs outside the rows (schematic, tt, ``make review`` and ``make overload``):
 
