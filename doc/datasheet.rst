@@ -83,10 +83,10 @@ silent in a transient. The rows still open are listed, with their reasons, in
 .. include:: datasheet_figures.rst
 
 The model bench (``benches/model.py``) fits the Python model to cell runs at each corner and
-compares its cutoff with an AC run of the whole filter at the same corner: 269.4 against
-267.7 kHz at tt (0.64 %), 244.4 against 242.0 kHz at ss_cold (0.97 %), 291.2 against 289.4 kHz
-at ff_hot (0.63 %) and 267.1 against 265.3 kHz at sf (0.67 %), from the five-corner sign-off run
-before the last change to sqn; at fs the bench stopped on its own hysteresis check. The
+compares its cutoff with an AC run of the whole filter at the same corner: 268.6 against
+266.9 kHz at tt (0.63 %), 243.0 against 240.7 kHz at ss_cold (0.96 %), 290.6 against 288.8 kHz
+at ff_hot (0.64 %) and 266.0 against 264.3 kHz at sf (0.65 %), in the same sign-off run as the
+table above; at fs the bench stopped on its own hysteresis check. The
 model's THD against amplitude and its SNR come from ``make model-sweeps`` and are described in
 doc/model.rst.
 

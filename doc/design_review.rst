@@ -33,7 +33,7 @@ otherwise; ``signoff/pending`` lists everything still open.
      - high
      - A dead zone on each cmbias output, inside the cell.
      - R2/R17 run (P-cell bias current of gm_fb at vcm = vhalf); thd bench
-     - met: 0.022 nA (review, tt); thd_high_cm -50.6 to -52.3 dB over the five corners
+     - met: 0.022 nA (review, tt); thd_high_cm -50.8 to -52.4 dB over the five corners
    * - R3
      - P/N gm ratio drifts between corners and tilts across the P-only range with the n-well at
        VDD.
@@ -46,7 +46,7 @@ otherwise; ``signoff/pending`` lists everything still open.
      - high
      - P cell at twice the N current and in stronger inversion, W L >= 4 um2.
      - R4 run (cell distortion at 0.2 V peak); thd bench and its mismatch row
-     - open: cell THD -49.5 dB at 0.3 V (review, tt); thd_low_cm -39.6 dB at tt, -38.4 dB at ff_hot
+     - open: cell THD -49.5 dB at 0.3 V (review, tt); thd_low_cm -39.7 dB at tt, -38.4 dB at ff_hot
    * - R5
      - At ss_cold, 1.71 V the N cell has almost no room at the handover reference.
      - high
@@ -79,7 +79,7 @@ otherwise; ``signoff/pending`` lists everything still open.
      - Mid-rail is N alone in gm_in as in the integrators; total node capacitance used; long
        input devices.
      - testmode bench and its mismatch row
-     - met at the five corners (4.1 to 7.0 %); 9.4 % over mismatch, open
+     - met at the five corners (3.6 to 6.8 %); 10.8 % over mismatch, open
    * - R10
      - Overload and lead-off are undefined.
      - medium
@@ -116,13 +116,13 @@ otherwise; ``signoff/pending`` lists everything still open.
      - medium
      - G = 13 uS, node totals including parasitics and load.
      - idd, noise
-     - met: 58 uA at tt; noise 279 to 299 uVrms over the corners
+     - met: 58 uA at tt; noise 279 to 299.5 uVrms over the corners
    * - R16
      - Comparing two DC replicas turns their offsets into gain error.
      - high
      - No replica servo.
      - gain_flatness_mismatch
-     - no servo built; the mismatch row is open at 0.87 dB
+     - no servo built; the mismatch row is open at 0.79 dB
    * - R17
      - VDD/2 inside the die-out width of the generator leaves current in the integrators' P
        cells.

@@ -34,7 +34,7 @@ the review's findings with the run that covers each.
 
 The figures below come from one `signoff run signoff/diverserailfilter.toml` of the cells in
 this tree, on the schematic (xschem netlists with estimated wire loads), at tt and at the
-corner where each is worst (startup at ss_cold from a later `signoff sim` of that bench) of tt, ss_cold, ff_hot, sf and fs. doc/datasheet.rst has every row
+corner where each is worst of tt, ss_cold, ff_hot, sf and fs. doc/datasheet.rst has every row
 at every corner, and signoff/pending lists every row that is not met, with its reason.
 
 | row | limit | tt | worst corner | state |
@@ -42,17 +42,17 @@ at every corner, and signoff/pending lists every row that is not met, with its r
 | function_gain (20 kHz, 100 mVpp) | <= 1 dB | 0.13 dB | 0.22 dB (ss_cold) | met |
 | function_stopband (1 MHz) | >= 15 dB | 23.2 dB | 21.9 dB (ff_hot) | met |
 | system_typical (single-ended, test-mode round trip) | <= 1 dB | 0.10 dB | tt only | met |
-| cutoff | 170 to 350 kHz | 267 kHz | 242 to 289 kHz | met |
+| cutoff | 170 to 350 kHz | 267 kHz | 240 to 288 kHz | met |
 | gain_flatness | <= 0.5 dB | 0.38 dB | 6.69 dB (ss_cold) | open |
-| thd_low_cm (0.3 V) | <= -40 dB | -39.6 dB | -38.4 dB (ff_hot) | open |
-| thd_high_cm (VDD - 0.3 V) | <= -40 dB | -51.6 dB | -50.6 dB (sf) | met |
-| input_noise | <= 300 uVrms | 282 uVrms | 299 uVrms (ff_hot) | met |
+| thd_low_cm (0.3 V) | <= -40 dB | -39.7 dB | -38.4 dB (ff_hot) | open |
+| thd_high_cm (VDD - 0.3 V) | <= -40 dB | -51.7 dB | -50.8 dB (sf) | met |
+| input_noise | <= 300 uVrms | 282 uVrms | 299.5 uVrms (ff_hot) | met |
 | cmfb1 / cmfb2 phase margin | >= 50 deg | 74 / 72 deg | 72 / 69 deg (ff_hot) | met |
 | supply_current | <= 80 uA | 58 uA | tt only | met |
-| test_mode_prediction | <= 8 % | 5.8 % | 7.0 % (ff_hot) | met; 9.4 % over mismatch, open |
-| loop_stability (overshoot) | <= 20 % | 6.8 % | 8.1 % (ss_cold) | met |
+| test_mode_prediction | <= 8 % | 5.5 % | 6.8 % (ff_hot) | met; 10.8 % over mismatch, open |
+| loop_stability (overshoot) | <= 20 % | 7.0 % | 8.4 % (ss_cold) | met |
 | startup | <= 100 us | 19.7 us | 23.0 us (ss_cold) | met |
-| model_agreement (model cutoff) | <= 5 % | 0.64 % | 0.97 % (ss_cold) | open: the fs run stops |
+| model_agreement (model cutoff) | <= 5 % | 0.63 % | 0.96 % (ss_cold) | open: the fs run stops |
 | gm_flatness (stretch) | <= 3 % | 4.1 % | 46 % (ss_cold) | missed |
 | logic_bench, logic_reset | 0 | 0, 0 | | met |
 
