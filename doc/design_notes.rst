@@ -15,7 +15,7 @@ a second output pair of gm_fw (outcopy) is crossed onto node 1 as the damping te
 capacitor is two cap_mim_m3_1 halves with swapped plates: 2 x 37 x 37 um for C1 and
 2 x 52 x 52 um for C2. Each node also carries 0.4 pF of MIM to vss per side inside its CMFB, which
 counts at half in the differential node capacitance. With G near 13 uS this puts the cutoff at
-265 kHz at tt (ac bench), inside the 170 to 350 kHz row at all three corners.
+267 kHz at tt (ac bench), inside the 170 to 350 kHz row at all three corners.
 
 Every transconductor is the same SPICE subcircuit gm_r2r: an N cell (sqn), a P cell (sqp) with
 inputs and outputs in parallel, and their bias generator (cmbias). gm_fw and gm_fb have their
@@ -62,7 +62,7 @@ sqp is the complement with pfet_01v8_lvt at 1.05/4.5 um, wells tied to their own
 runs at 1.57 uA per device for the same G. The P devices are in stronger inversion than the N
 devices, which makes the P cell's curve bend the other way from the N cell's at 0.2 V. This
 matters at 0.3 V common mode, where the P cell of gm_in is the input and the N cell of gm_fb the
-feedback (thd bench: -40.3 dB at tt, -39.1 dB at ff_hot).
+feedback (thd bench: -39.7 dB at tt, -38.4 dB at ff_hot, both over the -40 dB row).
 
 outcopy repeats the copy-and-mirror output stage of both cells from their sensor nodes.
 
@@ -94,7 +94,7 @@ a PMOS diode on the reference side, and PMOS copies that inject 1 uA into each n
 against a fixed 1 uA sink, which gives +-1 uA of range. The sense gates are separate pins, tied
 to their nodes in the filter, so that the cmfb bench can break the loop there and inject a
 common-mode test signal. The grounded 0.4 pF per side sets the dominant pole whatever the
-output load, so the output loop holds 79.6 deg with no load and more with 1 pF at tt.
+output load, so the output loop holds 72 deg at tt and 69 deg at ff_hot, the worse of no load and 1 pF.
 
 Controller and switches
 -----------------------
@@ -115,8 +115,10 @@ The switches are lvt transmission gates, W = 1 um and L = 0.35 um, with their ow
 Overload
 --------
 
-The overload run (``make overload``, tt, schematic) holds inp at 0 V and then at VDD for
-100 us each with a 20 kHz tone running. Supply current peaks at 141 uA with inp at 0 V and
-113 uA at VDD, no CMFB latches, both common modes are back within 20 mV 2.9 us and 2.8 us after
-release, they end 3.8 mV from vcmo, and the tone's gain is within 0.37 % of unity afterwards.
-The run has not been made at the other corners.
+The overload run (``make overload``, tt, schematic, made before the last change to sqn's
+cascode-bias diode) holds inp at 0 V and then at VDD for 100 us each with a 20 kHz tone
+running. Supply current peaks at 124 uA with inp at 0 V and 92 uA at VDD, no CMFB latches, both
+common modes are back within 20 mV 3.6 us and 2.7 us after release, and they end 3.0 mV from
+vcmo. The tone's gain afterwards is 1.18 % from unity after either release. The bench compares
+with unity, not with the gain before the overload, so it does not yet show the 1 % recovery
+that the review asks for. The run has not been made at the other corners.
