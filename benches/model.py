@@ -57,12 +57,8 @@ def spiceinit(folder):
 
 
 def plain_deck(title, corner, files, body, control):
-    parts = [title, ".include %s" % corner.header, ".include %s" % corner.netlist]
-    for name in files:
-        parts.append("* from %s\n%s" % (name, (ROOT / name).read_text().replace("$ROOT", str(ROOT))))
-    parts += [".option reltol=1e-4", body, ".control", "set num_threads=1", "set wr_singlescale",
-              control.strip(), ".endc", ".end", ""]
-    return "\n".join(parts)
+    """A deck of the given project files without the tester, at the model's tighter reltol."""
+    return tester_run.deck(title, corner, ".option reltol=1e-4\n" + body, control, files)
 
 
 # Node admittances and operating point of the filter core
@@ -432,7 +428,7 @@ def main():
 
         fitted = fit(corner.folder)
         figures = model_figures(fitted)
-        fc_model = figures[0][1] * 1e3
+        fc_model = dict(figures)["fc_model_khz"] * 1e3
         frequency, gain = measure.read_columns(corner.folder / "model_filter.txt", 2)
         fc_transistor = testmode.cutoff(frequency, gain)
         figures = [("fc_error_pct", 100 * abs(fc_model - fc_transistor) / fc_transistor),

@@ -55,10 +55,10 @@ def corner_from_environment(environ=os.environ):
     return corner
 
 
-def top_level(root=ROOT):
-    """The filter above its cells, with $ROOT filled in as plain decks get it from sign-off."""
+def top_level(root=ROOT, files=TOP_LEVEL):
+    """The filter above its cells (or the given files), with $ROOT filled in as plain decks get it from sign-off."""
     parts = []
-    for name in TOP_LEVEL:
+    for name in files:
         text = (root / name).read_text()
         parts.append("* from %s\n%s" % (name, text.replace("$ROOT", str(root))))
     return "\n".join(parts)
@@ -87,12 +87,12 @@ rforcen tstn forcen 100
 """ % (entry.sclk.pwl(), entry.sdi.pwl(), entry.rst_n.pwl())
 
 
-def deck(title, corner, body, control):
+def deck(title, corner, body, control, files=TOP_LEVEL):
     return "\n".join([
         title,
         ".include %s" % corner.header,
         ".include %s" % corner.netlist,
-        top_level(),
+        top_level(files=files),
         body,
         ".control",
         "set num_threads=1",

@@ -108,7 +108,7 @@ class Biquad:
             return abs(self.response(frequency)) ** 2 / passband - HALF_POWER
 
         grid = np.geomspace(reference, high, points)
-        below = np.flatnonzero(np.abs(self.response(grid)) ** 2 / passband <= HALF_POWER)
+        below = np.flatnonzero(excess(grid) <= 0)
         if below.size == 0 or below[0] == 0:
             raise ValueError("the response does not fall 3 dB between %.4g and %.4g Hz" % (reference, high))
         lower, upper = grid[below[0] - 1], grid[below[0]]
