@@ -4,7 +4,8 @@ ac: passband gain over the input common mode, and the cutoff at mid-rail
 .include $ROOT/benches/fixture.sp
 
 vdd vdd 0 {vdd}
-xdut inp inn outp outn ib rst_n test_en tstp tstn n1p n1n n1p n1n outp outn vdd 0
+xdut inp inn outp outn ib rst_n test_en tstp tstn ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5
++ n1p n1n n1p n1n outp outn vdd 0
 + diverserailfilter_core
 
 * The controller stays in reset through this sweep, so test_en is held low here. Icarus in

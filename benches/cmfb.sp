@@ -4,7 +4,8 @@ cmfb: phase margin of both CMFB loops, broken at the sense gates with common-mod
 .include $ROOT/benches/fixture.sp
 
 vdd vdd 0 {vdd}
-xdut inp inn outp outn ib rst_n test_en tstp tstn n1p n1n cs1p cs1n cs2p cs2n vdd 0
+xdut inp inn outp outn ib rst_n test_en tstp tstn ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5
++ n1p n1n cs1p cs1n cs2p cs2n vdd 0
 + diverserailfilter_core
 
 * controller in reset: test_en low

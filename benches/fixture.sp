@@ -22,3 +22,11 @@ ctn tstn 0 2p
 rsclk sclk_src sclk 1k
 rsdi sdi_src sdi 1k
 rrst rst_src rst_n 1k
+
+* gm_in's P trim at code 32, the untrimmed design value
+vptrim0 ptrim0 0 0
+vptrim1 ptrim1 0 0
+vptrim2 ptrim2 0 0
+vptrim3 ptrim3 0 0
+vptrim4 ptrim4 0 0
+vptrim5 ptrim5 0 {vdd}

@@ -4,7 +4,8 @@ func: whole circuit with its controller out of reset in normal mode, 20 kHz and 
 .include $ROOT/benches/fixture.sp
 
 vdd vdd 0 {vdd}
-xdut inp inn outp outn ib sclk sdi rst_n tstp tstn vdd 0 diverserailfilter
+xdut inp inn outp outn ib sclk sdi rst_n tstp tstn ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 vdd 0
++ diverserailfilter
 
 * 100 mVpp differential at 20 kHz plus the same at 1 MHz, at mid-rail
 vip ip_mid 0 dc {vdd/2} sin({vdd/2} 0.025 20k)

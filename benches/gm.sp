@@ -3,7 +3,7 @@ gm: small-signal gm of gm_r2r over the input common mode, 10 mV steps from 0 V t
 .include $ROOT/benches/gm_fixture.sp
 
 vdd vdd 0 {vdd}
-xg inp inn outp outn vcm vref ib sn1 sn2 sp1 sp2 vdd 0 gm_r2r
+xg inp inn outp outn vcm vref ib ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 sn1 sn2 sp1 sp2 vdd 0 gm_r2r
 vcm vcm 0 0
 vip ip_src 0 dc 0 ac 0.5
 vin in_src 0 dc 0 ac 0.5 180

@@ -4,7 +4,8 @@ idd: supply current from a transient at input common mode 0 V, VDD/2 and VDD
 .include $ROOT/benches/fixture.sp
 
 vdd vdd 0 {vdd}
-xdut inp inn outp outn ib sclk sdi rst_n tstp tstn vdd 0 diverserailfilter
+xdut inp inn outp outn ib sclk sdi rst_n tstp tstn ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 vdd 0
++ diverserailfilter
 
 * one transient through the three common modes: the co-simulated controller can't be restarted
 vip ip_src 0 pwl(0 0 40u 0 40.1u {vdd/2} 80u {vdd/2} 80.1u {vdd})

@@ -3,7 +3,7 @@ loops: 50 mV differential input step into a low-impedance load, gm_r2r alone
 .include $ROOT/benches/gm_fixture.sp
 
 vdd vdd 0 {vdd}
-xg inp inn outp outn vcm vref ib sn1 sn2 sp1 sp2 vdd 0 gm_r2r
+xg inp inn outp outn vcm vref ib ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 sn1 sn2 sp1 sp2 vdd 0 gm_r2r
 vcm vcm 0 0.3
 vip ip_src 0 pwl(0 0.3 1u 0.3 1.01u 0.325)
 vin in_src 0 pwl(0 0.3 1u 0.3 1.01u 0.275)

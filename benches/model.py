@@ -73,7 +73,8 @@ def nodes_deck(corner, found):
         driven = [node.format(name) for node in driven]
         shorted = [node.format(name) for node in shorted]
         cores.append("""
-x{0} in{0} in{0} outp{0} outn{0} ib{0} low{0} low{0} tst{0} tst{0} n1p{0} n1n{0} n1p{0} n1n{0}
+x{0} in{0} in{0} outp{0} outn{0} ib{0} low{0} low{0} tst{0} tst{0} low{0} low{0} low{0} low{0} low{0} vdd
++ n1p{0} n1n{0} n1p{0} n1n{0}
 + outp{0} outn{0} vdd 0 diverserailfilter_core
 iib{0} 0 ib{0} 1u
 vin{0} in{0} 0 {{vdd/2}}
@@ -136,7 +137,8 @@ vop_{0} op_{0} 0 {5:.6g}
 von_{0} on_{0} 0 {5:.6g}
 hop_{0} sop_{0} 0 vop_{0} 1
 hon_{0} son_{0} 0 von_{0} 1
-x{0} inp_{0} inn_{0} op_{0} on_{0} {2} {3} ib_{0} sn1_{0} sn2_{0} sp1_{0} sp2_{0} vdd 0 gm_r2r
+x{0} inp_{0} inn_{0} op_{0} on_{0} {2} {3} ib_{0} 0 0 0 0 0 vdd
++ sn1_{0} sn2_{0} sp1_{0} sp2_{0} vdd 0 gm_r2r
 """.format(name, inputs_at, vcm, vref, ib, outputs_at, drive)
 
 

@@ -4,7 +4,8 @@ noise: input-referred noise from 100 Hz to 1 MHz at mid-rail, one floating diffe
 .include $ROOT/benches/fixture.sp
 
 vdd vdd 0 {vdd}
-xdut inp inn outp outn ib sclk sdi rst_n tstp tstn vdd 0 diverserailfilter
+xdut inp inn outp outn ib sclk sdi rst_n tstp tstn ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 vdd 0
++ diverserailfilter
 
 vcm in_src 0 {vdd/2}
 vsig ip_src in_src dc 0 ac 1

@@ -4,7 +4,8 @@ overload: inp held at each rail for 100 us, then released, with a 100 mVpp 20 kH
 .include $ROOT/benches/fixture.sp
 
 vdd vdd 0 {vdd}
-xdut inp inn outp outn ib sclk sdi rst_n tstp tstn vdd 0 diverserailfilter
+xdut inp inn outp outn ib sclk sdi rst_n tstp tstn ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 vdd 0
++ diverserailfilter
 
 * inp at 0 V from 20 us to 120 us and at VDD from 260 us to 360 us
 vip ip_base 0 pwl(0 {vdd/2} 20u {vdd/2} 21u 0 120u 0 121u {vdd/2} 260u {vdd/2} 261u {vdd} 360u {vdd} 361u {vdd/2})

@@ -5,7 +5,7 @@ review: cell-level runs for the design review's findings R2, R4, R5, R6, R17 and
 vdd vdd 0 {vdd}
 xn inp inn outp outn bias_n sn1 sn2 vdd 0 sqn
 xp inp inn outp outn bias_p sp1 sp2 vdd 0 sqp
-xbias vcm vref_sweep ib bias_n_gen bias_p_gen vdd 0 cmbias
+xbias vcm vref_sweep ib ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 bias_n_gen bias_p_gen vdd 0 cmbias
 vmeas_n bias_n bias_n_gen 0
 vmeas_p bias_p_gen bias_p 0
 vrs vref_sweep 0 0.75

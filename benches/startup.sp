@@ -4,7 +4,8 @@ startup: supply ramped from 0 V in 10 us, bias present, controller in reset
 .include $ROOT/benches/fixture.sp
 
 vdd vdd 0 pwl(0 0 10u {vdd})
-xdut inp inn outp outn ib sclk sdi rst_n tstp tstn vdd 0 diverserailfilter
+xdut inp inn outp outn ib sclk sdi rst_n tstp tstn ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 vdd 0
++ diverserailfilter
 
 * the inputs follow the supply to mid-rail; a 100 mVpp, 20 kHz tone checks the gain afterwards
 vip ip_base 0 pwl(0 0 10u {vdd/2})

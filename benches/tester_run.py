@@ -72,7 +72,8 @@ def tester(entry):
     """
     return """
 vdd vdd 0 {vdd}
-xdut inp inn outp outn ib sclk sdi rst_n tstp tstn vdd 0 diverserailfilter
+xdut inp inn outp outn ib sclk sdi rst_n tstp tstn ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 vdd 0
++ diverserailfilter
 
 * controller pins
 vsclk sclk_src 0 %s

@@ -4,7 +4,8 @@ thd: 400 mVpp differential at 20 kHz, input common mode at 0.3 V and VDD - 0.3 V
 .include $ROOT/benches/fixture.sp
 
 vdd vdd 0 {vdd}
-xdut inp inn outp outn ib sclk sdi rst_n tstp tstn vdd 0 diverserailfilter
+xdut inp inn outp outn ib sclk sdi rst_n tstp tstn ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 vdd 0
++ diverserailfilter
 
 * 0.3 V for the first 150 us, then VDD - 0.3 V: one transient, because the co-simulated
 * controller can't be restarted within a run

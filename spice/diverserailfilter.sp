@@ -3,7 +3,7 @@
 * Filter core, all of the analog circuit. The CMFB sense gates are brought out (cs1p cs1n,
 * cs2p cs2n) so that the CMFB bench can break each loop there, and test_en comes in from the
 * controller; the top level below ties the sense gates to their nodes and adds the controller.
-.subckt diverserailfilter_core inp inn outp outn ib rst_n test_en tstp tstn
+.subckt diverserailfilter_core inp inn outp outn ib rst_n test_en tstp tstn ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5
 + n1p n1n cs1p cs1n cs2p cs2n vdd vss
 
 * bias mirrors: ib sinks 1 uA into the chip
@@ -52,10 +52,12 @@ xrsn4 sn3 sn4 vss sky130_fd_pr__res_high_po_0p35 L=200 mult=1 m=1
 xrsn5 sn4 sn5 vss sky130_fd_pr__res_high_po_0p35 L=200 mult=1 m=1
 xrsn6 sn5 vcm_in vss sky130_fd_pr__res_high_po_0p35 L=200 mult=1 m=1
 
-* transconductors
-xgin inp inn o1p o1n vcm_in vref_in ib_in in_sn1 in_sn2 in_sp1 in_sp2 vdd vss gm_r2r
-xgfw n1p n1n outp outn vhalf vref_int ib_fw fw_sn1 fw_sn2 fw_sp1 fw_sp2 vdd vss gm_r2r
-xgfb outn outp n1p n1n vhalf vref_int ib_fb fb_sn1 fb_sn2 fb_sp1 fb_sp2 vdd vss gm_r2r
+* transconductors: only gm_in is trimmed, the integrators sit at code 32
+xgin inp inn o1p o1n vcm_in vref_in ib_in ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 in_sn1 in_sn2 in_sp1 in_sp2 vdd vss gm_r2r
+xgfw n1p n1n outp outn vhalf vref_int ib_fw vss vss vss vss vss vdd fw_sn1 fw_sn2 fw_sp1 fw_sp2 vdd vss
++ gm_r2r
+xgfb outn outp n1p n1n vhalf vref_int ib_fb vss vss vss vss vss vdd fb_sn1 fb_sn2 fb_sp1 fb_sp2 vdd vss
++ gm_r2r
 * damping: gm_fw's second output pair, crossed into node 1
 xdamp fw_sn1 fw_sn2 fw_sp1 fw_sp2 n1n n1p vdd vss outcopy
 
@@ -92,8 +94,8 @@ cw7 vcm_in vss 5f
 cw8 vref_in vss 5f
 .ends diverserailfilter_core
 
-.subckt diverserailfilter inp inn outp outn ib sclk sdi rst_n tstp tstn vdd vss
-xcore inp inn outp outn ib rst_n test_en tstp tstn n1p n1n n1p n1n outp outn vdd vss
+.subckt diverserailfilter inp inn outp outn ib sclk sdi rst_n tstp tstn ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 vdd vss
+xcore inp inn outp outn ib rst_n test_en tstp tstn ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 n1p n1n n1p n1n outp outn vdd vss
 + diverserailfilter_core
 
 * test controller, co-simulated in Icarus: pins sensed at VDD/2, test_en driven at the corner's VDD
