@@ -6,11 +6,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(patsubst xschem/%.sch,build/cells/%.spice,$(wildcard xschem/*.sch))
 TYPICAL_BENCHES := func ac idd
 
-.PHONY: all build cells logic table test pytest signoff review overload model-sweeps clean
+.PHONY: all build cells logic searches table test pytest signoff review overload model-sweeps clean
 
 all: build table
 
-build: cells logic
+build: cells logic searches
 
 cells: $(CELLS)
 
@@ -19,15 +19,42 @@ build/cells/%.spice: xschem/%.sch scripts/netlist_cell.sh scripts/wireload.py
 
 logic: build/logic/test_ctrl.vvp
 
+# the P trim search of the tester, as ngspice commands for the benches that need the code
+searches: build/benches/trim_filter.inc build/benches/trim_cell.inc build/benches/trim_cell_recheck.inc
+
+build/benches/trim_filter.inc: tester/trim.py tester/fit.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m tester.trim --pads vforcep vforcen --pad-nodes forcep forcen --mode vtest > $@.tmp
+	mv $@.tmp $@
+
+build/benches/trim_cell.inc: tester/trim.py tester/fit.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m tester.trim --pads vop von --pad-nodes outp outn > $@.tmp
+	mv $@.tmp $@
+
+build/benches/trim_cell_recheck.inc: tester/trim.py tester/fit.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m tester.trim --pads vop von --pad-nodes outp outn --recheck > $@.tmp
+	mv $@.tmp $@
+
 build/logic/test_ctrl.vvp: rtl/test_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-# the filter at typical, with its table
+# The filter at typical, one process a bench, with its rows at the end. A missed row is printed
+# as missed; a bench that gives no row at all stops the table.
 table: build
-	for bench in $(TYPICAL_BENCHES); do \
-	    signoff sim signoff/diverserailfilter.toml $$bench --corner tt || exit 1; \
-	done
+	@mkdir -p build/table
+	@for bench in $(TYPICAL_BENCHES); do \
+	    signoff sim signoff/diverserailfilter.toml $$bench --corner tt --samples 0 \
+	        > build/table/$$bench.log 2>&1 & \
+	done; wait
+	@status=0; for bench in $(TYPICAL_BENCHES); do \
+	    if ! grep -q "^row " build/table/$$bench.log || grep -q "^row .*not measured" build/table/$$bench.log; then \
+	        echo "bench $$bench gave no figure:"; tail -5 build/table/$$bench.log; status=1; \
+	    fi; \
+	done; \
+	grep -h "^row " $(patsubst %,build/table/%.log,$(TYPICAL_BENCHES)); exit $$status
 
 test: build pytest signoff
 

@@ -1,25 +1,28 @@
-gm: small-signal gm of gm_r2r over the input common mode, 10 mV steps from 0 V to VDD
+gm: small-signal gm of gm_r2r over the input common mode after the P trim search, 10 mV steps
 .include $ROOT/spice/gm_r2r.sp
 .include $ROOT/benches/gm_fixture.sp
 
 vdd vdd 0 {vdd}
-xg inp inn outp outn vcm vref ib ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 sn1 sn2 sp1 sp2 vdd 0 gm_r2r
-vcm vcm 0 0
-vip ip_src 0 dc 0 ac 0.5
-vin in_src 0 dc 0 ac 0.5 180
+xg inp inn outp outn cm_src vref ib ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 sn1 sn2 sp1 sp2 vdd 0
++ gm_r2r
+
+* differential drive about a common mode, inn following vdiff inverted
+vcmin cm_src 0 {vdd/2}
+vdiff ip_src cm_src dc 0 ac 0.5
+ediff in_src cm_src ip_src cm_src -1
+btemp trim_temp 0 v=temper
+
+.include $ROOT/build/benches/trim_cell.inc
 
 .control
-set num_threads=1
 save vdd vop#branch von#branch
 setplot const
-let supply = 0
+let supply = trim_corner_supply
 let step = 0.01
-op
-setplot const
-let supply = op1.v(vdd)
 let count = floor(supply / step)
-echo "gmmid $&supply"
 let index = 0
+let common = 0
+echo "gmmid $&supply"
 while index <= count + 2
   setplot const
   if index <= count
@@ -31,15 +34,14 @@ while index <= count + 2
   if index = count + 2
     let common = supply
   end
-  alter vcm dc = $&common
-  alter vip dc = $&common
-  alter vin dc = $&common
+  alter vcmin dc = $&common
   ac lin 1 1k 1k
   let gm_us = real(i(vop) - i(von)) / 2 * 1e6
   echo "gmpoint $&const.common $&gm_us"
-  setplot const
-  destroy all
+  destroy $curplot
   let index = index + 1
 end
 .endc
+
+.include $ROOT/build/benches/trim_cell_recheck.inc
 .end

@@ -97,6 +97,20 @@ def worst_gain_deviation_db(gains, reference):
     return float(np.max(np.abs(20 * np.log10(gains / reference))))
 
 
+def largest_gap(points, start, stop):
+    """Largest spacing of the sample points over [start, stop], counting both ends."""
+    points = np.sort(_finite(points, "points"))
+    if not stop > start:
+        raise MeasureError("the range %.4g to %.4g is empty" % (start, stop))
+    tolerance = 1e-9 * max(1.0, abs(stop))
+    if points[0] > start + tolerance or points[-1] < stop - tolerance:
+        raise MeasureError("the points from %.4g to %.4g do not reach %.4g to %.4g"
+                           % (points[0], points[-1], start, stop))
+    inside = points[(points > start) & (points < stop)]
+    edges = np.concatenate(([start], inside, [stop]))
+    return float(np.max(np.diff(edges)))
+
+
 def settle_time(time, value, final, band):
     """Time after which `value` stays within `band` of `final`; the run's end if it never settles."""
     time = _finite(time, "time")

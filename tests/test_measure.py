@@ -1,8 +1,10 @@
 import math
+import os
 
 import numpy as np
 import pytest
 
+import ac_post
 import measure
 
 CASES = __import__("os").path.join(__import__("os").path.dirname(__file__), "cases")
@@ -155,3 +157,39 @@ def test_chord_over_slope():
     assert measure.chord_over_slope(inputs, -2 * (inputs + inputs ** 3), 0.05) == pytest.approx(1.0025, abs=1e-4)
     with pytest.raises(measure.MeasureError):
         measure.chord_over_slope(inputs, inputs, 0.2)
+
+
+def test_largest_gap_counts_the_ends():
+    points = [0.0, 0.025, 0.05, 0.09, 0.1]
+    assert measure.largest_gap(points, 0.0, 0.1) == pytest.approx(0.04)
+    assert measure.largest_gap(points[::-1], 0.0, 0.1) == pytest.approx(0.04)
+    assert measure.largest_gap(points, 0.02, 0.06) == pytest.approx(0.025)
+
+
+def test_largest_gap_fails_short_or_garbled_sweeps():
+    with pytest.raises(measure.MeasureError):
+        measure.largest_gap([0.01, 0.05, 0.1], 0.0, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_gap([0.0, 0.05], 0.0, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_gap([0.0, float("nan"), 0.1], 0.0, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_gap([], 0.0, 0.1)
+
+
+# the ac bench's sweep
+def ac_log(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def test_ac_flatness_sees_the_notch_between_grid_points():
+    deviation, vref = ac_post.flatness(ac_log("ac_log_good.txt"))
+    assert vref == pytest.approx(0.74)
+    assert deviation == pytest.approx(-20 * math.log10(0.95), rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["ac_log_short_fine.txt", "ac_log_garbled.txt", "ac_log_no_reference.txt"])
+def test_ac_flatness_fails_a_short_or_garbled_sweep(name):
+    with pytest.raises(measure.MeasureError):
+        ac_post.flatness(ac_log(name))
