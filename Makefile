@@ -4,18 +4,33 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(patsubst xschem/%.sch,build/cells/%.spice,$(wildcard xschem/*.sch))
+DRAWN_CELLS := sqn sqp cmbias
+LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN_CELLS))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TYPICAL_BENCHES := func ac idd
 
-.PHONY: all build cells logic table test pytest signoff review overload model-sweeps clean
+.PHONY: all build cells layout layout-png logic table test pytest signoff review overload model-sweeps clean
 
 all: build table
 
-build: cells logic
+build: cells logic layout
 
 cells: $(CELLS)
 
 build/cells/%.spice: xschem/%.sch scripts/netlist_cell.sh scripts/wireload.py
-	scripts/netlist_cell.sh $< $@
+	scripts/netlist_cell.sh $(if $(filter $*,$(DRAWN_CELLS)),--drawn) $< $@
+
+# the drawn core, written by one Magic run
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+	for gds in $(LAYOUTS); do test -s $$gds || { echo "no $$gds"; exit 1; }; done
+
+layout-png: $(LAYOUTS) scripts/layout_png.py
+	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py $(LAYOUTS) doc/core_layout.png
 
 logic: build/logic/test_ctrl.vvp
 

@@ -1,7 +1,12 @@
 #!/usr/bin/env bash
-# Netlist one xschem cell as a simulation subcircuit with estimated wire loads.
-# usage: scripts/netlist_cell.sh xschem/CELL.sch build/cells/CELL.spice
+# Netlist one xschem cell as a simulation subcircuit, with estimated wire loads unless it is drawn.
+# usage: scripts/netlist_cell.sh [--drawn] xschem/CELL.sch build/cells/CELL.spice
 set -euo pipefail
+drawn=""
+if [ "${1:-}" = "--drawn" ]; then
+    drawn="--drawn"
+    shift
+fi
 sch=$1
 out=$2
 cell=$(basename "$sch" .sch)
@@ -17,5 +22,6 @@ xschem -n -s -q -x --rcfile "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc" \
 test -s "$work/$cell.raw.spice" || { echo "xschem wrote no netlist for $sch" >&2; exit 1; }
 
 mkdir -p "$(dirname "$out")"
-python3 "$(dirname "$0")/wireload.py" "$work/$cell.raw.spice" > "$out.tmp"
+# a drawn cell gets its wiring from the extracted layout, and LVS refuses ideal capacitors
+python3 "$(dirname "$0")/wireload.py" $drawn "$work/$cell.raw.spice" > "$out.tmp"
 mv "$out.tmp" "$out"

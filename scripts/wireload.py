@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Turn an xschem top-level netlist into a subcircuit with estimated wire loads."""
+"""Turn an xschem top-level netlist into a subcircuit, with estimated wire loads unless the cell is drawn."""
 import re
 import sys
 
@@ -57,18 +57,30 @@ def wire_loads(ports, devices):
     return loads
 
 
-def main(path):
-    with open(path) as handle:
-        name, ports, devices = parse(handle.read())
-    print("* %s: xschem netlist with estimated wire loads (written by scripts/wireload.py)" % name)
-    print(".subckt %s %s" % (name, " ".join(ports)))
-    for line in devices:
-        print(line)
-    print("* estimated wire loads")
-    for line in wire_loads(ports, devices):
-        print(line)
-    print(".ends %s" % name)
+def subcircuit(text, loads=True):
+    """The cell as a subcircuit, with estimated wire loads unless it is drawn."""
+    name, ports, devices = parse(text)
+    if loads:
+        lines = ["* %s: xschem netlist with estimated wire loads (written by scripts/wireload.py)" % name]
+    else:
+        lines = ["* %s: xschem netlist of a drawn cell, without wire loads (written by scripts/wireload.py)" % name]
+    lines.append(".subckt %s %s" % (name, " ".join(ports)))
+    lines.extend(devices)
+    if loads:
+        lines.append("* estimated wire loads")
+        lines.extend(wire_loads(ports, devices))
+    lines.append(".ends %s" % name)
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments):
+    loads = "--drawn" not in arguments
+    paths = [word for word in arguments if word != "--drawn"]
+    if len(paths) != 1:
+        raise SystemExit("usage: wireload.py [--drawn] NETLIST")
+    with open(paths[0]) as handle:
+        sys.stdout.write(subcircuit(handle.read(), loads))
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(sys.argv[1:])

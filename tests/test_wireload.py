@@ -29,3 +29,11 @@ def test_garbled_netlists_fail():
         wireload.parse("**.subckt cell a vss\n**.ends\n")
     with pytest.raises(ValueError):
         wireload.wire_loads(["a"], ["XM1 a a a a sky130_fd_pr__nfet_01v8 L=1"])
+
+
+def test_drawn_cell_has_no_loads():
+    drawn = wireload.subcircuit(NETLIST, loads=False)
+    assert ".subckt cell a b vdd vss" in drawn and "XM2 b a vdd vdd" in drawn
+    assert "Cwire" not in drawn
+    schematic = wireload.subcircuit(NETLIST)
+    assert schematic.count("Cwire") == 2

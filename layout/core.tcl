@@ -1,0 +1,590 @@
+# Drawn core of gm_r2r: sqn, sqp and cmbias from the kit's device generators, in rows
+
+# Device table
+#   cell name model W L parts drain gate source body
+# A device of several parts is drawn as that many parallel devices of W/parts, which the
+# floorplan names NAME.1, NAME.2 and so on.
+set devices {
+    sqn XM1    nfet_lvt 1.08  8   2  d1 inp s1 s1
+    sqn XM2    nfet_lvt 1.08  8   2  d2 inn s2 s2
+    sqn XM3    nfet_lvt 1.08  8   2  d3 inn s1 s1
+    sqn XM4    nfet_lvt 1.08  8   2  d4 inp s2 s2
+    sqn XM5    pfet_lvt 4.73  8   1  d3 bias_n vdd vdd
+    sqn XM6    pfet_lvt 4.73  8   1  d4 bias_n vdd vdd
+    sqn XM7    pfet_lvt 0.55  1   1  g9 vcp d3 d3
+    sqn XM8    pfet_lvt 0.55  1   1  g10 vcp d4 d4
+    sqn XM9    nfet_lvt 4     2   1  s1 g9 vss vss
+    sqn XM10   nfet_lvt 4     2   1  s2 g10 vss vss
+    sqn XM11   nfet     1     16  1  g9 nb vss vss
+    sqn XM12   nfet     1     16  1  g10 nb vss vss
+    sqn XMK1   pfet_lvt 4     4   1  vdd g9 vdd vdd
+    sqn XMK2   pfet_lvt 4     4   1  vdd g10 vdd vdd
+    sqn XMB    pfet_lvt 4     8   1  bias_n bias_n vdd vdd
+    sqn XMBN   pfet_lvt 0.5   8   1  nb bias_n vdd vdd
+    sqn XMNB   nfet     1     16  1  nb nb vss vss
+    sqn XMNC   nfet     1.39  16  1  vcp nb vss vss
+    sqn XMC    pfet_lvt 0.42  10  1  vcp vcp vdd vdd
+    sqn XMK3   pfet_lvt 4     4   1  vdd vcp vdd vdd
+    sqn XMBC   pfet_lvt 1     8   1  vcn bias_n vdd vdd
+    sqn XMCN   nfet     0.42  10  1  vcn vcn mcn_mid vss
+    sqn XMCN2  nfet     0.42  10  1  mcn_mid vcn vss vss
+    sqn XMS1   pfet_lvt 4     2   1  d1 sn1 vdd vdd
+    sqn XMS2   pfet_lvt 4     2   1  d2 sn2 vdd vdd
+    sqn XMF1   pfet_lvt 0.7   1   1  sn1 vcp d1 d1
+    sqn XMF2   pfet_lvt 0.7   1   1  sn2 vcp d2 d2
+    sqn XM13   nfet     1     16  1  sn1 nb vss vss
+    sqn XM14   nfet     1     16  1  sn2 nb vss vss
+    sqn XMP1   pfet_lvt 4     2   1  cp1 sn1 vdd vdd
+    sqn XMPC1  pfet_lvt 6     1   1  outp vcp cp1 cp1
+    sqn XMQ1   pfet_lvt 4     2   1  cq1 sn1 vdd vdd
+    sqn XMQC1  pfet_lvt 6     1   1  nm1 vcp cq1 cq1
+    sqn XMDC1  nfet_lvt 2     1   1  nm1 vcn x1 vss
+    sqn XMD1   nfet     1     8   1  x1 nm1 vss vss
+    sqn XMN1   nfet     1     8   1  y1 nm1 vss vss
+    sqn XMNC1  nfet_lvt 2     1   1  outn vcn y1 vss
+    sqn XMP2   pfet_lvt 4     2   1  cp2 sn2 vdd vdd
+    sqn XMPC2  pfet_lvt 6     1   1  outn vcp cp2 cp2
+    sqn XMQ2   pfet_lvt 4     2   1  cq2 sn2 vdd vdd
+    sqn XMQC2  pfet_lvt 6     1   1  nm2 vcp cq2 cq2
+    sqn XMDC2  nfet_lvt 2     1   1  nm2 vcn x2 vss
+    sqn XMD2   nfet     1     8   1  x2 nm2 vss vss
+    sqn XMN2   nfet     1     8   1  y2 nm2 vss vss
+    sqn XMNC2  nfet_lvt 2     1   1  outp vcn y2 vss
+    sqn XMSD   pfet     0.42  8   1  k nb vcp vdd
+    sqn XMSW   nfet     1     16  1  k nb vss vss
+    sqn XMKL1  nfet     0.42  0.5 1  g9 k vss vss
+    sqn XMKL2  nfet     0.42  0.5 1  g10 k vss vss
+
+    sqp XM1    pfet_lvt 1.05  4.5 2  d1 inp s1 s1
+    sqp XM2    pfet_lvt 1.05  4.5 2  d2 inn s2 s2
+    sqp XM3    pfet_lvt 1.05  4.5 2  d3 inn s1 s1
+    sqp XM4    pfet_lvt 1.05  4.5 2  d4 inp s2 s2
+    sqp XM5    nfet     4.8   8   1  d3 bias_p vss vss
+    sqp XM6    nfet     4.8   8   1  d4 bias_p vss vss
+    sqp XM7    nfet_lvt 2     1   1  g9 vcn d3 vss
+    sqp XM8    nfet_lvt 2     1   1  g10 vcn d4 vss
+    sqp XM9    pfet_lvt 8     2   1  s1 g9 vdd vdd
+    sqp XM10   pfet_lvt 8     2   1  s2 g10 vdd vdd
+    sqp XM11   pfet_lvt 4     4   1  g9 pb vdd vdd
+    sqp XM12   pfet_lvt 4     4   1  g10 pb vdd vdd
+    sqp XMK1   nfet_lvt 4     4   1  vss g9 vss vss
+    sqp XMK2   nfet_lvt 4     4   1  vss g10 vss vss
+    sqp XMB    nfet     4     8   1  bias_p bias_p vss vss
+    sqp XMBP   nfet     1     8   1  pb bias_p vss vss
+    sqp XMPB   pfet_lvt 4     4   1  pb pb vdd vdd
+    sqp XMPC   pfet_lvt 2     4   1  vcn pb vdd vdd
+    sqp XMC    nfet     0.42  16  1  vcn vcn vss vss
+    sqp XMK3   nfet_lvt 4     4   1  vss vcn vss vss
+    sqp XMBC   nfet     0.5   8   1  vcp bias_p vss vss
+    sqp XMCP   pfet_lvt 0.42  12  1  vcp vcp vdd vdd
+    sqp XMS1   nfet     2     2   1  d1 sp1 vss vss
+    sqp XMS2   nfet     2     2   1  d2 sp2 vss vss
+    sqp XMF1   nfet_lvt 2     1   1  sp1 vcn d1 vss
+    sqp XMF2   nfet_lvt 2     1   1  sp2 vcn d2 vss
+    sqp XM13   pfet_lvt 4     4   1  sp1 pb vdd vdd
+    sqp XM14   pfet_lvt 4     4   1  sp2 pb vdd vdd
+    sqp XMP1   nfet     2     2   1  cp1 sp1 vss vss
+    sqp XMPC1  nfet_lvt 10    1   1  outp vcn cp1 vss
+    sqp XMQ1   nfet     2     2   1  cq1 sp1 vss vss
+    sqp XMQC1  nfet_lvt 10    1   1  pm1 vcn cq1 vss
+    sqp XMDC1  pfet_lvt 4     1   1  pm1 vcp x1 vdd
+    sqp XMD1   pfet_lvt 4     2   1  x1 pm1 vdd vdd
+    sqp XMN1   pfet_lvt 4     2   1  y1 pm1 vdd vdd
+    sqp XMNC1  pfet_lvt 4     1   1  outn vcp y1 vdd
+    sqp XMP2   nfet     2     2   1  cp2 sp2 vss vss
+    sqp XMPC2  nfet_lvt 10    1   1  outn vcn cp2 vss
+    sqp XMQ2   nfet     2     2   1  cq2 sp2 vss vss
+    sqp XMQC2  nfet_lvt 10    1   1  pm2 vcn cq2 vss
+    sqp XMDC2  pfet_lvt 4     1   1  pm2 vcp x2 vdd
+    sqp XMD2   pfet_lvt 4     2   1  x2 pm2 vdd vdd
+    sqp XMN2   pfet_lvt 4     2   1  y2 pm2 vdd vdd
+    sqp XMNC2  pfet_lvt 4     1   1  outp vcp y2 vdd
+    sqp XMSD1  nfet     0.42  1   1  k1 d3 vss vss
+    sqp XMSD2  nfet     0.42  1   1  k2 d4 vss vss
+    sqp XMSU1  pfet_lvt 0.42  4   1  k1 pb vdd vdd
+    sqp XMSU2  pfet_lvt 0.42  4   1  k2 pb vdd vdd
+    sqp XMKL1  pfet     0.42  0.5 1  g9 k1 vdd vdd
+    sqp XMKL2  pfet     0.42  0.5 1  g10 k2 vdd vdd
+
+    cmbias XMIB   nfet_lvt 20    16   10 ib ib vss vss
+    cmbias XMNB_1 nfet_lvt 2     16   1  pbias ib mnb_1_1_1 vss
+    cmbias XMNB_2 nfet_lvt 2     16   1  mnb_1_1_1 ib mnb_1_1_2 vss
+    cmbias XMNB_3 nfet_lvt 2     16   1  mnb_1_1_2 ib vss vss
+    cmbias XMNB_4 nfet_lvt 2     16   1  pbias ib mnb_1_2_1 vss
+    cmbias XMNB_5 nfet_lvt 2     16   1  mnb_1_2_1 ib mnb_1_2_2 vss
+    cmbias XMNB_6 nfet_lvt 2     16   1  mnb_1_2_2 ib vss vss
+    cmbias XMNB_7 nfet_lvt 2     16   1  pbias ib mnb_1_3_1 vss
+    cmbias XMNB_8 nfet_lvt 2     16   1  mnb_1_3_1 ib mnb_1_3_2 vss
+    cmbias XMNB_9 nfet_lvt 2     16   1  mnb_1_3_2 ib vss vss
+    cmbias XMPB_1 pfet_lvt 1.78  16   1  pbias pbias mpb_1_1_1 vdd
+    cmbias XMPB_2 pfet_lvt 1.78  16   1  mpb_1_1_1 pbias mpb_1_1_2 vdd
+    cmbias XMPB_3 pfet_lvt 1.78  16   1  mpb_1_1_2 pbias vdd vdd
+    cmbias XMPB_4 pfet_lvt 1.78  16   1  pbias pbias mpb_1_2_1 vdd
+    cmbias XMPB_5 pfet_lvt 1.78  16   1  mpb_1_2_1 pbias mpb_1_2_2 vdd
+    cmbias XMPB_6 pfet_lvt 1.78  16   1  mpb_1_2_2 pbias vdd vdd
+    cmbias XMPB_7 pfet_lvt 1.78  16   1  pbias pbias mpb_1_3_1 vdd
+    cmbias XMPB_8 pfet_lvt 1.78  16   1  mpb_1_3_1 pbias mpb_1_3_2 vdd
+    cmbias XMPB_9 pfet_lvt 1.78  16   1  mpb_1_3_2 pbias vdd vdd
+    cmbias XM5N   pfet_lvt 2.69  16   1  d3n pbias vdd vdd
+    cmbias XM3N   nfet_lvt 1.03  8    1  d3n vref sn vss
+    cmbias XM1N   nfet_lvt 1.03  8    1  xn vcm sn vss
+    cmbias XM9N   nfet     0.5   2    1  sn d3n vss vss
+    cmbias XMCN   pfet_lvt 5     5    1  vdd d3n vdd vdd
+    cmbias XM13N  pfet_lvt 4     16   2  xn xn yn vdd
+    cmbias XM14N  pfet_lvt 15.56 16   8  yn pbias vdd vdd
+    cmbias XM15N  pfet_lvt 4     16   2  zn xn yn vdd
+    cmbias XM16N  pfet_lvt 2     16   1  m xn yn vdd
+    cmbias XMCSP  nfet_lvt 4     16   2  d3p ib vss vss
+    cmbias XM3P   pfet_lvt 2.92  4    2  d3p vref sp sp
+    cmbias XM1P   pfet_lvt 2.92  4    2  xp vcm sp sp
+    cmbias XM7P   nfet_lvt 0.5   2    1  g9p vref d3p vss
+    cmbias XM8P   pfet_lvt 1.355 16   1  g9p pbias vdd vdd
+    cmbias XM9P   pfet     1     2    1  sp g9p vdd vdd
+    cmbias XMCP   nfet_lvt 6     6    1  vss g9p vss vss
+    cmbias XM13P  nfet_lvt 4     16   2  xp xp yp vss
+    cmbias XM14P  nfet_lvt 16.16 16   8  yp ib vss vss
+    cmbias XM15P  nfet_lvt 4     16   2  zp xp yp vss
+    cmbias XM16P  nfet_lvt 2     16   1  m2 xp yp vss
+    cmbias XM17   nfet     1     4    1  m m m2 vss
+    cmbias XM18   nfet     0.59  4    1  zp m m2 vss
+    cmbias XM19   nfet     0.42  5.08 1  lp m m2 vss
+    cmbias XMLP   pfet_lvt 1     4    1  lp lp vdd vdd
+    cmbias XMLN   pfet_lvt 1     4    1  zn lp vdd vdd
+    cmbias XMDZN  nfet_lvt 0.74  20   1  zn ib vss vss
+    cmbias XMDN   nfet_lvt 8     20   8  zn zn vss vss
+    cmbias XMON   nfet_lvt 14    20   14 bias_n zn vss vss
+    cmbias XMDZP  pfet_lvt 0.73  18.7 1  zp pbias vdd vdd
+    cmbias XMDP   pfet_lvt 1.5   20   3  zp zp vdd vdd
+    cmbias XMOP   pfet_lvt 6.5   20   13 bias_p zp vdd vdd
+}
+
+# Ports, in the schematic's order
+set ports {
+    sqn {inp inn outp outn bias_n sn1 sn2 vdd vss}
+    sqp {inp inn outp outn bias_p sp1 sp2 vdd vss}
+    cmbias {vcm vref ib ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 bias_n bias_p vdd vss}
+}
+
+# Floorplan: rows from top to bottom, each a list of wells, each well a list of devices
+# from left to right. Devices in one well share their guard rings and their well. An nfet
+# whose body is not vss puts its row in a deep n-well, one isolated p-well for each well of
+# the row. A dummy takes the size of the nearest device to its right (or left) and ties every
+# terminal to its well's body, or to vss or vdd in a well of its own.
+set floorplan {
+    sqn {
+        {{XMK1 XMP1 XMQ1 XMQ2 XMP2 XMK2 XMK3} {XMPC1} {XMQC1} {XMQC2} {XMPC2} {XMSD}}
+        {{XMC XMB XMS1 XM5 XM6 XMS2 XMBN XMBC} {XMF1} {XM7} {XM8} {XMF2}}
+        {{dummy} {XM1.1 XM3.1} {XM4.1 XM2.1} {XM2.2 XM4.2} {XM3.2 XM1.2} {dummy}}
+        {{XMKL1 XM9 XMDC1 XMD1 XMN1 XMNC1 XMNC2 XMN2 XMD2 XMDC2 XM10 XMKL2}}
+        {{XM13 XM11 XMNB XM12 XM14}}
+        {{XMNC XMSW XMCN XMCN2}}
+    }
+    sqp {
+        {{XMCP XM11 XMPB XMPC XM12} {XMKL1 XMKL2}}
+        {{XMSU1 XM9 XMD1 XMN1 XMDC1 XMNC1 XMNC2 XMDC2 XMN2 XMD2 XM10 XMSU2} {XM13 XM14}}
+        {{dummy} {XM1.1 XM3.1} {XM4.1 XM2.1} {XM2.2 XM4.2} {XM3.2 XM1.2} {dummy}}
+        {{XMSD1 XMP1 XMQ1 XMS1 XMF1 XM7 XM5 XM6 XM8 XMF2 XMS2 XMQ2 XMP2 XMSD2}}
+        {{XMK1 XMPC1 XMQC1 XMBC XMB XMBP XMQC2 XMPC2 XMK2 XMK3} {XMC}}
+    }
+    cmbias {
+        {{[half 1 [spread XMOP 13 XMDP 3]]}}
+        {{[half 2 [spread XMOP 13 XMDP 3]] XMDZP}}
+        {{XM5N XMPB_1 XMPB_2 XMPB_3 XMPB_4 XMPB_5 XMPB_6 XMPB_7 XMPB_8 XMPB_9}}
+        {{[spread XM14N 8] XM8P}}
+        {{XMCN XMLP XMLN [spread XM13N 2 XM15N 2 XM16N 1]} {XM3P.1 XM1P.1 XM1P.2 XM3P.2} {XM9P}}
+        {{[half 1 [spread XMIB 10 XM14P 8 XMCSP 2]]}}
+        {{[half 2 [spread XMIB 10 XM14P 8 XMCSP 2]]}}
+        {{XMDZN XMNB_1 XMNB_2 XMNB_3 XMNB_4 XMNB_5 XMNB_6 XMNB_7 XMNB_8 XMNB_9}}
+        {{[spread XM13P 2 XM15P 2 XM16P 1] XM3N XM1N XM9N XM7P XMCP XM17 XM18 XM19}}
+        {{[half 1 [spread XMON 14 XMDN 8]]}}
+        {{[half 2 [spread XMON 14 XMDN 8]]}}
+    }
+}
+
+# Units of several devices interdigitated by ratio: each group after the first is spread
+# evenly over the units placed before it
+proc spread {args} {
+    set order {}
+    foreach {name count} $args {
+        set units {}
+        for {set i 1} {$i <= $count} {incr i} {
+            lappend units [expr {$count == 1 ? $name : "$name.$i"}]
+        }
+        if {$order eq ""} {
+            set order $units
+            continue
+        }
+        set total [expr {[llength $order] + $count}]
+        set merged {}
+        set k 0
+        for {set slot 0} {$slot < $total} {incr slot} {
+            if {$k < $count && $slot == int(($k + 0.5) * $total / $count)} {
+                lappend merged [lindex $units $k]
+                incr k
+            } else {
+                lappend merged [lindex $order [expr {$slot - $k}]]
+            }
+        }
+        set order $merged
+    }
+    return $order
+}
+
+# One half of a list of units, for an array drawn in two rows
+proc half {which units} {
+    set middle [expr {([llength $units] + 1) / 2}]
+    if {$which == 1} {
+        return [lrange $units 0 [expr {$middle - 1}]]
+    }
+    return [lrange $units $middle end]
+}
+
+# Drawing rules of the scheme, in um
+set grid 0.005
+set well_gap 2.0
+set iso_gap 2.6
+set strap 0.17
+set via1 0.26
+set via2 0.40
+set track 0.26
+set track_pitch 0.60
+set trunk 0.40
+set trunk_pitch 1.0
+set channel_margin 0.6
+set sd_offset 0.145    ;# gate edge to the generator's source and drain contact centres
+set frame 2.0          ;# extra room above and below a deep n-well row
+
+proc u {value} {
+    global grid
+    return [expr {int(round($value / $grid))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+proc model_name {model} {
+    regsub {^([np])fet} $model {sky130_fd_pr__\1fet_01v8} name
+    return $name
+}
+
+# Generated size of one device: half width and half height of its guard ring centre line.
+# Every size is measured in a scratch cell before the real cell is loaded.
+proc ring_size {model w l} {
+    global ring_cache
+    set key "$model $w $l"
+    return $ring_cache($key)
+}
+
+proc measure {parts} {
+    global ring_cache grid
+    load core_scratch
+    foreach {name part} $parts {
+        lassign $part model w l
+        set key "$model $w $l"
+        if {[info exists ring_cache($key)]} continue
+        box 0 0 0 0
+        set instance scratch[array size ring_cache]
+        generate $model $w $l $instance
+        set child [instance list celldef $instance]
+        lassign [cellname list property $child FIXED_BBOX] x1 y1 x2 y2
+        set ring_cache($key) [list [expr {($x2 - $x1) * $grid / 2}] [expr {($y2 - $y1) * $grid / 2}]]
+    }
+}
+
+proc generate {model w l name} {
+    magic::gencell sky130::[model_name $model] $name w $w l $l nf 1 m 1 guard 1 \
+        topc 1 botc 1 viagate 1 viasrc 100 viadrn 100 viagl 100 full_metal 1
+}
+
+proc place {model w l name x y} {
+    lassign [ring_size $model $w $l] hw hh
+    box [u [expr {$x - $hw}]] [u [expr {$y - $hh}]] [u [expr {$x - $hw}]] [u [expr {$y - $hh}]]
+    generate $model $w $l $name
+}
+
+# Device parts of one cell, by name: model W L drain gate source body
+proc cell_parts {cell} {
+    global devices
+    set parts [dict create]
+    foreach {owner name model w l count drain gate source body} $devices {
+        if {$owner ne $cell} continue
+        set width [expr {$w / double($count)}]
+        if {$count == 1} {
+            dict set parts $name [list $model $width $l $drain $gate $source $body]
+        } else {
+            for {set i 1} {$i <= $count} {incr i} {
+                dict set parts $name.$i [list $model $width $l $drain $gate $source $body]
+            }
+        }
+    }
+    return $parts
+}
+
+proc draw_cell {cell} {
+    global floorplan ports well_gap iso_gap strap via1 via2 track track_pitch
+    global trunk trunk_pitch channel_margin sd_offset frame
+    set parts [cell_parts $cell]
+    set rows [dict get $floorplan $cell]
+    set used {}
+
+    # Row contents, with dummies resolved
+    set layout {}
+    foreach row $rows {
+        set row [lmap well $row {subst -nobackslashes -novariables $well}]
+        set names [concat {*}$row]
+        set wells {}
+        foreach well $row {
+            set body ""
+            foreach name $well {
+                if {$name ne "dummy"} {
+                    set body [lindex [dict get $parts $name] 6]
+                }
+            }
+            set members {}
+            foreach name $well {
+                if {$name eq "dummy"} {
+                    set position [lsearch -exact $names dummy]
+                    set names [lreplace $names $position $position DUMMY]
+                    set neighbour [lsearch -inline -not -regexp [lrange $names $position end] {^(dummy|DUMMY)$}]
+                    if {$neighbour eq ""} {
+                        set neighbour [lsearch -inline -not -regexp [lreverse [lrange $names 0 $position]] {^(dummy|DUMMY)$}]
+                    }
+                    lassign [dict get $parts $neighbour] model w l
+                    set net $body
+                    if {$net eq ""} {
+                        set net [expr {[string match n* $model] ? "vss" : "vdd"}]
+                    }
+                    lappend members [list DUMMY[llength $used] $model $w $l $net $net $net $net]
+                    lappend used DUMMY[llength $used]
+                } else {
+                    lassign [dict get $parts $name] model w l drain gate source bulk
+                    lappend members [list $name $model $w $l $drain $gate $source $bulk]
+                    lappend used $name
+                }
+            }
+            lappend wells $members
+        }
+        lappend layout $wells
+    }
+    foreach name [dict keys $parts] {
+        if {[lsearch -exact $used $name] < 0} {
+            error "$cell: $name is in the device table but not in the floorplan"
+        }
+    }
+
+    measure $parts
+    load $cell
+
+    # Rows from the top down: north channel (gates), devices, south channel (drains,
+    # sources, bodies). Every terminal is strapped straight to its net's track.
+    set y 0.0
+    set straps {}
+    set channels {}
+    set isolated {}
+    foreach wells $layout {
+        set kind ""
+        set height 0.0
+        set north {}
+        set south {}
+        foreach members $wells {
+            foreach member $members {
+                lassign $member name model w l drain gate source body
+                lassign [ring_size $model $w $l] hw hh
+                set height [expr {max($height, $hh)}]
+                set type [string index $model 0]
+                if {$kind ne "" && [string map {iso n} $kind] ne $type} {
+                    error "$cell: row of $name mixes nfets and pfets"
+                }
+                if {$type eq "n" && $body ne "vss"} {set type iso}
+                if {$kind ne "iso"} {set kind $type}
+                if {$gate ni $north} {lappend north $gate}
+                foreach net [list $drain $source $body] {
+                    if {$net ni $south} {lappend south $net}
+                }
+            }
+        }
+        if {$kind eq "iso" && "vdd" ni $south} {lappend south vdd}
+        set margin [expr {$kind eq "iso" ? $frame + 1.0 : $channel_margin}]
+        set north_channel [llength $channels]
+        set south_channel [expr {$north_channel + 1}]
+        set start [expr {$y - $channel_margin}]
+        lappend channels [list $start $north]
+        set center [expr {$start - [llength $north] * $track_pitch - $margin - $height}]
+        set start [expr {$center - $height - $margin}]
+        lappend channels [list $start $south]
+        set y [expr {$start - [llength $south] * $track_pitch - $channel_margin}]
+
+        set x 0.0
+        set gap [expr {$kind eq "iso" ? $iso_gap : $well_gap}]
+        set boxes {}
+        foreach members $wells {
+            if {$boxes ne ""} {set x [expr {$x + $gap}]}
+            set left $x
+            set top 0.0
+            foreach member $members index [lsearch -all $members *] {
+                lassign $member name model w l drain gate source body
+                lassign [ring_size $model $w $l] hw hh
+                set x [expr {$x + $hw}]
+                place $model $w $l $name $x $center
+
+                # The gate strap starts at the bottom gate contact, whose metal1 alone is
+                # under the minimum area.
+                lappend straps [list $gate $x [expr {$center - $hh + 0.2}] $north_channel]
+                lappend straps [list $drain [expr {$x - $l / 2.0 - $sd_offset}] $center $south_channel]
+                lappend straps [list $source [expr {$x + $l / 2.0 + $sd_offset}] $center $south_channel]
+                if {$index == 0} {
+                    lappend straps [list $body [expr {$x - $hw}] $center $south_channel]
+                }
+                set top [expr {max($top, $hh)}]
+                set x [expr {$x + $hw}]
+            }
+            lappend boxes [list $left [expr {$center - $top}] $x [expr {$center + $top}]]
+        }
+        if {$kind eq "iso"} {
+            lappend isolated [list $boxes $center $height $south_channel]
+        }
+    }
+
+    load $cell
+    foreach row $isolated {
+        lassign $row boxes center height channel
+        lappend straps [list vdd [draw_isolation $boxes $center $height] $center $channel]
+    }
+
+    # Trunks: one vertical metal3 line for each net on more than one track, and each port,
+    # on the free slot nearest the middle of its straps so that its tracks stay short
+    set trunks {}
+    set cell_ports [dict get $ports $cell]
+    set count [dict create]
+    foreach channel $channels {
+        foreach net [lindex $channel 1] {dict incr count $net}
+    }
+    set taken {}
+    foreach net [dict keys $count] {
+        if {[dict get $count $net] == 1 && $net ni $cell_ports} continue
+        set xs {}
+        foreach item $straps {
+            if {[lindex $item 0] eq $net} {lappend xs [lindex $item 1]}
+        }
+        set slot [expr {int(round(([tcl::mathop::+ {*}$xs] / [llength $xs] - 0.5) / $trunk_pitch))}]
+        for {set step 0} {1} {incr step} {
+            set try [expr {$slot + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+            if {$try >= 0 && $try ni $taken} break
+        }
+        lappend taken $try
+        dict set trunks $net [expr {0.5 + $try * $trunk_pitch}]
+    }
+
+    # Tracks and straps
+    set spans [dict create]
+    foreach channel $channels number [lsearch -all $channels *] {
+        lassign $channel start nets
+        foreach net $nets index [lsearch -all $nets *] {
+            set ty [expr {$start - ($index + 0.5) * $track_pitch}]
+            set xs {}
+            foreach item $straps {
+                lassign $item snet sx sy target
+                if {$snet ne $net || $target != $number} continue
+                lappend xs $sx
+                set half [expr {$strap / 2.0}]
+                set reach [expr {$via1 / 2 + 0.06}]
+                rect metal1 [expr {$sx - $half}] [expr {min($sy, $ty - $reach)}] \
+                    [expr {$sx + $half}] [expr {max($sy, $ty + $reach)}]
+                rect metal1 [expr {$sx - $via1 / 2}] [expr {$ty - $reach}] \
+                    [expr {$sx + $via1 / 2}] [expr {$ty + $reach}]
+                rect via1 [expr {$sx - $via1 / 2}] [expr {$ty - $via1 / 2}] \
+                    [expr {$sx + $via1 / 2}] [expr {$ty + $via1 / 2}]
+            }
+            if {[dict exists $trunks $net]} {
+                set tx [dict get $trunks $net]
+                lappend xs $tx
+                rect via2 [expr {$tx - $via2 / 2}] [expr {$ty - $via2 / 2}] \
+                    [expr {$tx + $via2 / 2}] [expr {$ty + $via2 / 2}]
+                dict lappend spans $net $ty
+            }
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - $via2 / 2}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $via2 / 2}]
+            rect metal2 $x1 [expr {$ty - $track / 2}] $x2 [expr {$ty + $track / 2}]
+            if {![dict exists $trunks $net]} {
+                label_net $net [expr {$x1 + 0.1}] $ty metal2 $cell_ports
+            }
+        }
+    }
+
+    # A port that no device reaches yet keeps a labelled stub at the top
+    foreach net $cell_ports {
+        if {![dict exists $spans $net]} {
+            for {set try 0} {$try in $taken} {incr try} {}
+            lappend taken $try
+            set tx [expr {0.5 + $try * $trunk_pitch}]
+            dict set trunks $net $tx
+            dict set spans $net [list -0.3 -0.3]
+        }
+    }
+    dict for {net ys} $spans {
+        set tx [dict get $trunks $net]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $via2}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $via2}]
+        rect metal3 [expr {$tx - $trunk / 2}] $y1 [expr {$tx + $trunk / 2}] $y2
+        label_net $net $tx [expr {$y2 - $trunk / 2}] metal3 $cell_ports
+    }
+    gds write build/layout/$cell.gds
+}
+
+proc label_net {net x y layer cell_ports} {
+    box [u [expr {$x - 0.05}]] [u [expr {$y - 0.05}]] [u [expr {$x + 0.05}]] [u [expr {$y + 0.05}]]
+    label $net c $layer
+    set index [lsearch -exact $cell_ports $net]
+    if {$index >= 0} {
+        port make [expr {$index + 1}]
+    }
+}
+
+# Deep n-well under an isolated row: an n-well frame tapped to vdd around it, and an
+# n-well bar between neighbouring p-wells.
+proc draw_isolation {boxes center height} {
+    set pwell 0.265        ;# ring centre line to the generator's p-well edge
+    set left [expr {[lindex $boxes 0 0] - $pwell}]
+    set right [expr {[lindex $boxes end 2] + $pwell}]
+    set bottom [expr {$center - $height - $pwell}]
+    set top [expr {$center + $height + $pwell}]
+    set inside 1.1
+    set outside 0.5
+    rect dnwell [expr {$left - $inside}] [expr {$bottom - $inside}] \
+        [expr {$right + $inside}] [expr {$top + $inside}]
+    foreach {x1 y1 x2 y2} [list \
+            [expr {$left - $inside - $outside}] $top [expr {$right + $inside + $outside}] [expr {$top + $inside + $outside}] \
+            [expr {$left - $inside - $outside}] [expr {$bottom - $inside - $outside}] [expr {$right + $inside + $outside}] $bottom \
+            [expr {$left - $inside - $outside}] $bottom $left $top \
+            $right $bottom [expr {$right + $inside + $outside}] $top] {
+        rect nwell $x1 $y1 $x2 $y2
+    }
+    foreach this [lrange $boxes 0 end-1] next [lrange $boxes 1 end] {
+        rect nwell [expr {[lindex $this 2] + $pwell}] $bottom [expr {[lindex $next 0] - $pwell}] $top
+    }
+
+    # vdd tap down the frame's left side
+    set tx [expr {$left - ($inside + $outside) / 2.0}]
+    rect nsubdiff [expr {$tx - 0.17}] [expr {$bottom + 0.3}] [expr {$tx + 0.17}] [expr {$top - 0.3}]
+    rect nsubdiffcont [expr {$tx - 0.085}] [expr {$bottom + 0.42}] [expr {$tx + 0.085}] [expr {$top - 0.42}]
+    rect viali [expr {$tx - 0.085}] [expr {$bottom + 0.42}] [expr {$tx + 0.085}] [expr {$top - 0.42}]
+    rect metal1 [expr {$tx - 0.115}] [expr {$bottom + 0.39}] [expr {$tx + 0.115}] [expr {$top - 0.39}]
+    return $tx
+}
+
+# Cells to draw: all of them, or those named in CORE_CELLS
+file mkdir build/layout
+snap internal
+set cells [dict keys $floorplan]
+if {[info exists env(CORE_CELLS)]} {
+    set cells $env(CORE_CELLS)
+}
+foreach cell $cells {
+    if {[catch {draw_cell $cell} message]} {
+        puts stderr "core.tcl: $message"
+        exit 1
+    }
+}
+quit -noprompt
