@@ -9,7 +9,7 @@ LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN_CELLS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TYPICAL_BENCHES := func ac idd
 
-.PHONY: all build cells layout layout-png logic searches table test pytest signoff review overload model-sweeps clean
+.PHONY: all build cells layout layout-png logic searches crossings table test pytest signoff review overload model-sweeps clean
 
 all: build table
 
@@ -91,3 +91,7 @@ model-sweeps: build
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossings the locked corners leave out, outside CI
+crossings: build
+	$(PYTHON) scripts/crossings.py --jobs 3 doc/crossings_table.rst

@@ -30,7 +30,7 @@ btemp trim_temp 0 v=temper
 .include $ROOT/build/benches/trim_filter.inc
 
 .control
-save outp outn vdd
+save outp outn vdd xdut.vref_in
 setplot const
 let supply = 0
 let vref = 0
@@ -40,7 +40,6 @@ let count = 0
 let index = 0
 let common = 0
 let start = 0
-let stop = 0
 
 * the corner, with the code the search found
 let common = trim_corner_supply / 2
@@ -73,10 +72,11 @@ end
 * 5 mV steps across the handover, where its features are 10 to 20 mV wide
 setplot const
 let start = vref - 0.15
-let stop = vref + 0.15
-let common = start
-while common <= stop + 1e-9
+let count = floor(0.3 / fine + 0.5)
+let index = 0
+while index <= count
   setplot const
+  let common = start + index * fine
   if common >= 0
     if common <= supply
       alter vcmin dc = $&common
@@ -87,7 +87,7 @@ while common <= stop + 1e-9
     end
   end
   setplot const
-  let common = common + fine
+  let index = index + 1
 end
 
 * mid-rail: the reference, and the cutoff
