@@ -98,7 +98,7 @@ C {lab_pin.sym} 360 290 0 1 {name=l37 lab=vcnp}
 C {lab_pin.sym} 320 260 0 0 {name=l38 lab=vcpp}
 C {lab_pin.sym} 360 230 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 360 260 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 680 260 0 0 {name=MCNP L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 680 260 0 0 {name=MCNP L=16 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 1000 260 0 0 {name=l46 lab=vcnp}
 C {lab_pin.sym} 1040 290 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1040 260 0 1 {name=l48 lab=vss}
 T {decoupling} 1060 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 260 0 0 {name=MNP1 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 260 0 0 {name=MNP1 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1340 260 0 0 {name=l50 lab=sn1}
 C {lab_pin.sym} 1380 230 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1380 260 0 1 {name=l52 lab=vdd}
 T {N sensor copy} 1400 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 260 0 0 {name=MNPC1 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 260 0 0 {name=MNPC1 L=1 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 1720 290 0 1 {name=l53 lab=outp}
 C {lab_pin.sym} 1680 260 0 0 {name=l54 lab=vcpn}
 C {lab_pin.sym} 1720 230 0 1 {name=l55 lab=ncp1}
 C {lab_pin.sym} 1720 260 0 1 {name=l56 lab=ncp1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 260 0 0 {name=MNQ1 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 260 0 0 {name=MNQ1 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 2060 290 0 1 {name=l57 lab=ncq1}
 C {lab_pin.sym} 2020 260 0 0 {name=l58 lab=sn1}
 C {lab_pin.sym} 2060 230 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 2060 260 0 1 {name=l60 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 260 0 0 {name=MNQC1 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 260 0 0 {name=MNQC1 L=1 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1040 490 0 1 {name=l77 lab=outn}
 C {lab_pin.sym} 1000 520 0 0 {name=l78 lab=vcnn}
 C {lab_pin.sym} 1040 550 0 1 {name=l79 lab=ny1}
 C {lab_pin.sym} 1040 520 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 520 0 0 {name=MPP1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1360 520 0 0 {name=MPP1 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 1340 520 0 0 {name=l82 lab=sp1}
 C {lab_pin.sym} 1380 550 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1380 520 0 1 {name=l84 lab=vss}
 T {P sensor copy} 1400 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 520 0 0 {name=MPPC1 L=1 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 520 0 0 {name=MPPC1 L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 1720 490 0 1 {name=l85 lab=outp}
 C {lab_pin.sym} 1680 520 0 0 {name=l86 lab=vcnp}
 C {lab_pin.sym} 1720 550 0 1 {name=l87 lab=pcp1}
 C {lab_pin.sym} 1720 520 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 520 0 0 {name=MPQ1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2040 520 0 0 {name=MPQ1 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 2060 490 0 1 {name=l89 lab=pcq1}
 C {lab_pin.sym} 2020 520 0 0 {name=l90 lab=sp1}
 C {lab_pin.sym} 2060 550 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 2060 520 0 1 {name=l92 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2380 520 0 0 {name=MPQC1 L=1 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2380 520 0 0 {name=MPQC1 L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -248,7 +248,7 @@ C {lab_pin.sym} 1040 810 0 1 {name=l109 lab=outn}
 C {lab_pin.sym} 1000 780 0 0 {name=l110 lab=vcpp}
 C {lab_pin.sym} 1040 750 0 1 {name=l111 lab=py1}
 C {lab_pin.sym} 1040 780 0 1 {name=l112 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 780 0 0 {name=MNP2 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 780 0 0 {name=MNP2 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -256,7 +256,7 @@ C {lab_pin.sym} 1380 810 0 1 {name=l113 lab=ncp2}
 C {lab_pin.sym} 1340 780 0 0 {name=l114 lab=sn2}
 C {lab_pin.sym} 1380 750 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 1380 780 0 1 {name=l116 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=MNPC2 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=MNPC2 L=1 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -264,7 +264,7 @@ C {lab_pin.sym} 1720 810 0 1 {name=l117 lab=outn}
 C {lab_pin.sym} 1680 780 0 0 {name=l118 lab=vcpn}
 C {lab_pin.sym} 1720 750 0 1 {name=l119 lab=ncp2}
 C {lab_pin.sym} 1720 780 0 1 {name=l120 lab=ncp2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 780 0 0 {name=MNQ2 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 780 0 0 {name=MNQ2 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -272,7 +272,7 @@ C {lab_pin.sym} 2060 810 0 1 {name=l121 lab=ncq2}
 C {lab_pin.sym} 2020 780 0 0 {name=l122 lab=sn2}
 C {lab_pin.sym} 2060 750 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 2060 780 0 1 {name=l124 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 780 0 0 {name=MNQC2 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 780 0 0 {name=MNQC2 L=1 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -312,7 +312,7 @@ C {lab_pin.sym} 1040 1010 0 1 {name=l141 lab=outp}
 C {lab_pin.sym} 1000 1040 0 0 {name=l142 lab=vcnn}
 C {lab_pin.sym} 1040 1070 0 1 {name=l143 lab=ny2}
 C {lab_pin.sym} 1040 1040 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1040 0 0 {name=MPP2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1040 0 0 {name=MPP2 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -320,7 +320,7 @@ C {lab_pin.sym} 1380 1010 0 1 {name=l145 lab=pcp2}
 C {lab_pin.sym} 1340 1040 0 0 {name=l146 lab=sp2}
 C {lab_pin.sym} 1380 1070 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1380 1040 0 1 {name=l148 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MPPC2 L=1 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MPPC2 L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -328,7 +328,7 @@ C {lab_pin.sym} 1720 1010 0 1 {name=l149 lab=outn}
 C {lab_pin.sym} 1680 1040 0 0 {name=l150 lab=vcnp}
 C {lab_pin.sym} 1720 1070 0 1 {name=l151 lab=pcp2}
 C {lab_pin.sym} 1720 1040 0 1 {name=l152 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 1040 0 0 {name=MPQ2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2040 1040 0 0 {name=MPQ2 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -336,7 +336,7 @@ C {lab_pin.sym} 2060 1010 0 1 {name=l153 lab=pcq2}
 C {lab_pin.sym} 2020 1040 0 0 {name=l154 lab=sp2}
 C {lab_pin.sym} 2060 1070 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 2060 1040 0 1 {name=l156 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2380 1040 0 0 {name=MPQC2 L=1 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2380 1040 0 0 {name=MPQC2 L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -69,16 +69,16 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 290 0 1 {name=l25 lab=g9}
-C {lab_pin.sym} -20 260 0 0 {name=l26 lab=vcp}
+C {lab_pin.sym} -20 260 0 0 {name=l26 lab=vcl}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=d3}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=d3}
-T {fold, narrow for a high Vsg at a small current} 40 200 0 0 0.2 0.2 {}
+T {fold, gate on its own bias vcl} 40 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 260 0 0 {name=M8 L=1 W=0.55 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 360 290 0 1 {name=l29 lab=g10}
-C {lab_pin.sym} 320 260 0 0 {name=l30 lab=vcp}
+C {lab_pin.sym} 320 260 0 0 {name=l30 lab=vcl}
 C {lab_pin.sym} 360 230 0 1 {name=l31 lab=d4}
 C {lab_pin.sym} 360 260 0 1 {name=l32 lab=d4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 260 0 0 {name=M9 L=2 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1380 230 0 1 {name=l41 lab=g9}
 C {lab_pin.sym} 1340 260 0 0 {name=l42 lab=nb}
 C {lab_pin.sym} 1380 290 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1380 260 0 1 {name=l44 lab=vss}
-T {fold sink, long and at a seventh of I_N for low gm} 1400 200 0 0 0.2 0.2 {}
+T {fold sink, long and at a twenty-first of I_N for low noise} 1400 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 260 0 0 {name=M12 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -149,7 +149,7 @@ C {lab_pin.sym} 1040 550 0 1 {name=l61 lab=nb}
 C {lab_pin.sym} 1000 520 0 0 {name=l62 lab=bias_n}
 C {lab_pin.sym} 1040 490 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1040 520 0 1 {name=l64 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 520 0 0 {name=MNB L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1360 520 0 0 {name=MNB L=16 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 1380 490 0 1 {name=l65 lab=nb}
 C {lab_pin.sym} 1340 520 0 0 {name=l66 lab=nb}
 C {lab_pin.sym} 1380 550 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1380 520 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 520 0 0 {name=MNC L=16 W=1.39 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1700 520 0 0 {name=MNC L=16 W=4.17 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 1720 490 0 1 {name=l69 lab=vcp}
 C {lab_pin.sym} 1680 520 0 0 {name=l70 lab=nb}
 C {lab_pin.sym} 1720 550 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1720 520 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MC L=10 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MC L=10 W=0.85 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 20 810 0 1 {name=l73 lab=vcp}
 C {lab_pin.sym} -20 780 0 0 {name=l74 lab=vcp}
 C {lab_pin.sym} 20 750 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 20 780 0 1 {name=l76 lab=vdd}
-T {cascode bias, long for a high Vsg} 40 720 0 0 0.2 0.2 {}
+T {cascode bias of the sensors and copies, width set for d1 near VDD - 0.3 V at ff, 70 C} 40 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 780 0 0 {name=MK3 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -200,7 +200,7 @@ C {lab_pin.sym} 1000 780 0 0 {name=l86 lab=vcn}
 C {lab_pin.sym} 1040 810 0 1 {name=l87 lab=mcn_mid}
 C {lab_pin.sym} 1040 780 0 1 {name=l88 lab=vss}
 T {cascode bias, long for a high Vgs} 1060 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 780 0 0 {name=MS1 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 780 0 0 {name=MS1 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -208,8 +208,8 @@ C {lab_pin.sym} 1380 810 0 1 {name=l89 lab=d1}
 C {lab_pin.sym} 1340 780 0 0 {name=l90 lab=sn1}
 C {lab_pin.sym} 1380 750 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1380 780 0 1 {name=l92 lab=vdd}
-T {current sensor, short for speed} 1400 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=MS2 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {current sensor, W/L of 6 for a low Vsd(sat) at the peak current, short for a small sensor node} 1400 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=MS2 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 700 1010 0 1 {name=l105 lab=sn1}
 C {lab_pin.sym} 660 1040 0 0 {name=l106 lab=nb}
 C {lab_pin.sym} 700 1070 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 700 1040 0 1 {name=l108 lab=vss}
-T {sensor bias, long and at a seventh of I_N for low gm} 720 980 0 0 0.2 0.2 {}
+T {sensor bias, long and at a twenty-first of I_N for low noise} 720 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 1040 0 0 {name=M14 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -251,7 +251,7 @@ C {lab_pin.sym} 1040 1010 0 1 {name=l109 lab=sn2}
 C {lab_pin.sym} 1000 1040 0 0 {name=l110 lab=nb}
 C {lab_pin.sym} 1040 1070 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1040 1040 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1040 0 0 {name=MP1 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1040 0 0 {name=MP1 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -260,7 +260,7 @@ C {lab_pin.sym} 1340 1040 0 0 {name=l114 lab=sn1}
 C {lab_pin.sym} 1380 1010 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 1380 1040 0 1 {name=l116 lab=vdd}
 T {output copy} 1400 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1040 0 0 {name=MPC1 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1040 0 0 {name=MPC1 L=1 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -268,8 +268,8 @@ C {lab_pin.sym} 1720 1070 0 1 {name=l117 lab=outp}
 C {lab_pin.sym} 1680 1040 0 0 {name=l118 lab=vcp}
 C {lab_pin.sym} 1720 1010 0 1 {name=l119 lab=cp1}
 C {lab_pin.sym} 1720 1040 0 1 {name=l120 lab=cp1}
-T {cascode, same Vsd as the sensor} 1740 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MQ1 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {cascode, wide so its Vsg moves little with the signal} 1740 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MQ1 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -277,7 +277,7 @@ C {lab_pin.sym} 20 1330 0 1 {name=l121 lab=cq1}
 C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=sn1}
 C {lab_pin.sym} 20 1270 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 20 1300 0 1 {name=l124 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1300 0 0 {name=MQC1 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1300 0 0 {name=MQC1 L=1 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -319,7 +319,7 @@ C {lab_pin.sym} 1720 1270 0 1 {name=l141 lab=outn}
 C {lab_pin.sym} 1680 1300 0 0 {name=l142 lab=vcn}
 C {lab_pin.sym} 1720 1330 0 1 {name=l143 lab=y1}
 C {lab_pin.sym} 1720 1300 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1560 0 0 {name=MP2 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1560 0 0 {name=MP2 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -327,7 +327,7 @@ C {lab_pin.sym} 20 1590 0 1 {name=l145 lab=cp2}
 C {lab_pin.sym} -20 1560 0 0 {name=l146 lab=sn2}
 C {lab_pin.sym} 20 1530 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 20 1560 0 1 {name=l148 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1560 0 0 {name=MPC2 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1560 0 0 {name=MPC2 L=1 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -335,7 +335,7 @@ C {lab_pin.sym} 360 1590 0 1 {name=l149 lab=outn}
 C {lab_pin.sym} 320 1560 0 0 {name=l150 lab=vcp}
 C {lab_pin.sym} 360 1530 0 1 {name=l151 lab=cp2}
 C {lab_pin.sym} 360 1560 0 1 {name=l152 lab=cp2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 1560 0 0 {name=MQ2 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 1560 0 0 {name=MQ2 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -343,7 +343,7 @@ C {lab_pin.sym} 700 1590 0 1 {name=l153 lab=cq2}
 C {lab_pin.sym} 660 1560 0 0 {name=l154 lab=sn2}
 C {lab_pin.sym} 700 1530 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} 700 1560 0 1 {name=l156 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1560 0 0 {name=MQC2 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1560 0 0 {name=MQC2 L=1 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -429,3 +429,29 @@ C {lab_pin.sym} 1000 880 0 0 {name=lstackb lab=vcn}
 C {lab_pin.sym} 1040 910 0 1 {name=lstackc lab=vss}
 C {lab_pin.sym} 1040 880 0 1 {name=lstackd lab=vss}
 T {two L = 10 um in series: the kit's model refuses W = 0.42 um at L = 20 um at ss} 1060 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2700 0 0 {name=MCL L=10 W=2.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2670 0 1 {name=la1 lab=vdd}
+C {lab_pin.sym} -20 2700 0 0 {name=lb1 lab=vcl}
+C {lab_pin.sym} 20 2730 0 1 {name=lc1 lab=vcl}
+C {lab_pin.sym} 20 2700 0 1 {name=ld1 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2700 0 0 {name=MNCL L=16 W=4.17 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 360 2670 0 1 {name=la2 lab=vcl}
+C {lab_pin.sym} 320 2700 0 0 {name=lb2 lab=nb}
+C {lab_pin.sym} 360 2730 0 1 {name=lc2 lab=vss}
+C {lab_pin.sym} 360 2700 0 1 {name=ld2 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 2700 0 0 {name=MK4 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 700 2670 0 1 {name=la3 lab=vdd}
+C {lab_pin.sym} 660 2700 0 0 {name=lb3 lab=vcl}
+C {lab_pin.sym} 700 2730 0 1 {name=lc3 lab=vdd}
+C {lab_pin.sym} 700 2700 0 1 {name=ld3 lab=vdd}
+T {level-shifter cascode bias, wide for a low Vsg, so d3 and d4 sit near vdd at a VDD input} 40 2640 0 0 0.2 0.2 {}
+T {decoupling} 720 2640 0 0 0.2 0.2 {}

@@ -47,7 +47,7 @@ C {lab_pin.sym} 1040 30 0 1 {name=l13 lab=d4}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 1040 -30 0 1 {name=l15 lab=s2}
 C {lab_pin.sym} 1040 0 0 1 {name=l16 lab=s2}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 0 0 0 {name=M5 L=8 W=4.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1360 0 0 0 {name=M5 L=8 W=5.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -55,8 +55,8 @@ C {lab_pin.sym} 1380 -30 0 1 {name=l17 lab=d3}
 C {lab_pin.sym} 1340 0 0 0 {name=l18 lab=bias_p}
 C {lab_pin.sym} 1380 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1380 0 0 1 {name=l20 lab=vss}
-T {level shifter sink} 1400 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M6 L=8 W=4.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {level shifter sink, width set for G = 13 uS at 1.57 uA and for the stronger inversion that keeps the P curve near the N curve} 1400 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M6 L=8 W=5.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -69,16 +69,16 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=g9}
-C {lab_pin.sym} -20 260 0 0 {name=l26 lab=vcn}
+C {lab_pin.sym} -20 260 0 0 {name=l26 lab=vcl}
 C {lab_pin.sym} 20 290 0 1 {name=l27 lab=d3}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=vss}
-T {fold} 40 200 0 0 0.2 0.2 {}
+T {fold, gate on its own bias vcl} 40 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 260 0 0 {name=M8 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 360 230 0 1 {name=l29 lab=g10}
-C {lab_pin.sym} 320 260 0 0 {name=l30 lab=vcn}
+C {lab_pin.sym} 320 260 0 0 {name=l30 lab=vcl}
 C {lab_pin.sym} 360 290 0 1 {name=l31 lab=d4}
 C {lab_pin.sym} 360 260 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 260 0 0 {name=M9 L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -165,7 +165,7 @@ C {lab_pin.sym} 1720 550 0 1 {name=l69 lab=vcn}
 C {lab_pin.sym} 1680 520 0 0 {name=l70 lab=pb}
 C {lab_pin.sym} 1720 490 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1720 520 0 1 {name=l72 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MC L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MC L=16 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 20 750 0 1 {name=l73 lab=vcn}
 C {lab_pin.sym} -20 780 0 0 {name=l74 lab=vcn}
 C {lab_pin.sym} 20 810 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 20 780 0 1 {name=l76 lab=vss}
-T {cascode bias, long for a high Vgs} 40 720 0 0 0.2 0.2 {}
+T {cascode bias of the sensors and copies, width set for d1 near 0.2 V at ff, 70 C} 40 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 780 0 0 {name=MK3 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -200,7 +200,7 @@ C {lab_pin.sym} 1000 780 0 0 {name=l86 lab=vcp}
 C {lab_pin.sym} 1040 750 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 1040 780 0 1 {name=l88 lab=vdd}
 T {cascode bias, long for a high Vsg} 1060 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 780 0 0 {name=MS1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1360 780 0 0 {name=MS1 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -208,8 +208,8 @@ C {lab_pin.sym} 1380 750 0 1 {name=l89 lab=d1}
 C {lab_pin.sym} 1340 780 0 0 {name=l90 lab=sp1}
 C {lab_pin.sym} 1380 810 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1380 780 0 1 {name=l92 lab=vss}
-T {current sensor, short for speed} 1400 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 780 0 0 {name=MS2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {current sensor, wide for a low Vds(sat) at the peak current} 1400 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 780 0 0 {name=MS2 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -251,7 +251,7 @@ C {lab_pin.sym} 1040 1070 0 1 {name=l109 lab=sp2}
 C {lab_pin.sym} 1000 1040 0 0 {name=l110 lab=pb}
 C {lab_pin.sym} 1040 1010 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 1040 1040 0 1 {name=l112 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1040 0 0 {name=MP1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1040 0 0 {name=MP1 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -260,7 +260,7 @@ C {lab_pin.sym} 1340 1040 0 0 {name=l114 lab=sp1}
 C {lab_pin.sym} 1380 1070 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1380 1040 0 1 {name=l116 lab=vss}
 T {output copy} 1400 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MPC1 L=1 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MPC1 L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -268,8 +268,8 @@ C {lab_pin.sym} 1720 1010 0 1 {name=l117 lab=outp}
 C {lab_pin.sym} 1680 1040 0 0 {name=l118 lab=vcn}
 C {lab_pin.sym} 1720 1070 0 1 {name=l119 lab=cp1}
 C {lab_pin.sym} 1720 1040 0 1 {name=l120 lab=vss}
-T {cascode, same Vds as the sensor} 1740 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MQ1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {cascode, wide so its Vgs moves little with the signal} 1740 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MQ1 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -277,7 +277,7 @@ C {lab_pin.sym} 20 1270 0 1 {name=l121 lab=cq1}
 C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=sp1}
 C {lab_pin.sym} 20 1330 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 20 1300 0 1 {name=l124 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 1300 0 0 {name=MQC1 L=1 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 1300 0 0 {name=MQC1 L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -319,7 +319,7 @@ C {lab_pin.sym} 1720 1330 0 1 {name=l141 lab=outn}
 C {lab_pin.sym} 1680 1300 0 0 {name=l142 lab=vcp}
 C {lab_pin.sym} 1720 1270 0 1 {name=l143 lab=y1}
 C {lab_pin.sym} 1720 1300 0 1 {name=l144 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MP2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MP2 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -327,7 +327,7 @@ C {lab_pin.sym} 20 1530 0 1 {name=l145 lab=cp2}
 C {lab_pin.sym} -20 1560 0 0 {name=l146 lab=sp2}
 C {lab_pin.sym} 20 1590 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 20 1560 0 1 {name=l148 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 1560 0 0 {name=MPC2 L=1 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 1560 0 0 {name=MPC2 L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -335,7 +335,7 @@ C {lab_pin.sym} 360 1530 0 1 {name=l149 lab=outn}
 C {lab_pin.sym} 320 1560 0 0 {name=l150 lab=vcn}
 C {lab_pin.sym} 360 1590 0 1 {name=l151 lab=cp2}
 C {lab_pin.sym} 360 1560 0 1 {name=l152 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1560 0 0 {name=MQ2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 680 1560 0 0 {name=MQ2 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -343,7 +343,7 @@ C {lab_pin.sym} 700 1530 0 1 {name=l153 lab=cq2}
 C {lab_pin.sym} 660 1560 0 0 {name=l154 lab=sp2}
 C {lab_pin.sym} 700 1590 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 700 1560 0 1 {name=l156 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1560 0 0 {name=MQC2 L=1 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1560 0 0 {name=MQC2 L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -436,3 +436,54 @@ C {lab_pin.sym} 360 2330 0 1 {name=l197 lab=vdd}
 C {lab_pin.sym} 320 2360 0 0 {name=l198 lab=k2}
 C {lab_pin.sym} 360 2390 0 1 {name=l199 lab=g10}
 C {lab_pin.sym} 360 2360 0 1 {name=l200 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MCL L=16 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2670 0 1 {name=la4 lab=vcl}
+C {lab_pin.sym} -20 2700 0 0 {name=lb4 lab=vcl}
+C {lab_pin.sym} 20 2730 0 1 {name=lc4 lab=vss}
+C {lab_pin.sym} 20 2700 0 1 {name=ld4 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 2700 0 0 {name=MPCL L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 360 2670 0 1 {name=la5 lab=vdd}
+C {lab_pin.sym} 320 2700 0 0 {name=lb5 lab=pb}
+C {lab_pin.sym} 360 2730 0 1 {name=lc5 lab=vcl}
+C {lab_pin.sym} 360 2700 0 1 {name=ld5 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 2700 0 0 {name=MK4 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 700 2670 0 1 {name=la6 lab=vss}
+C {lab_pin.sym} 660 2700 0 0 {name=lb6 lab=vcl}
+C {lab_pin.sym} 700 2730 0 1 {name=lc6 lab=vss}
+C {lab_pin.sym} 700 2700 0 1 {name=ld6 lab=vss}
+T {level-shifter cascode bias, wide for a low Vgs, so d3 and d4 sit near vss at a 0 V input} 40 2640 0 0 0.2 0.2 {}
+T {decoupling} 720 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2960 0 0 {name=MSD3 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2930 0 1 {name=la1 lab=k1}
+C {lab_pin.sym} -20 2960 0 0 {name=lb1 lab=vcp}
+C {lab_pin.sym} 20 2990 0 1 {name=lc1 lab=kx}
+C {lab_pin.sym} 20 2960 0 1 {name=ld1 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2960 0 0 {name=MSD4 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 360 2930 0 1 {name=la2 lab=k2}
+C {lab_pin.sym} 320 2960 0 0 {name=lb2 lab=vcp}
+C {lab_pin.sym} 360 2990 0 1 {name=lc2 lab=kx}
+C {lab_pin.sym} 360 2960 0 1 {name=ld2 lab=vss}
+T {bias detectors: without bias vcp rises towards vdd and vcn falls, so MSD3 and MSD4 pull k1 and k2 low whatever the inputs do. The diode MSD5 adds a threshold, so they fire only under about 3 % of the bias} 40 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 2960 0 0 {name=MSD5 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 700 2930 0 1 {name=la1 lab=kx}
+C {lab_pin.sym} 660 2960 0 0 {name=lb1 lab=kx}
+C {lab_pin.sym} 700 2990 0 1 {name=lc1 lab=vcn}
+C {lab_pin.sym} 700 2960 0 1 {name=ld1 lab=vss}
