@@ -15,7 +15,7 @@ xmpfw ib_fw pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.
 xmpfb ib_fb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xmpcm1 ib_cm1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xmpcm2 ib_cm2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-xmpref vref_in pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xmpref rep_n pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
 * reference ladder: vcmo 0.6 VDD, vhalf 0.5 VDD, vref_int 0.3 VDD, ten 180 kohm units
 xr1 vdd l1 vss sky130_fd_pr__res_high_po_0p35 L=179 mult=1 m=1
@@ -33,9 +33,23 @@ xcf1 vcmo vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 xcf2 vhalf vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 xcf3 vref_int vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 
-* vref_in: replica of the N cell's lower edge, a level-shifter Vgs plus about one sink Vdsat
-xmrep vref_in vref_in rep vss sky130_fd_pr__nfet_01v8_lvt L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xrrep rep vss vss sky130_fd_pr__res_high_po_0p35 L=90 mult=1 m=1
+* vref_in: midway between replicas of the N cell's lower edge and the P cell's upper edge
+* N edge: an input device at the level shifter's current density, over 35 kohm
+xmrep rep_n rep_n rep rep sky130_fd_pr__nfet_01v8_lvt L=8 W=1.08 nf=1 ad=0.31 as=0.31 pd=2.74 ps=2.74 nrd=0.27 nrs=0.27 sa=0 sb=0 sd=0
+xrrep rep vss vss sky130_fd_pr__res_high_po_0p35 L=38 mult=1 m=1
+* P edge: an input device of sqp with its well on its source, at the P level shifter's density
+xmrepp rep_p rep_p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4.5 W=1.05 nf=1 ad=0.30 as=0.30 pd=2.68 ps=2.68 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+xmreps1 rep_p ib vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xmreps2 rep_p ib vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+* midpoint divider, 720 kohm a side, so the replicas see at most about 0.2 uA of each other
+xrmid1 rep_n rm1 vss sky130_fd_pr__res_high_po_0p35 L=179 mult=1 m=1
+xrmid2 rm1 rm2 vss sky130_fd_pr__res_high_po_0p35 L=179 mult=1 m=1
+xrmid3 rm2 rm3 vss sky130_fd_pr__res_high_po_0p35 L=179 mult=1 m=1
+xrmid4 rm3 vref_in vss sky130_fd_pr__res_high_po_0p35 L=179 mult=1 m=1
+xrmid5 vref_in rm5 vss sky130_fd_pr__res_high_po_0p35 L=179 mult=1 m=1
+xrmid6 rm5 rm6 vss sky130_fd_pr__res_high_po_0p35 L=179 mult=1 m=1
+xrmid7 rm6 rm7 vss sky130_fd_pr__res_high_po_0p35 L=179 mult=1 m=1
+xrmid8 rm7 rep_p vss sky130_fd_pr__res_high_po_0p35 L=179 mult=1 m=1
 xcf4 vref_in vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 
 * input common-mode sense, 1.2 Mohm per side in six units
