@@ -40,6 +40,7 @@ let count = 0
 let index = 0
 let common = 0
 let start = 0
+let covered = 0
 
 * the corner, with the code the search found
 let common = trim_corner_supply / 2
@@ -53,7 +54,7 @@ let count = floor(supply / step)
 echo "acmid $&supply"
 echo "vref_in_v = $&vref"
 
-* the 25 mV grid and VDD itself
+* the 25 mV grid and VDD itself, less the points that the handover steps below cover
 let index = 0
 while index <= count + 1
   setplot const
@@ -61,11 +62,20 @@ while index <= count + 1
   if index = count + 1
     let common = supply
   end
-  alter vcmin dc = $&common
-  ac lin 1 10k 10k
-  let gain = mag(v(outp) - v(outn))
-  echo "acpoint $&const.common $&gain"
-  destroy $curplot
+  let covered = 0
+  if common > vref - 0.15
+    if common < vref + 0.15
+      let covered = 1
+    end
+  end
+  if covered = 0
+    alter vcmin dc = $&common
+    ac lin 1 10k 10k
+    let gain = mag(v(outp) - v(outn))
+    echo "acpoint $&const.common $&gain"
+    destroy $curplot
+  end
+  setplot const
   let index = index + 1
 end
 

@@ -22,8 +22,8 @@ def flatness(log):
     if abs(middle[0] - supply / 2) > 1e-6:
         raise measure.MeasureError("the reference point is not at mid-rail")
 
-    if measure.largest_gap([point[0] for point in grid], 0.0, supply) > GRID_V + 1e-6:
-        raise measure.MeasureError("the grid has a gap wider than 25 mV")
+    if measure.largest_gap([point[0] for point in grid + fine], 0.0, supply) > GRID_V + 1e-6:
+        raise measure.MeasureError("the sweep has a gap wider than 25 mV")
     low, high = max(0.0, vref - FINE_SPAN_V), min(supply, vref + FINE_SPAN_V)
     if measure.largest_gap([point[0] for point in fine], low, high) > FINE_V + 1e-6:
         raise measure.MeasureError("the handover steps have a gap wider than 5 mV")

@@ -110,6 +110,9 @@ def control(pads, pad_nodes, mode=None, steps=STEPS_V):
 * P trim search, written by tester/trim.py
 .control
 set num_threads=1
+* Every operating point of this run starts from gmin stepping: the idle P cells leave nodes
+* that plain Newton iteration never settles, and its failed first try costs a third of the time.
+option noopiter
 setplot const
 %(declare)s
 op

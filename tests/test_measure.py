@@ -189,7 +189,13 @@ def test_ac_flatness_sees_the_notch_between_grid_points():
     assert deviation == pytest.approx(-20 * math.log10(0.95), rel=1e-6)
 
 
-@pytest.mark.parametrize("name", ["ac_log_short_fine.txt", "ac_log_garbled.txt", "ac_log_no_reference.txt"])
+def test_ac_flatness_takes_the_handover_steps_as_grid_points():
+    deviation, _ = ac_post.flatness(ac_log("ac_log_grid_skips_handover.txt"))
+    assert deviation == pytest.approx(-20 * math.log10(0.95), rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["ac_log_short_fine.txt", "ac_log_garbled.txt", "ac_log_no_reference.txt",
+                                  "ac_log_hole.txt"])
 def test_ac_flatness_fails_a_short_or_garbled_sweep(name):
     with pytest.raises(measure.MeasureError):
         ac_post.flatness(ac_log(name))
