@@ -34,13 +34,10 @@ save outp outn vdd xdut.vref_in
 setplot const
 let supply = 0
 let vref = 0
-let step = 0.025
-let fine = 0.005
-let count = 0
-let index = 0
 let common = 0
 let start = 0
-let covered = 0
+let stop = 0
+let half = 0.0025
 
 * the corner, with the code the search found
 let common = trim_corner_supply / 2
@@ -50,55 +47,75 @@ let supply = v(vdd)
 let vref = v(xdut.vref_in)
 destroy $curplot
 setplot const
-let count = floor(supply / step)
 echo "acmid $&supply"
 echo "vref_in_v = $&vref"
 
-* the 25 mV grid and VDD itself, less the points that the handover steps below cover
-let index = 0
-while index <= count + 1
-  setplot const
-  let common = index * step
-  if index = count + 1
-    let common = supply
-  end
-  let covered = 0
-  if common > vref - 0.15
-    if common < vref + 0.15
-      let covered = 1
-    end
-  end
-  if covered = 0
-    alter vcmin dc = $&common
-    ac lin 1 10k 10k
-    let gain = mag(v(outp) - v(outn))
-    echo "acpoint $&const.common $&gain"
-    destroy $curplot
-  end
-  setplot const
-  let index = index + 1
-end
-
-* 5 mV steps across the handover, where its features are 10 to 20 mV wide
-setplot const
+* Differential gain over the common mode from DC sweeps at +-5 mV, each point starting from the
+* last: an operating point from scratch costs about seven sweep points here. Only gm_in moves
+* with the input common mode, and it sets the numerator of H(s) alone, so the gain at 10 kHz
+* moves with the DC gain; the 10 kHz points further down check that.
+let mid = supply / 2
 let start = vref - 0.15
-let count = floor(0.3 / fine + 0.5)
-let index = 0
-while index <= count
-  setplot const
-  let common = start + index * fine
-  if common >= 0
-    if common <= supply
-      alter vcmin dc = $&common
-      ac lin 1 10k 10k
-      let gain = mag(v(outp) - v(outn))
-      echo "acfine $&const.common $&gain"
-      destroy $curplot
-    end
-  end
-  setplot const
-  let index = index + 1
+let stop = vref + 0.15
+if start < 0
+  let start = 0
 end
+if stop > supply
+  let stop = supply
+end
+alter vdiff dc = $&half
+dc vcmin 0 $&supply 0.025
+wrdata ac_grid_plus.txt v(outp) - v(outn)
+destroy $curplot
+dc vcmin $&start $&stop 0.005
+wrdata ac_fine_plus.txt v(outp) - v(outn)
+destroy $curplot
+dc vcmin $&supply $&supply 0.025
+wrdata ac_top_plus.txt v(outp) - v(outn)
+destroy $curplot
+dc vcmin $&mid $&mid 0.025
+wrdata ac_mid_plus.txt v(outp) - v(outn)
+destroy $curplot
+setplot const
+let half = -0.0025
+alter vdiff dc = $&half
+dc vcmin 0 $&supply 0.025
+wrdata ac_grid_minus.txt v(outp) - v(outn)
+destroy $curplot
+dc vcmin $&start $&stop 0.005
+wrdata ac_fine_minus.txt v(outp) - v(outn)
+destroy $curplot
+dc vcmin $&supply $&supply 0.025
+wrdata ac_top_minus.txt v(outp) - v(outn)
+destroy $curplot
+dc vcmin $&mid $&mid 0.025
+wrdata ac_mid_minus.txt v(outp) - v(outn)
+destroy $curplot
+setplot const
+alter vdiff dc = 0
+
+* 10 kHz at mid-rail, near both rails and at vref_in
+setplot const
+let common = 0.3
+alter vcmin dc = $&common
+ac lin 1 10k 10k
+let gain = mag(v(outp) - v(outn))
+echo "ac10k $&const.common $&gain"
+destroy $curplot
+setplot const
+let common = vref
+alter vcmin dc = $&common
+ac lin 1 10k 10k
+let gain = mag(v(outp) - v(outn))
+echo "ac10k $&const.common $&gain"
+destroy $curplot
+setplot const
+let common = supply - 0.3
+alter vcmin dc = $&common
+ac lin 1 10k 10k
+let gain = mag(v(outp) - v(outn))
+echo "ac10k $&const.common $&gain"
+destroy $curplot
 
 * mid-rail: the reference, and the cutoff
 setplot const
@@ -110,10 +127,12 @@ let passband = response[0]
 let relative = response - passband
 meas ac fc_hz when relative=-3 fall=1
 let fc_khz = fc_hz / 1000
-let gain = mag(v(outp) - v(outn))
-let reference = gain[0]
-echo "acmidpoint $&const.common $&reference"
 echo "fc_khz = $&fc_khz"
 echo "passband_db = $&passband"
+destroy $curplot
+setplot const
+ac lin 1 10k 10k
+let gain = mag(v(outp) - v(outn))
+echo "ac10kmid $&const.common $&gain"
 .endc
 .end

@@ -5,8 +5,10 @@ The plan of the filter was given, with the specification and its locked limits, 
 who had no part in it. They worked concrete cases through it (headroom, range, stability and
 start-up at the worst corner, the controller's sequences, the budgets) and reported the faults
 they could show. A second reading of the revised plan added five more cases (V1 to V5). The
-table keeps each case, how the plan or the circuit answers it, the run that covers it, and
-where it stands in the first cut. The state column quotes schematic runs at tt unless it says
+first cut was then run at five corners and reviewed again (D1 to D8), and so were a DC replica
+servo of the P/N ratio, since withdrawn (S1 to S5), and the production trim that replaced it
+(T1 to T5). The table keeps each case, how the plan or the circuit answers it, the run that
+covers it, and where it stands. The state column quotes schematic runs at tt unless it says
 otherwise; ``signoff/pending`` lists everything still open.
 
 .. list-table::
@@ -183,3 +185,164 @@ otherwise; ``signoff/pending`` lists everything still open.
        no extra edge; sdi otherwise changes only while sclk is low.
      - logic bench; tester.frame
      - met: logic.failures = 0
+   * - D1
+     - At ss_cold the P cell stops near 0.60 V and the N cell starts near 0.72 V, and the
+       handover was centred at 0.78 V, so gm fell to 7.2 uS at 0.65 V and the gain to -6.7 dB.
+     - high
+     - The P cell keeps its stronger inversion. The generator hands over in the gap at partial
+       currents, with steeper ramps centred on a vref_in midway between replicas of the N and P
+       edges.
+     - gm and ac benches at five corners; the R5 margin run across the handover at ss_cold
+       (review bench)
+     - open: the handover now lies in the gap (N share 100 % at VDD/2 at ss_cold, R5 margins
+       163 mV N and 130 mV P at ss_cold), and gain_flatness at ss_cold is 0.59 dB (ac,
+       schematic, code 17); notches 20 to 40 mV under vref_in remain at ff_hot and fs (see
+       gain_flatness in signoff/pending)
+   * - D2
+     - The P-only plateau was 0.929 to 0.996 of the N-only one over five corners, up to 10 %
+       under the devices' own P/N ratio, with up to 4 % tilt.
+     - high
+     - The P-path loss is found from a table per corner and mended; gm_in's P scale then gets a
+       6-bit production trim found from test-mode G at 0.3 V and VDD - 0.3 V at 27 C.
+     - the table in doc/bias_generator.rst; trim bench; gain_flatness at five corners with the
+       search in every run
+     - partly met: P output at full share 1.57 to 1.60 uA at five corners (first cut 1.29 uA at
+       ss_cold); untrimmed P/N 0.956 to 1.040 (trim bench); the search lands at codes 17 to 33
+       with no saturation (ac, five corners)
+   * - D3
+     - At ff_hot gm fell 8 % at 0 V and 16 % at 1.89 V, because the level-shifter drains left
+       their gates by more than a threshold.
+     - high
+     - M7 and M8 get a cascode bias of their own in both cells, and the sensors follow.
+     - gate-drain margins of M1 and M3 at vcm = 0 and VDD at ff_hot (cells bench);
+       gain_flatness at ff_hot and at the ff, 70 C, 1.71 V crossing
+     - met on the cells: margins of M1 and M3 67 and 71 mV (sqn at VDD) and 81 and 56 mV (sqp
+       at 0 V), G at the rail within 1.8 % (cells bench, ff_hot); gain_flatness at ff_hot still
+       misses on the handover notch
+   * - D4
+     - thd_low_cm was -39.7 dB at tt, -38.4 dB at ff_hot and -38.7 dB at fs, because the P and
+       N cells bend opposite ways at 0.2 V and both cells read worse than their devices.
+     - high
+     - A table of each cell's deviation from linear at 0.2 V, device and cell, at five corners;
+       P sizes and copy stage chosen so the two agree within 1 %.
+     - the table in doc/cells.rst; thd_low_cm at five corners and its mismatch row
+     - met: thd_low_cm -44.34 dB tt, -48.11 ss_cold, -41.48 ff_hot, -48.84 sf, -42.19 fs;
+       -42.54 dB worst of 5 samples (thd, schematic, code 32); the -43 dB aim is missed at
+       ff_hot and fs
+   * - D5
+     - test_mode_prediction_mismatch was 10.8 % and gain_flatness_mismatch 0.79 dB, which
+       implies about 4 % sigma of G per transconductor.
+     - medium
+     - A delvto sensitivity run of gm_r2r names the devices that set sigma(G) and
+       sigma(G_P/G_N), and they are sized to 1 % per transconductor.
+     - the sensitivity table in doc/cells.rst; the three mismatch rows
+     - open: sigma(G) 4.4 % per transconductor, 4.2 % of it from sqn's sensors and copies, not
+       resized yet; test_mode_prediction_mismatch 11.18 % (doc/cells.rst)
+   * - D6
+     - The ac and gm benches reached their operating point only through ngspice's fallbacks.
+     - medium
+     - Find the node or state that needs it and mend it, with .nodeset only where a circuit has
+       two states.
+     - signoff's note on the transient fallback, absent from every bench
+     - met for the transient fallback: no ac run at the five corners and no gm run at tt
+       reaches it; every operating point of a whole-filter run still needs gmin stepping, which
+       sets the CI time
+   * - D7
+     - With vref_in at 0.783 V at ss_cold the N share at VDD/2 was 88 %, so G_in(mid) sat 6 to
+       7 % under G_fb.
+     - medium
+     - vref_in midway between the edge replicas; N share at VDD/2 of 99 % or more at ss_cold,
+       1.71 V.
+     - N share at VDD/2 (review bench, ss_cold)
+     - met: N share at VDD/2 100.0 % at ss_cold, 1.71 V (review deck, scratch copy)
+   * - D8
+     - The handover's features are 10 to 20 mV wide, so a 25 mV grid can step over a notch.
+     - medium
+     - The ac bench adds 5 mV steps over vref_in +- 0.15 V to its 25 mV grid.
+     - the ac bench and its post script's gap checks (tests in tests/test_measure.py)
+     - built: 5 mV steps over vref_in +- 0.15 V and a 25 mV grid, checked by the post script's
+       gap tests
+   * - S1
+     - A DC replica servo of the P/N ratio had no return path, so its integrator would run to a
+       rail.
+     - high
+     - Withdrawn. The P trim acts on gm_in's own P scale and is found by measuring gm_in.
+     - the trim search in the ac, thd and gm benches, which print the code
+     - built: trim_code printed by ac, thd and gm in every run
+   * - S2
+     - Replica offsets gave about 4.7 % sigma of the P/N ratio at a 150 mV drive.
+     - high
+     - Withdrawn. Test mode measures G from symmetric DC steps, so offset cancels in the linear
+       term.
+     - gain_flatness_mismatch with the search in every sample; tests of tester/trim.py
+     - built: the search takes the linear term of symmetric steps; gain_flatness_mismatch not
+       run yet
+   * - S3
+     - A 150 mV drive compares large-signal chords, so the servo would settle at G_P/G_N =
+       0.975 at tt.
+     - medium
+     - The trim takes G as the linear term of a cubic fit over +-25 mV and +-50 mV steps, as
+       the cutoff prediction does.
+     - tests of tester/trim.py (the cubic bend is not read as gain); trim bench
+     - built: tests of tester/trim.py
+   * - S4
+     - The servo's summing node sat at the control gate's voltage, not at vcmo, and the cells'
+       output resistance gave 5 to 6 % error.
+     - high
+     - Withdrawn. The trim's measurement holds the pads at VDD/2, like the test-mode
+       prediction.
+     - the search in ac and thd (pads held at VDD/2 through 100 ohm)
+     - built
+   * - S5
+     - Servoing only the P full scale leaves the handover crossing uncorrected by about +-2.5
+       %.
+     - medium
+     - The trim scales cmbias's whole P output after its dead zone, so ramp and plateau move
+       together; the margin runs are repeated at the code extremes.
+     - gain_flatness at five corners; margin runs at codes 0 and 63
+     - built; margins at the code extremes in T3
+   * - T1
+     - Five bits centred on code 16 left an ff die at +3 sigma stuck at code 31 with 2 to 2.7 %
+       of G_P uncorrected.
+     - high
+     - 6 bits, code 32 untrimmed, at least -16 % to +18 % of G_P in steps of 0.7 % or less;
+       successive approximation clamped at 0 and 63 with a saturation flag.
+     - trim bench (range and steps per corner); trim_code and trim_saturated printed by ac, thd
+       and gm in every run
+     - open: range -16.1 % to +17.8 % at sf, -16.4 % to +18.4 % or wider at the other corners,
+       steps 0.51 to 0.66 % of G_P, monotonic (trim bench); +18 % is missed at sf by 0.2 %
+   * - T2
+     - The thd bench drove the top level with the co-simulated controller, which allows one
+       analysis per run, so the search could not run there.
+     - high
+     - The thd bench instantiates diverserailfilter_core with test_en and the pads driven from
+       sources: search at 27 C and 1.8 V, then the corner, then the one transient.
+     - thd bench, which prints the code
+     - built: thd on diverserailfilter_core with the search, code printed
+   * - T3
+     - At the highest code the P current rises about 30 %, lifting sqp's drains at ff, 70 C,
+       vcm = 0, where the first cut already lost 8 %.
+     - high
+     - The D3 gate-drain margin run is repeated at code 63 at ff_hot and at ff, 70 C, 1.71 V,
+       and the R5 run at ss_cold at code 0.
+     - cells bench at code 63; review bench at code 0
+     - met: sqp margins 75.9 and 49.9 mV at ff_hot and 76.1 and 52.3 mV at ff, 70 C, 1.71 V
+       with the P bias of code 63 (cells bench, 2.1 uA); R5 at ss_cold at code 0 gives 163 and
+       130 mV
+   * - T4
+     - cmbias's input pairs gave 6.4 mV sigma of relative ramp shift, which moves G by about 3
+       % at the crossing whatever the code.
+     - high
+     - The relative ramp position enters cmbias's sensitivity table, and the pairs are sized
+       for 2 mV sigma or less.
+     - the sensitivity table in doc/bias_generator.rst; gain_flatness_mismatch
+     - open: 3.49 mV sigma of relative ramp shift (first cut 6.4 mV); wider pairs made the
+       limiting halves ring (doc/failures/cmbias-wide-pair-ringing.rst)
+   * - T5
+     - The plateau limit was stated twice (2 % and 1.5 %), and the drift from 27 C left out the
+       generator and supply.
+     - medium
+     - One limit of 1.5 %, judged at each corner's temperature and supply; the mid-rail term in
+       the budget.
+     - trim bench: G_P/G_N at code 32 at 27 C, 1.8 V and at the corner
+     - built: the trim bench prints G_P/G_N at code 32 at 27 C, 1.8 V and at the corner

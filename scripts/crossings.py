@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Each block's shortest bench at the specification's crossings, tabulated for doc/crossings.rst.
 
-usage: scripts/crossings.py [--jobs N] [--only BENCH] OUTPUT.rst
+usage: scripts/crossings.py [--jobs N] [--only BENCH] [--schematic] OUTPUT.rst
 """
 import argparse
 import re
@@ -76,8 +76,16 @@ def main(argv=None):
 
     jobs = [(block, bench, corner) for block, bench in BLOCKS if arguments.only in (None, bench)
             for corner in crossing_corners()]
+    # signoff sim keeps one run folder for each bench, so a bench's corners run one at a time
+    # and only different benches run side by side
+    benches = sorted({bench for _, bench, _ in jobs})
+
+    def run_bench(bench):
+        return {corner: run(bench, corner, arguments.schematic) for _, name, corner in jobs if name == bench}
+
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        logs = list(pool.map(lambda job: run(job[1], job[2], arguments.schematic), jobs))
+        done = dict(zip(benches, pool.map(run_bench, benches)))
+    logs = [done[bench][corner] for _, bench, corner in jobs]
     results = [(block, bench, corner) + summarise(bench, log) for (block, bench, corner), log in zip(jobs, logs)]
     source = "schematic cells" if arguments.schematic else "extracted drawn cells"
     Path(arguments.output).write_text(

@@ -177,25 +177,38 @@ def test_largest_gap_fails_short_or_garbled_sweeps():
         measure.largest_gap([], 0.0, 0.1)
 
 
-# the ac bench's sweep
-def ac_log(name):
-    with open(os.path.join(CASES, name)) as handle:
-        return handle.read()
+# the ac bench's sweeps
+def ac_case(name):
+    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", name)
+    with open(os.path.join(folder, "run.log")) as handle:
+        return folder, handle.read()
 
 
 def test_ac_flatness_sees_the_notch_between_grid_points():
-    deviation, vref = ac_post.flatness(ac_log("ac_log_good.txt"))
+    worst, vref, disagreement = ac_post.flatness(*ac_case("ac_run_good"))
     assert vref == pytest.approx(0.74)
-    assert deviation == pytest.approx(-20 * math.log10(0.95), rel=1e-6)
+    assert worst == pytest.approx(-20 * math.log10(0.95), rel=1e-6)
+    assert disagreement < 1e-6
 
 
-def test_ac_flatness_takes_the_handover_steps_as_grid_points():
-    deviation, _ = ac_post.flatness(ac_log("ac_log_grid_skips_handover.txt"))
-    assert deviation == pytest.approx(-20 * math.log10(0.95), rel=1e-6)
+def test_ac_gains_cancel_the_output_offset():
+    folder, _ = ac_case("ac_run_good")
+    commons, gains = ac_post.sweep_gains(folder, "grid")
+    assert gains[0] == pytest.approx(0.99) and gains[len(gains) // 2] == pytest.approx(1.0)
 
 
-@pytest.mark.parametrize("name", ["ac_log_short_fine.txt", "ac_log_garbled.txt", "ac_log_no_reference.txt",
-                                  "ac_log_hole.txt"])
-def test_ac_flatness_fails_a_short_or_garbled_sweep(name):
+@pytest.mark.parametrize("name", ["ac_run_no_fine", "ac_run_hole", "ac_run_disagree"])
+def test_ac_flatness_fails_a_short_or_inconsistent_run(name):
     with pytest.raises(measure.MeasureError):
-        ac_post.flatness(ac_log(name))
+        ac_post.flatness(*ac_case(name))
+
+
+def test_ac_flatness_fails_a_garbled_sweep(tmp_path):
+    folder, log = ac_case("ac_run_good")
+    for name in os.listdir(folder):
+        text = open(os.path.join(folder, name)).read()
+        if name == "ac_fine_minus.txt":
+            text = text.replace("e-", "e_", 1)
+        (tmp_path / name).write_text(text)
+    with pytest.raises(measure.MeasureError):
+        ac_post.flatness(str(tmp_path), log)
