@@ -11,8 +11,8 @@ set devices {
     sqn XM4    nfet_lvt 1.08  8   2  d4 inp s2 s2
     sqn XM5    pfet_lvt 4.73  8   1  d3 bias_n vdd vdd
     sqn XM6    pfet_lvt 4.73  8   1  d4 bias_n vdd vdd
-    sqn XM7    pfet_lvt 0.55  1   1  g9 vcp d3 d3
-    sqn XM8    pfet_lvt 0.55  1   1  g10 vcp d4 d4
+    sqn XM7    pfet_lvt 0.55  1   1  g9 vcl d3 d3
+    sqn XM8    pfet_lvt 0.55  1   1  g10 vcl d4 d4
     sqn XM9    nfet_lvt 4     2   1  s1 g9 vss vss
     sqn XM10   nfet_lvt 4     2   1  s2 g10 vss vss
     sqn XM11   nfet     1     16  1  g9 nb vss vss
@@ -21,31 +21,31 @@ set devices {
     sqn XMK2   pfet_lvt 4     4   1  vdd g10 vdd vdd
     sqn XMB    pfet_lvt 4     8   1  bias_n bias_n vdd vdd
     sqn XMBN   pfet_lvt 0.5   8   1  nb bias_n vdd vdd
-    sqn XMNB   nfet     1     16  1  nb nb vss vss
-    sqn XMNC   nfet     1.39  16  1  vcp nb vss vss
-    sqn XMC    pfet_lvt 0.42  10  1  vcp vcp vdd vdd
+    sqn XMNB   nfet     3     16  1  nb nb vss vss
+    sqn XMNC   nfet     4.17  16  1  vcp nb vss vss
+    sqn XMC    pfet_lvt 0.85  10  1  vcp vcp vdd vdd
     sqn XMK3   pfet_lvt 4     4   1  vdd vcp vdd vdd
     sqn XMBC   pfet_lvt 1     8   1  vcn bias_n vdd vdd
     sqn XMCN   nfet     0.42  10  1  vcn vcn mcn_mid vss
     sqn XMCN2  nfet     0.42  10  1  mcn_mid vcn vss vss
-    sqn XMS1   pfet_lvt 4     2   1  d1 sn1 vdd vdd
-    sqn XMS2   pfet_lvt 4     2   1  d2 sn2 vdd vdd
+    sqn XMS1   pfet_lvt 6     1   1  d1 sn1 vdd vdd
+    sqn XMS2   pfet_lvt 6     1   1  d2 sn2 vdd vdd
     sqn XMF1   pfet_lvt 0.7   1   1  sn1 vcp d1 d1
     sqn XMF2   pfet_lvt 0.7   1   1  sn2 vcp d2 d2
     sqn XM13   nfet     1     16  1  sn1 nb vss vss
     sqn XM14   nfet     1     16  1  sn2 nb vss vss
-    sqn XMP1   pfet_lvt 4     2   1  cp1 sn1 vdd vdd
-    sqn XMPC1  pfet_lvt 6     1   1  outp vcp cp1 cp1
-    sqn XMQ1   pfet_lvt 4     2   1  cq1 sn1 vdd vdd
-    sqn XMQC1  pfet_lvt 6     1   1  nm1 vcp cq1 cq1
+    sqn XMP1   pfet_lvt 6     1   1  cp1 sn1 vdd vdd
+    sqn XMPC1  pfet_lvt 24    1   1  outp vcp cp1 cp1
+    sqn XMQ1   pfet_lvt 6     1   1  cq1 sn1 vdd vdd
+    sqn XMQC1  pfet_lvt 24    1   1  nm1 vcp cq1 cq1
     sqn XMDC1  nfet_lvt 2     1   1  nm1 vcn x1 vss
     sqn XMD1   nfet     1     8   1  x1 nm1 vss vss
     sqn XMN1   nfet     1     8   1  y1 nm1 vss vss
     sqn XMNC1  nfet_lvt 2     1   1  outn vcn y1 vss
-    sqn XMP2   pfet_lvt 4     2   1  cp2 sn2 vdd vdd
-    sqn XMPC2  pfet_lvt 6     1   1  outn vcp cp2 cp2
-    sqn XMQ2   pfet_lvt 4     2   1  cq2 sn2 vdd vdd
-    sqn XMQC2  pfet_lvt 6     1   1  nm2 vcp cq2 cq2
+    sqn XMP2   pfet_lvt 6     1   1  cp2 sn2 vdd vdd
+    sqn XMPC2  pfet_lvt 24    1   1  outn vcp cp2 cp2
+    sqn XMQ2   pfet_lvt 6     1   1  cq2 sn2 vdd vdd
+    sqn XMQC2  pfet_lvt 24    1   1  nm2 vcp cq2 cq2
     sqn XMDC2  nfet_lvt 2     1   1  nm2 vcn x2 vss
     sqn XMD2   nfet     1     8   1  x2 nm2 vss vss
     sqn XMN2   nfet     1     8   1  y2 nm2 vss vss
@@ -54,15 +54,18 @@ set devices {
     sqn XMSW   nfet     1     16  1  k nb vss vss
     sqn XMKL1  nfet     0.42  0.5 1  g9 k vss vss
     sqn XMKL2  nfet     0.42  0.5 1  g10 k vss vss
+    sqn XMCL   pfet_lvt 2.5   10  1  vcl vcl vdd vdd
+    sqn XMNCL  nfet     4.17  16  1  vcl nb vss vss
+    sqn XMK4   pfet_lvt 4     4   1  vdd vcl vdd vdd
 
     sqp XM1    pfet_lvt 1.05  4.5 2  d1 inp s1 s1
     sqp XM2    pfet_lvt 1.05  4.5 2  d2 inn s2 s2
     sqp XM3    pfet_lvt 1.05  4.5 2  d3 inn s1 s1
     sqp XM4    pfet_lvt 1.05  4.5 2  d4 inp s2 s2
-    sqp XM5    nfet     4.8   8   1  d3 bias_p vss vss
-    sqp XM6    nfet     4.8   8   1  d4 bias_p vss vss
-    sqp XM7    nfet_lvt 2     1   1  g9 vcn d3 vss
-    sqp XM8    nfet_lvt 2     1   1  g10 vcn d4 vss
+    sqp XM5    nfet     5.3   8   1  d3 bias_p vss vss
+    sqp XM6    nfet     5.3   8   1  d4 bias_p vss vss
+    sqp XM7    nfet_lvt 2     1   1  g9 vcl d3 vss
+    sqp XM8    nfet_lvt 2     1   1  g10 vcl d4 vss
     sqp XM9    pfet_lvt 8     2   1  s1 g9 vdd vdd
     sqp XM10   pfet_lvt 8     2   1  s2 g10 vdd vdd
     sqp XM11   pfet_lvt 4     4   1  g9 pb vdd vdd
@@ -73,28 +76,28 @@ set devices {
     sqp XMBP   nfet     1     8   1  pb bias_p vss vss
     sqp XMPB   pfet_lvt 4     4   1  pb pb vdd vdd
     sqp XMPC   pfet_lvt 2     4   1  vcn pb vdd vdd
-    sqp XMC    nfet     0.42  16  1  vcn vcn vss vss
+    sqp XMC    nfet     2.5   16  1  vcn vcn vss vss
     sqp XMK3   nfet_lvt 4     4   1  vss vcn vss vss
     sqp XMBC   nfet     0.5   8   1  vcp bias_p vss vss
     sqp XMCP   pfet_lvt 0.42  12  1  vcp vcp vdd vdd
-    sqp XMS1   nfet     2     2   1  d1 sp1 vss vss
-    sqp XMS2   nfet     2     2   1  d2 sp2 vss vss
+    sqp XMS1   nfet     8     2   1  d1 sp1 vss vss
+    sqp XMS2   nfet     8     2   1  d2 sp2 vss vss
     sqp XMF1   nfet_lvt 2     1   1  sp1 vcn d1 vss
     sqp XMF2   nfet_lvt 2     1   1  sp2 vcn d2 vss
     sqp XM13   pfet_lvt 4     4   1  sp1 pb vdd vdd
     sqp XM14   pfet_lvt 4     4   1  sp2 pb vdd vdd
-    sqp XMP1   nfet     2     2   1  cp1 sp1 vss vss
-    sqp XMPC1  nfet_lvt 10    1   1  outp vcn cp1 vss
-    sqp XMQ1   nfet     2     2   1  cq1 sp1 vss vss
-    sqp XMQC1  nfet_lvt 10    1   1  pm1 vcn cq1 vss
+    sqp XMP1   nfet     8     2   1  cp1 sp1 vss vss
+    sqp XMPC1  nfet_lvt 16    1   1  outp vcn cp1 vss
+    sqp XMQ1   nfet     8     2   1  cq1 sp1 vss vss
+    sqp XMQC1  nfet_lvt 16    1   1  pm1 vcn cq1 vss
     sqp XMDC1  pfet_lvt 4     1   1  pm1 vcp x1 vdd
     sqp XMD1   pfet_lvt 4     2   1  x1 pm1 vdd vdd
     sqp XMN1   pfet_lvt 4     2   1  y1 pm1 vdd vdd
     sqp XMNC1  pfet_lvt 4     1   1  outn vcp y1 vdd
-    sqp XMP2   nfet     2     2   1  cp2 sp2 vss vss
-    sqp XMPC2  nfet_lvt 10    1   1  outn vcn cp2 vss
-    sqp XMQ2   nfet     2     2   1  cq2 sp2 vss vss
-    sqp XMQC2  nfet_lvt 10    1   1  pm2 vcn cq2 vss
+    sqp XMP2   nfet     8     2   1  cp2 sp2 vss vss
+    sqp XMPC2  nfet_lvt 16    1   1  outn vcn cp2 vss
+    sqp XMQ2   nfet     8     2   1  cq2 sp2 vss vss
+    sqp XMQC2  nfet_lvt 16    1   1  pm2 vcn cq2 vss
     sqp XMDC2  pfet_lvt 4     1   1  pm2 vcp x2 vdd
     sqp XMD2   pfet_lvt 4     2   1  x2 pm2 vdd vdd
     sqp XMN2   pfet_lvt 4     2   1  y2 pm2 vdd vdd
@@ -105,6 +108,12 @@ set devices {
     sqp XMSU2  pfet_lvt 0.42  4   1  k2 pb vdd vdd
     sqp XMKL1  pfet     0.42  0.5 1  g9 k1 vdd vdd
     sqp XMKL2  pfet     0.42  0.5 1  g10 k2 vdd vdd
+    sqp XMCL   nfet     2     16  1  vcl vcl vss vss
+    sqp XMPCL  pfet_lvt 2     4   1  vcl pb vdd vdd
+    sqp XMK4   nfet_lvt 4     4   1  vss vcl vss vss
+    sqp XMSD3  nfet     0.42  16  1  k1 vcp kx vss
+    sqp XMSD4  nfet     0.42  16  1  k2 vcp kx vss
+    sqp XMSD5  nfet     0.42  4   1  kx kx vcn vss
 
     cmbias XMIB   nfet_lvt 20    16   10 ib ib vss vss
     cmbias XMNB_1 nfet_lvt 2     16   1  pbias ib mnb_1_1_1 vss
@@ -172,19 +181,19 @@ set ports {
 # terminal to its well's body, or to vss or vdd in a well of its own.
 set floorplan {
     sqn {
-        {{XMK1 XMP1 XMQ1 XMQ2 XMP2 XMK2 XMK3} {XMPC1} {XMQC1} {XMQC2} {XMPC2} {XMSD}}
-        {{XMC XMB XMS1 XM5 XM6 XMS2 XMBN XMBC} {XMF1} {XM7} {XM8} {XMF2}}
+        {{XMPC1} {XMQC1} {XMK1 XMK3} {XMSD} {XMK4 XMK2} {XMQC2} {XMPC2}}
+        {{XM11 XM13 XMNC XMNB XMNCL XM14 XM12}}
+        {{XMQ1 XMP1 XMS1} {XMF1} {XM7} {XM5 XMC XMB XMBN XMBC XMCL XM6} {XM8} {XMF2} {XMS2 XMP2 XMQ2}}
         {{dummy} {XM1.1 XM3.1} {XM4.1 XM2.1} {XM2.2 XM4.2} {XM3.2 XM1.2} {dummy}}
-        {{XMKL1 XM9 XMDC1 XMD1 XMN1 XMNC1 XMNC2 XMN2 XMD2 XMDC2 XM10 XMKL2}}
-        {{XM13 XM11 XMNB XM12 XM14}}
-        {{XMNC XMSW XMCN XMCN2}}
+        {{XMKL1 XMDC1 XMD1 XMN1 XMNC1 XM9 XM10 XMNC2 XMN2 XMD2 XMDC2 XMKL2}}
+        {{XMCN XMCN2 XMSW}}
     }
     sqp {
-        {{XMCP XM11 XMPB XMPC XM12} {XMKL1 XMKL2}}
-        {{XMSU1 XM9 XMD1 XMN1 XMDC1 XMNC1 XMNC2 XMDC2 XMN2 XMD2 XM10 XMSU2} {XM13 XM14}}
+        {{XMKL1} {XMSU1 XMDC1 XMD1 XMN1 XMNC1 XM9 XMCP XM10 XMNC2 XMN2 XMD2 XMDC2 XMSU2} {XMKL2}}
         {{dummy} {XM1.1 XM3.1} {XM4.1 XM2.1} {XM2.2 XM4.2} {XM3.2 XM1.2} {dummy}}
-        {{XMSD1 XMP1 XMQ1 XMS1 XMF1 XM7 XM5 XM6 XM8 XMF2 XMS2 XMQ2 XMP2 XMSD2}}
-        {{XMK1 XMPC1 XMQC1 XMBC XMB XMBP XMQC2 XMPC2 XMK2 XMK3} {XMC}}
+        {{XMQ1 XMP1 XMS1 XMF1 XMSD1 XM7 XM5 XMBP XMB XMBC XM6 XM8 XMSD2 XMF2 XMS2 XMP2 XMQ2}}
+        {{XM11 XM13 XMPC XMPB XMPCL XM14 XM12}}
+        {{XMPC1 XMQC1 XMK1 XMSD3 XMC XMK3 XMSD5 XMK4 XMCL XMSD4 XMK2 XMQC2 XMPC2}}
     }
     cmbias {
         {{[half 1 [spread XMOP 13 XMDP 3]]}}
@@ -199,6 +208,32 @@ set floorplan {
         {{[half 1 [spread XMON 14 XMDN 8]]}}
         {{[half 2 [spread XMON 14 XMDN 8]]}}
     }
+}
+
+# Terminals strapped to the other channel than usual (gates north, the rest south), so
+# that a loop node reaches the row it loops to across one channel only. A body that is
+# its device's source follows the source.
+set flipped {
+    sqn {
+        XM1 drain XM2 drain XM3 drain XM4 drain XM9 drain XM10 drain
+        XMF1 drain XMF2 drain XMP1 drain XMP2 drain XMQ1 drain XMQ2 drain
+    }
+    sqp {
+        XM1 source XM2 source XM3 source XM4 source
+        XMS1 {gate drain} XMS2 {gate drain} XMP1 gate XMP2 gate XMQ1 gate XMQ2 gate
+        XMF1 source XMF2 source XM5 drain XM6 drain XM7 source XM8 source
+        XMSD1 gate XMSD2 gate XM11 drain XM12 drain XM13 drain XM14 drain
+        XMPC1 source XMPC2 source XMQC1 source XMQC2 source
+    }
+    cmbias {}
+}
+
+# Matched nets: in every channel that holds both, the two tracks are drawn over the same
+# span, mirrored about the cell's centre line
+set matched {
+    sqn {d1 d2 d3 d4 s1 s2 sn1 sn2 g9 g10 cp1 cp2 cq1 cq2 outp outn nm1 nm2 x1 x2 y1 y2 inp inn}
+    sqp {d1 d2 d3 d4 s1 s2 sp1 sp2 g9 g10 cp1 cp2 cq1 cq2 outp outn pm1 pm2 x1 x2 y1 y2 k1 k2 inp inn}
+    cmbias {}
 }
 
 # Units of several devices interdigitated by ratio: each group after the first is spread
@@ -298,10 +333,15 @@ proc generate {model w l name} {
         topc 1 botc 1 viagate 1 viasrc 100 viadrn 100 viagl 100 full_metal 1
 }
 
-proc place {model w l name x y} {
+proc place {model w l name x y mirrored} {
     lassign [ring_size $model $w $l] hw hh
     box [u [expr {$x - $hw}]] [u [expr {$y - $hh}]] [u [expr {$x - $hw}]] [u [expr {$y - $hh}]]
     generate $model $w $l $name
+    if {$mirrored} {
+        select cell $name
+        sideways
+        select clear
+    }
 }
 
 # Device parts of one cell, by name: model W L drain gate source body
@@ -322,8 +362,37 @@ proc cell_parts {cell} {
     return $parts
 }
 
+# Track order in one channel: the two nets of each matched pair at mirrored places from
+# the edges inwards, so that each has the same kind of neighbours, and the other nets
+# between them with the shortest at the two ends of that group
+proc arrange {nets pairs lengths} {
+    set front {}
+    set back {}
+    set middle {}
+    foreach net $nets {
+        set index [lsearch -exact $pairs $net]
+        set partner [lindex $pairs [expr {$index ^ 1}]]
+        if {$index < 0 || $partner ni $nets} {
+            lappend middle [list $net [dict get $lengths $net]]
+        } elseif {$net ni $back} {
+            lappend front $net
+            set back [linsert $back 0 $partner]
+        }
+    }
+    set left {}
+    set right {}
+    foreach item [lsort -real -index 1 $middle] index [lsearch -all $middle *] {
+        if {$index % 2} {
+            set right [linsert $right 0 [lindex $item 0]]
+        } else {
+            lappend left [lindex $item 0]
+        }
+    }
+    return [concat $front $left $right $back]
+}
+
 proc draw_cell {cell} {
-    global floorplan ports well_gap iso_gap strap via1 via2 track track_pitch
+    global floorplan flipped matched ports well_gap iso_gap strap via1 via2 track track_pitch
     global trunk trunk_pitch channel_margin sd_offset frame
     set parts [cell_parts $cell]
     set rows [dict get $floorplan $cell]
@@ -377,38 +446,74 @@ proc draw_cell {cell} {
     measure $parts
     load $cell
 
-    # Rows from the top down: north channel (gates), devices, south channel (drains,
-    # sources, bodies). Every terminal is strapped straight to its net's track.
-    set y 0.0
-    set straps {}
-    set channels {}
-    set isolated {}
+    # Row kinds and widths. Every row is centred on the widest one, so that a row drawn
+    # symmetrically is symmetric about the cell's centre line.
+    set kinds {}
+    set widths {}
     foreach wells $layout {
         set kind ""
-        set height 0.0
-        set north {}
-        set south {}
+        set width 0.0
         foreach members $wells {
             foreach member $members {
                 lassign $member name model w l drain gate source body
                 lassign [ring_size $model $w $l] hw hh
-                set height [expr {max($height, $hh)}]
                 set type [string index $model 0]
                 if {$kind ne "" && [string map {iso n} $kind] ne $type} {
                     error "$cell: row of $name mixes nfets and pfets"
                 }
                 if {$type eq "n" && $body ne "vss"} {set type iso}
                 if {$kind ne "iso"} {set kind $type}
-                if {$gate ni $north} {lappend north $gate}
-                foreach net [list $drain $source $body] {
-                    if {$net ni $south} {lappend south $net}
+                set width [expr {$width + 2 * $hw}]
+            }
+        }
+        set gap [expr {$kind eq "iso" ? $iso_gap : $well_gap}]
+        lappend kinds $kind
+        lappend widths [expr {$width + $gap * ([llength $wells] - 1)}]
+    }
+    set axis [expr {[tcl::mathfunc::max {*}$widths] / 2.0}]
+    set cell_flips [dict get $flipped $cell]
+
+    # Rows from the top down: north channel (gates), devices, south channel (drains,
+    # sources, bodies), except for the flipped terminals. Every terminal is strapped
+    # straight to its net's track.
+    set y 0.0
+    set straps {}
+    set channels {}
+    set isolated {}
+    foreach wells $layout kind $kinds width $widths {
+        set height 0.0
+        set north {}
+        set south {}
+        set sides {}
+        foreach members $wells {
+            foreach member $members {
+                lassign $member name model w l drain gate source body
+                lassign [ring_size $model $w $l] hw hh
+                set height [expr {max($height, $hh)}]
+                set flips {}
+                regsub {\.[0-9]+$} $name {} base
+                if {[dict exists $cell_flips $base]} {
+                    set flips [dict get $cell_flips $base]
+                }
+                set side [dict create gate north drain south source south]
+                foreach terminal $flips {
+                    dict set side $terminal [expr {[dict get $side $terminal] eq "north" ? "south" : "north"}]
+                }
+                dict set side body [expr {$body eq $source ? [dict get $side source] : "south"}]
+                dict set sides $name $side
+                foreach terminal {gate drain source body} net [list $gate $drain $source $body] {
+                    if {[dict get $side $terminal] eq "north"} {
+                        if {$net ni $north} {lappend north $net}
+                    } elseif {$net ni $south} {
+                        lappend south $net
+                    }
                 }
             }
         }
         if {$kind eq "iso" && "vdd" ni $south} {lappend south vdd}
         set margin [expr {$kind eq "iso" ? $frame + 1.0 : $channel_margin}]
-        set north_channel [llength $channels]
-        set south_channel [expr {$north_channel + 1}]
+        set lane(north) [llength $channels]
+        set lane(south) [expr {$lane(north) + 1}]
         set start [expr {$y - $channel_margin}]
         lappend channels [list $start $north]
         set center [expr {$start - [llength $north] * $track_pitch - $margin - $height}]
@@ -416,26 +521,36 @@ proc draw_cell {cell} {
         lappend channels [list $start $south]
         set y [expr {$start - [llength $south] * $track_pitch - $channel_margin}]
 
-        set x 0.0
+        set x [expr {$axis - $width / 2.0}]
         set gap [expr {$kind eq "iso" ? $iso_gap : $well_gap}]
         set boxes {}
         foreach members $wells {
             if {$boxes ne ""} {set x [expr {$x + $gap}]}
             set left $x
             set top 0.0
+            set last [expr {[llength $members] - 1}]
             foreach member $members index [lsearch -all $members *] {
                 lassign $member name model w l drain gate source body
                 lassign [ring_size $model $w $l] hw hh
                 set x [expr {$x + $hw}]
-                place $model $w $l $name $x $center
 
-                # The gate strap starts at the bottom gate contact, whose metal1 alone is
+                # A device right of the centre line is drawn mirrored, its drain right of
+                # its gate. A well that lies wholly there has its body strap on the right.
+                set mirrored [expr {$x > $axis + 0.01}]
+                set sign [expr {$mirrored ? -1 : 1}]
+                if {$index == 0} {set right_strap $mirrored}
+                place $model $w $l $name $x $center $mirrored
+
+                # The gate strap starts at the far gate contact, whose metal1 alone is
                 # under the minimum area.
-                lappend straps [list $gate $x [expr {$center - $hh + 0.2}] $north_channel]
-                lappend straps [list $drain [expr {$x - $l / 2.0 - $sd_offset}] $center $south_channel]
-                lappend straps [list $source [expr {$x + $l / 2.0 + $sd_offset}] $center $south_channel]
-                if {$index == 0} {
-                    lappend straps [list $body [expr {$x - $hw}] $center $south_channel]
+                set side [dict get $sides $name]
+                set far [expr {[dict get $side gate] eq "north" ? -1 : 1}]
+                lappend straps [list $gate $x [expr {$center + $far * ($hh - 0.2)}] $lane([dict get $side gate])]
+                set offset [expr {$sign * ($l / 2.0 + $sd_offset)}]
+                lappend straps [list $drain [expr {$x - $offset}] $center $lane([dict get $side drain])]
+                lappend straps [list $source [expr {$x + $offset}] $center $lane([dict get $side source])]
+                if {$index == ($right_strap ? $last : 0)} {
+                    lappend straps [list $body [expr {$x - $sign * $hw}] $center $lane([dict get $side body])]
                 }
                 set top [expr {max($top, $hh)}]
                 set x [expr {$x + $hw}]
@@ -443,7 +558,7 @@ proc draw_cell {cell} {
             lappend boxes [list $left [expr {$center - $top}] $x [expr {$center + $top}]]
         }
         if {$kind eq "iso"} {
-            lappend isolated [list $boxes $center $height $south_channel]
+            lappend isolated [list $boxes $center $height $lane(south)]
         }
     }
 
@@ -477,17 +592,51 @@ proc draw_cell {cell} {
         dict set trunks $net [expr {0.5 + $try * $trunk_pitch}]
     }
 
+    # Track ends, with the tracks of each matched pair widened to one mirrored span
+    set ends [dict create]
+    foreach channel $channels number [lsearch -all $channels *] {
+        foreach net [lindex $channel 1] {
+            set xs {}
+            foreach item $straps {
+                lassign $item snet sx sy target
+                if {$snet eq $net && $target == $number} {lappend xs $sx}
+            }
+            if {[dict exists $trunks $net]} {lappend xs [dict get $trunks $net]}
+            dict set ends $number $net [list [expr {[tcl::mathfunc::min {*}$xs] - $via2 / 2}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + $via2 / 2}]]
+        }
+    }
+    foreach {first second} [dict get $matched $cell] {
+        dict for {number tracks} $ends {
+            if {![dict exists $tracks $first] || ![dict exists $tracks $second]} continue
+            lassign [dict get $tracks $first] a1 a2
+            lassign [dict get $tracks $second] b1 b2
+            set x1 [expr {min($a1, 2 * $axis - $b2)}]
+            set x2 [expr {max($a2, 2 * $axis - $b1)}]
+            dict set ends $number $first [list $x1 $x2]
+            dict set ends $number $second [list [expr {2 * $axis - $x2}] [expr {2 * $axis - $x1}]]
+        }
+    }
+
+    set order {}
+    foreach channel $channels number [lsearch -all $channels *] {
+        set lengths [dict map {net span} [dict get $ends $number] {
+            expr {[lindex $span 1] - [lindex $span 0]}
+        }]
+        lappend order [list [lindex $channel 0] \
+            [arrange [lindex $channel 1] [dict get $matched $cell] $lengths]]
+    }
+    set channels $order
+
     # Tracks and straps
     set spans [dict create]
     foreach channel $channels number [lsearch -all $channels *] {
         lassign $channel start nets
         foreach net $nets index [lsearch -all $nets *] {
             set ty [expr {$start - ($index + 0.5) * $track_pitch}]
-            set xs {}
             foreach item $straps {
                 lassign $item snet sx sy target
                 if {$snet ne $net || $target != $number} continue
-                lappend xs $sx
                 set half [expr {$strap / 2.0}]
                 set reach [expr {$via1 / 2 + 0.06}]
                 rect metal1 [expr {$sx - $half}] [expr {min($sy, $ty - $reach)}] \
@@ -499,13 +648,11 @@ proc draw_cell {cell} {
             }
             if {[dict exists $trunks $net]} {
                 set tx [dict get $trunks $net]
-                lappend xs $tx
                 rect via2 [expr {$tx - $via2 / 2}] [expr {$ty - $via2 / 2}] \
                     [expr {$tx + $via2 / 2}] [expr {$ty + $via2 / 2}]
                 dict lappend spans $net $ty
             }
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - $via2 / 2}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $via2 / 2}]
+            lassign [dict get $ends $number $net] x1 x2
             rect metal2 $x1 [expr {$ty - $track / 2}] $x2 [expr {$ty + $track / 2}]
             if {![dict exists $trunks $net]} {
                 label_net $net [expr {$x1 + 0.1}] $ty metal2 $cell_ports
