@@ -115,56 +115,97 @@ set devices {
     sqp XMSD4  nfet     0.42  16  1  k2 vcp kx vss
     sqp XMSD5  nfet     0.42  4   1  kx kx vcn vss
 
-    cmbias XMIB   nfet_lvt 20    16   10 ib ib vss vss
-    cmbias XMNB_1 nfet_lvt 2     16   1  pbias ib mnb_1_1_1 vss
-    cmbias XMNB_2 nfet_lvt 2     16   1  mnb_1_1_1 ib mnb_1_1_2 vss
-    cmbias XMNB_3 nfet_lvt 2     16   1  mnb_1_1_2 ib vss vss
-    cmbias XMNB_4 nfet_lvt 2     16   1  pbias ib mnb_1_2_1 vss
-    cmbias XMNB_5 nfet_lvt 2     16   1  mnb_1_2_1 ib mnb_1_2_2 vss
-    cmbias XMNB_6 nfet_lvt 2     16   1  mnb_1_2_2 ib vss vss
-    cmbias XMNB_7 nfet_lvt 2     16   1  pbias ib mnb_1_3_1 vss
-    cmbias XMNB_8 nfet_lvt 2     16   1  mnb_1_3_1 ib mnb_1_3_2 vss
-    cmbias XMNB_9 nfet_lvt 2     16   1  mnb_1_3_2 ib vss vss
-    cmbias XMPB_1 pfet_lvt 1.78  16   1  pbias pbias mpb_1_1_1 vdd
-    cmbias XMPB_2 pfet_lvt 1.78  16   1  mpb_1_1_1 pbias mpb_1_1_2 vdd
-    cmbias XMPB_3 pfet_lvt 1.78  16   1  mpb_1_1_2 pbias vdd vdd
-    cmbias XMPB_4 pfet_lvt 1.78  16   1  pbias pbias mpb_1_2_1 vdd
-    cmbias XMPB_5 pfet_lvt 1.78  16   1  mpb_1_2_1 pbias mpb_1_2_2 vdd
-    cmbias XMPB_6 pfet_lvt 1.78  16   1  mpb_1_2_2 pbias vdd vdd
-    cmbias XMPB_7 pfet_lvt 1.78  16   1  pbias pbias mpb_1_3_1 vdd
-    cmbias XMPB_8 pfet_lvt 1.78  16   1  mpb_1_3_1 pbias mpb_1_3_2 vdd
-    cmbias XMPB_9 pfet_lvt 1.78  16   1  mpb_1_3_2 pbias vdd vdd
-    cmbias XM5N   pfet_lvt 2.69  16   1  d3n pbias vdd vdd
-    cmbias XM3N   nfet_lvt 1.03  8    1  d3n vref sn vss
-    cmbias XM1N   nfet_lvt 1.03  8    1  xn vcm sn vss
-    cmbias XM9N   nfet     0.5   2    1  sn d3n vss vss
-    cmbias XMCN   pfet_lvt 5     5    1  vdd d3n vdd vdd
-    cmbias XM13N  pfet_lvt 4     16   2  xn xn yn vdd
-    cmbias XM14N  pfet_lvt 15.56 16   8  yn pbias vdd vdd
-    cmbias XM15N  pfet_lvt 4     16   2  zn xn yn vdd
-    cmbias XM16N  pfet_lvt 2     16   1  m xn yn vdd
-    cmbias XMCSP  nfet_lvt 4     16   2  d3p ib vss vss
-    cmbias XM3P   pfet_lvt 2.92  4    2  d3p vref sp sp
-    cmbias XM1P   pfet_lvt 2.92  4    2  xp vcm sp sp
-    cmbias XM7P   nfet_lvt 0.5   2    1  g9p vref d3p vss
-    cmbias XM8P   pfet_lvt 1.355 16   1  g9p pbias vdd vdd
-    cmbias XM9P   pfet     1     2    1  sp g9p vdd vdd
-    cmbias XMCP   nfet_lvt 6     6    1  vss g9p vss vss
-    cmbias XM13P  nfet_lvt 4     16   2  xp xp yp vss
-    cmbias XM14P  nfet_lvt 16.16 16   8  yp ib vss vss
-    cmbias XM15P  nfet_lvt 4     16   2  zp xp yp vss
-    cmbias XM16P  nfet_lvt 2     16   1  m2 xp yp vss
-    cmbias XM17   nfet     1     4    1  m m m2 vss
-    cmbias XM18   nfet     0.59  4    1  zp m m2 vss
-    cmbias XM19   nfet     0.42  5.08 1  lp m m2 vss
-    cmbias XMLP   pfet_lvt 1     4    1  lp lp vdd vdd
-    cmbias XMLN   pfet_lvt 1     4    1  zn lp vdd vdd
-    cmbias XMDZN  nfet_lvt 0.74  20   1  zn ib vss vss
-    cmbias XMDN   nfet_lvt 8     20   8  zn zn vss vss
-    cmbias XMON   nfet_lvt 14    20   14 bias_n zn vss vss
-    cmbias XMDZP  pfet_lvt 0.73  18.7 1  zp pbias vdd vdd
-    cmbias XMDP   pfet_lvt 1.5   20   3  zp zp vdd vdd
-    cmbias XMOP   pfet_lvt 6.5   20   13 bias_p zp vdd vdd
+    cmbias XMIB    nfet_lvt 20     16    10  ib ib vss vss
+    cmbias XMNB_1  nfet_lvt 2      16    1   pbias ib mnb_1_1_1 vss
+    cmbias XMNB_2  nfet_lvt 2      16    1   mnb_1_1_1 ib mnb_1_1_2 vss
+    cmbias XMNB_3  nfet_lvt 2      16    1   mnb_1_1_2 ib vss vss
+    cmbias XMNB_4  nfet_lvt 2      16    1   pbias ib mnb_1_2_1 vss
+    cmbias XMNB_5  nfet_lvt 2      16    1   mnb_1_2_1 ib mnb_1_2_2 vss
+    cmbias XMNB_6  nfet_lvt 2      16    1   mnb_1_2_2 ib vss vss
+    cmbias XMNB_7  nfet_lvt 2      16    1   pbias ib mnb_1_3_1 vss
+    cmbias XMNB_8  nfet_lvt 2      16    1   mnb_1_3_1 ib mnb_1_3_2 vss
+    cmbias XMNB_9  nfet_lvt 2      16    1   mnb_1_3_2 ib vss vss
+    cmbias XMPB_1  pfet_lvt 1.78   16    1   pbias pbias mpb_1_1_1 vdd
+    cmbias XMPB_2  pfet_lvt 1.78   16    1   mpb_1_1_1 pbias mpb_1_1_2 vdd
+    cmbias XMPB_3  pfet_lvt 1.78   16    1   mpb_1_1_2 pbias vdd vdd
+    cmbias XMPB_4  pfet_lvt 1.78   16    1   pbias pbias mpb_1_2_1 vdd
+    cmbias XMPB_5  pfet_lvt 1.78   16    1   mpb_1_2_1 pbias mpb_1_2_2 vdd
+    cmbias XMPB_6  pfet_lvt 1.78   16    1   mpb_1_2_2 pbias vdd vdd
+    cmbias XMPB_7  pfet_lvt 1.78   16    1   pbias pbias mpb_1_3_1 vdd
+    cmbias XMPB_8  pfet_lvt 1.78   16    1   mpb_1_3_1 pbias mpb_1_3_2 vdd
+    cmbias XMPB_9  pfet_lvt 1.78   16    1   mpb_1_3_2 pbias vdd vdd
+    cmbias XM3N    nfet_lvt 5      8     1   d3n vref sn vss
+    cmbias XM1N    nfet_lvt 5      8     1   xn vcm sn vss
+    cmbias XM9N    nfet     0.5    2     1   sn d3n vss vss
+    cmbias XMCN    pfet_lvt 10     10    1   vdd d3n vdd vdd
+    cmbias XM13N   pfet_lvt 4      16    2   xn xn yn vdd
+    cmbias XM14N   pfet_lvt 16.12  16    8   yn pbias vdd vdd
+    cmbias XM15N   pfet_lvt 4      16    2   zn xn yn vdd
+    cmbias XM16N   pfet_lvt 2      16    1   m xn yn vdd
+    cmbias XM3P    pfet_lvt 6      4     2   d3p vref sp sp
+    cmbias XM1P    pfet_lvt 6      4     2   xp vcm sp sp
+    cmbias XM7P    nfet_lvt 0.5    2     1   g9p vref d3p vss
+    cmbias XM9P    pfet     1      2     1   sp g9p vdd vdd
+    cmbias XMCP    nfet_lvt 12     12    1   vss g9p vss vss
+    cmbias XM13P   nfet_lvt 4      16    2   xp xp yp vss
+    cmbias XM17    nfet     1      4     1   m m m2 vss
+    cmbias XM19    nfet     0.53   5.08  1   lp m m2 vss
+    cmbias XMLP    pfet_lvt 1      4     1   lp lp vdd vdd
+    cmbias XMLN    pfet_lvt 1      4     1   zn lp vdd vdd
+    cmbias XMDZN   nfet_lvt 1.1    20    1   zn ib vss vss
+    cmbias XMDN    nfet_lvt 8      20    8   zn zn vss vss
+    cmbias XMON    nfet_lvt 14     20    14  bias_n zn vss vss
+    cmbias XM14P   nfet_lvt 44.44  16    22  yp ib vss vss
+    cmbias XM15P   nfet_lvt 20     16    10  zp xp yp vss
+    cmbias XM16P   nfet_lvt 4      16    2   m2 xp yp vss
+    cmbias XM18    nfet     3.75   4     5   zp m m2 vss
+    cmbias XMDZP   pfet_lvt 4.75   18.7  5   zp pbias vdd vdd
+    cmbias XMDP    pfet_lvt 38.64  20    92  zp zp vdd vdd
+    cmbias XMOP    pfet_lvt 38.22  20    91  bias_p zp vdd vdd
+    cmbias XMT0_1  pfet_lvt 0.42   20    1   t0m zp vdd vdd
+    cmbias XMT0_2  pfet_lvt 0.42   20    1   t0 zp t0m vdd
+    cmbias XMT1    pfet_lvt 0.42   20    1   t1 zp vdd vdd
+    cmbias XMT2    pfet_lvt 0.84   20    2   t2 zp vdd vdd
+    cmbias XMT3    pfet_lvt 1.68   20    4   t3 zp vdd vdd
+    cmbias XMT4    pfet_lvt 3.36   20    8   t4 zp vdd vdd
+    cmbias XMT5    pfet_lvt 6.72   20    16  t5 zp vdd vdd
+    cmbias XMSO0   pfet     1      0.5   1   bias_p tn0 t0 vdd
+    cmbias XMSD0   pfet     1      0.5   1   zp ptrim0 t0 vdd
+    cmbias XMIP0   pfet     0.42   0.15  1   tn0 ptrim0 vdd vdd
+    cmbias XMIN0   nfet     0.42   0.15  1   tn0 ptrim0 vss vss
+    cmbias XMSO1   pfet     1      0.5   1   bias_p tn1 t1 vdd
+    cmbias XMSD1   pfet     1      0.5   1   zp ptrim1 t1 vdd
+    cmbias XMIP1   pfet     0.42   0.15  1   tn1 ptrim1 vdd vdd
+    cmbias XMIN1   nfet     0.42   0.15  1   tn1 ptrim1 vss vss
+    cmbias XMSO2   pfet     1      0.5   1   bias_p tn2 t2 vdd
+    cmbias XMSD2   pfet     1      0.5   1   zp ptrim2 t2 vdd
+    cmbias XMIP2   pfet     0.42   0.15  1   tn2 ptrim2 vdd vdd
+    cmbias XMIN2   nfet     0.42   0.15  1   tn2 ptrim2 vss vss
+    cmbias XMSO3   pfet     1      0.5   1   bias_p tn3 t3 vdd
+    cmbias XMSD3   pfet     1      0.5   1   zp ptrim3 t3 vdd
+    cmbias XMIP3   pfet     0.42   0.15  1   tn3 ptrim3 vdd vdd
+    cmbias XMIN3   nfet     0.42   0.15  1   tn3 ptrim3 vss vss
+    cmbias XMSO4   pfet     1      0.5   1   bias_p tn4 t4 vdd
+    cmbias XMSD4   pfet     1      0.5   1   zp ptrim4 t4 vdd
+    cmbias XMIP4   pfet     0.42   0.15  1   tn4 ptrim4 vdd vdd
+    cmbias XMIN4   nfet     0.42   0.15  1   tn4 ptrim4 vss vss
+    cmbias XMSO5   pfet     1      0.5   1   bias_p tn5 t5 vdd
+    cmbias XMSD5   pfet     1      0.5   1   zp ptrim5 t5 vdd
+    cmbias XMIP5   pfet     0.42   0.15  1   tn5 ptrim5 vdd vdd
+    cmbias XMIN5   nfet     0.42   0.15  1   tn5 ptrim5 vss vss
+    cmbias XMBLP   nfet_lvt 0.42   20    1   bias_p ib vss vss
+    cmbias XMCSP_1 nfet_lvt 2      16    1   d3p ib csp0 vss
+    cmbias XMCSP_2 nfet_lvt 2      16    1   csp0 ib vss vss
+    cmbias XMCSP_3 nfet_lvt 2      16    1   d3p ib csp1 vss
+    cmbias XMCSP_4 nfet_lvt 2      16    1   csp1 ib vss vss
+    cmbias XMCSP_5 nfet_lvt 2      16    1   d3p ib csp2 vss
+    cmbias XMCSP_6 nfet_lvt 2      16    1   csp2 ib vss vss
+    cmbias XMCSP_7 nfet_lvt 2      16    1   d3p ib csp3 vss
+    cmbias XMCSP_8 nfet_lvt 2      16    1   csp3 ib vss vss
+    cmbias XM8P_1  pfet_lvt 2.71   16    1   m8p pbias vdd vdd
+    cmbias XM8P_2  pfet_lvt 2.71   16    1   g9p pbias m8p vdd
+    cmbias XM5N_1  pfet_lvt 5.38   16    1   m5n pbias vdd vdd
+    cmbias XM5N_2  pfet_lvt 5.38   16    1   d3n pbias m5n vdd
 }
 
 # Ports, in the schematic's order
@@ -196,17 +237,22 @@ set floorplan {
         {{XMPC1 XMQC1 XMK1 XMSD3 XMC XMK3 XMSD5 XMK4 XMCL XMSD4 XMK2 XMQC2 XMPC2}}
     }
     cmbias {
-        {{[half 1 [spread XMOP 13 XMDP 3]]}}
-        {{[half 2 [spread XMOP 13 XMDP 3]] XMDZP}}
-        {{XM5N XMPB_1 XMPB_2 XMPB_3 XMPB_4 XMPB_5 XMPB_6 XMPB_7 XMPB_8 XMPB_9}}
-        {{[spread XM14N 8] XM8P}}
-        {{XMCN XMLP XMLN [spread XM13N 2 XM15N 2 XM16N 1]} {XM3P.1 XM1P.1 XM1P.2 XM3P.2} {XM9P}}
-        {{[half 1 [spread XMIB 10 XM14P 8 XMCSP 2]]}}
-        {{[half 2 [spread XMIB 10 XM14P 8 XMCSP 2]]}}
-        {{XMDZN XMNB_1 XMNB_2 XMNB_3 XMNB_4 XMNB_5 XMNB_6 XMNB_7 XMNB_8 XMNB_9}}
-        {{[spread XM13P 2 XM15P 2 XM16P 1] XM3N XM1N XM9N XM7P XMCP XM17 XM18 XM19}}
-        {{[half 1 [spread XMON 14 XMDN 8]]}}
-        {{[half 2 [spread XMON 14 XMDN 8]]}}
+        {{[slice 1 8 [p_mirror]]}}
+        {{[slice 2 8 [p_mirror]]}}
+        {{[slice 3 8 [p_mirror]]}}
+        {{[slice 4 8 [p_mirror]]}}
+        {{[slice 5 8 [p_mirror]]}}
+        {{[slice 6 8 [p_mirror]]}}
+        {{[slice 7 8 [p_mirror]]}}
+        {{[slice 8 8 [p_mirror]]}}
+        {{[spread XMDZP 5]} {XMSO0 XMSD0 XMSO1 XMSD1 XMSO2 XMSD2 XMSO3 XMSD3 XMSO4 XMSD4 XMSO5 XMSD5} {XMIP0 XMIP1 XMIP2 XMIP3 XMIP4 XMIP5}}
+        {{XM5N_1 XM5N_2 XMPB_1 XMPB_2 XMPB_3 XMPB_4 XMPB_5 XMPB_6 XMPB_7 XMPB_8 XMPB_9 XM8P_1 XM8P_2}}
+        {{[spread XM14N 8] XMCN XMLP XMLN [spread XM13N 2 XM15N 2 XM16N 1]} {XM3P.1 XM1P.1 XM1P.2 XM3P.2} {XM9P}}
+        {{[slice 1 2 [spread XM14P 22 XMIB 10]]}}
+        {{[slice 2 2 [spread XM14P 22 XMIB 10]]}}
+        {{XMDZN XMNB_1 XMNB_2 XMNB_3 XMNB_4 XMNB_5 XMNB_6 XMNB_7 XMNB_8 XMNB_9 XMCSP_1 XMCSP_2 XMCSP_3 XMCSP_4 XMCSP_5 XMCSP_6 XMCSP_7 XMCSP_8}}
+        {{[spread XM15P 10 XM13P 2 XM16P 2]} {XM3N XM1N XM9N XM7P XMCP XM17 [spread XM18 5] XM19} {XMIN0 XMIN1 XMIN2 XMIN3 XMIN4 XMIN5}}
+        {{[spread XMON 14 XMDN 8] XMBLP}}
     }
 }
 
@@ -265,13 +311,17 @@ proc spread {args} {
     return $order
 }
 
-# One half of a list of units, for an array drawn in two rows
-proc half {which units} {
-    set middle [expr {([llength $units] + 1) / 2}]
-    if {$which == 1} {
-        return [lrange $units 0 [expr {$middle - 1}]]
-    }
-    return [lrange $units $middle end]
+# One of count slices of about equal length of a list of units, for an array drawn in
+# several rows
+proc slice {which count units} {
+    set first [expr {(($which - 1) * [llength $units] + $count / 2) / $count}]
+    set next [expr {($which * [llength $units] + $count / 2) / $count}]
+    return [lrange $units $first [expr {$next - 1}]]
+}
+
+# cmbias's P output mirror with its trim legs, all units of one size on zp
+proc p_mirror {} {
+    return [spread XMDP 92 XMOP 91 XMT5 16 XMT4 8 XMT3 4 XMT2 2 XMT1 1 XMT0_1 1 XMT0_2 1]
 }
 
 # Drawing rules of the scheme, in um
@@ -321,22 +371,23 @@ proc measure {parts} {
         if {[info exists ring_cache($key)]} continue
         box 0 0 0 0
         set instance scratch[array size ring_cache]
-        generate $model $w $l $instance
+        generate $model $w $l $instance [expr {$l < 0.5 ? {1 0} : {1 1}}]
         set child [instance list celldef $instance]
         lassign [cellname list property $child FIXED_BBOX] x1 y1 x2 y2
         set ring_cache($key) [list [expr {($x2 - $x1) * $grid / 2}] [expr {($y2 - $y1) * $grid / 2}]]
     }
 }
 
-proc generate {model w l name} {
+proc generate {model w l name {contacts {1 1}}} {
+    lassign $contacts top bottom
     magic::gencell sky130::[model_name $model] $name w $w l $l nf 1 m 1 guard 1 \
-        topc 1 botc 1 viagate 1 viasrc 100 viadrn 100 viagl 100 full_metal 1
+        topc $top botc $bottom viagate 1 viasrc 100 viadrn 100 viagl 100 full_metal 1
 }
 
-proc place {model w l name x y mirrored} {
+proc place {model w l name x y mirrored contacts} {
     lassign [ring_size $model $w $l] hw hh
     box [u [expr {$x - $hw}]] [u [expr {$y - $hh}]] [u [expr {$x - $hw}]] [u [expr {$y - $hh}]]
-    generate $model $w $l $name
+    generate $model $w $l $name $contacts
     if {$mirrored} {
         select cell $name
         sideways
@@ -539,13 +590,21 @@ proc draw_cell {cell} {
                 set mirrored [expr {$x > $axis + 0.01}]
                 set sign [expr {$mirrored ? -1 : 1}]
                 if {$index == 0} {set right_strap $mirrored}
-                place $model $w $l $name $x $center $mirrored
 
                 # The gate strap starts at the far gate contact, whose metal1 alone is
-                # under the minimum area.
+                # under the minimum area. A gate shorter than 0.5 um leaves no room for a
+                # strap beside the drain and source straps, so it gets its near contact only.
                 set side [dict get $sides $name]
                 set far [expr {[dict get $side gate] eq "north" ? -1 : 1}]
-                lappend straps [list $gate $x [expr {$center + $far * ($hh - 0.2)}] $lane([dict get $side gate])]
+                set contacts {1 1}
+                set reach [expr {$hh - 0.2}]
+                if {$l < 0.5} {
+                    set far [expr {-$far}]
+                    set contacts [expr {$far > 0 ? {1 0} : {0 1}}]
+                    set reach [expr {$hh - 0.55}]
+                }
+                place $model $w $l $name $x $center $mirrored $contacts
+                lappend straps [list $gate $x [expr {$center + $far * $reach}] $lane([dict get $side gate])]
                 set offset [expr {$sign * ($l / 2.0 + $sd_offset)}]
                 lappend straps [list $drain [expr {$x - $offset}] $center $lane([dict get $side drain])]
                 lappend straps [list $source [expr {$x + $offset}] $center $lane([dict get $side source])]
