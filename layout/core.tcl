@@ -561,7 +561,7 @@ proc draw_cell {cell} {
                 }
             }
         }
-        if {$kind eq "iso" && "vdd" ni $south} {lappend south vdd}
+        if {$kind eq "iso" && "vdd" ni $north} {lappend north vdd}
         set margin [expr {$kind eq "iso" ? $frame + 1.0 : $channel_margin}]
         set lane(north) [llength $channels]
         set lane(south) [expr {$lane(north) + 1}]
@@ -617,14 +617,16 @@ proc draw_cell {cell} {
             lappend boxes [list $left [expr {$center - $top}] $x [expr {$center + $top}]]
         }
         if {$kind eq "iso"} {
-            lappend isolated [list $boxes $center $height $lane(south)]
+            lappend isolated [list $boxes $center $height $lane(north)]
         }
     }
 
     load $cell
     foreach row $isolated {
         lassign $row boxes center height channel
-        lappend straps [list vdd [draw_isolation $boxes $center $height] $center $channel]
+        foreach tx [draw_isolation $boxes $center $height] {
+            lappend straps [list vdd $tx $center $channel]
+        }
     }
 
     # Trunks: one vertical metal3 line for each net on more than one track, and each port,
@@ -635,20 +637,31 @@ proc draw_cell {cell} {
     foreach channel $channels {
         foreach net [lindex $channel 1] {dict incr count $net}
     }
+    # Slots lie in mirrored pairs about the centre line, and the second net of a matched
+    # pair takes the mirror of its partner's slot where that is free.
     set taken {}
+    set slots {}
+    set lowest [expr {-int($axis / $trunk_pitch)}]
+    set pairs [dict get $matched $cell]
     foreach net [dict keys $count] {
         if {[dict get $count $net] == 1 && $net ni $cell_ports} continue
         set xs {}
         foreach item $straps {
             if {[lindex $item 0] eq $net} {lappend xs [lindex $item 1]}
         }
-        set slot [expr {int(round(([tcl::mathop::+ {*}$xs] / [llength $xs] - 0.5) / $trunk_pitch))}]
+        set slot [expr {int(round(([tcl::mathop::+ {*}$xs] / [llength $xs] - $axis) / $trunk_pitch - 0.5))}]
+        set index [lsearch -exact $pairs $net]
+        if {$index >= 0 && [dict exists $slots [lindex $pairs [expr {$index ^ 1}]]]} {
+            set mirror [expr {-1 - [dict get $slots [lindex $pairs [expr {$index ^ 1}]]]}]
+            if {$mirror ni $taken} {set slot $mirror}
+        }
         for {set step 0} {1} {incr step} {
             set try [expr {$slot + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
-            if {$try >= 0 && $try ni $taken} break
+            if {$try >= $lowest && $try ni $taken} break
         }
         lappend taken $try
-        dict set trunks $net [expr {0.5 + $try * $trunk_pitch}]
+        dict set slots $net $try
+        dict set trunks $net [expr {$axis + ($try + 0.5) * $trunk_pitch}]
     }
 
     # Track ends, with the tracks of each matched pair widened to one mirrored span
@@ -722,9 +735,9 @@ proc draw_cell {cell} {
     # A port that no device reaches yet keeps a labelled stub at the top
     foreach net $cell_ports {
         if {![dict exists $spans $net]} {
-            for {set try 0} {$try in $taken} {incr try} {}
+            for {set try $lowest} {$try in $taken} {incr try} {}
             lappend taken $try
-            set tx [expr {0.5 + $try * $trunk_pitch}]
+            set tx [expr {$axis + ($try + 0.5) * $trunk_pitch}]
             dict set trunks $net $tx
             dict set spans $net [list -0.3 -0.3]
         }
@@ -771,13 +784,16 @@ proc draw_isolation {boxes center height} {
         rect nwell [expr {[lindex $this 2] + $pwell}] $bottom [expr {[lindex $next 0] - $pwell}] $top
     }
 
-    # vdd tap down the frame's left side
-    set tx [expr {$left - ($inside + $outside) / 2.0}]
-    rect nsubdiff [expr {$tx - 0.17}] [expr {$bottom + 0.3}] [expr {$tx + 0.17}] [expr {$top - 0.3}]
-    rect nsubdiffcont [expr {$tx - 0.085}] [expr {$bottom + 0.42}] [expr {$tx + 0.085}] [expr {$top - 0.42}]
-    rect viali [expr {$tx - 0.085}] [expr {$bottom + 0.42}] [expr {$tx + 0.085}] [expr {$top - 0.42}]
-    rect metal1 [expr {$tx - 0.115}] [expr {$bottom + 0.39}] [expr {$tx + 0.115}] [expr {$top - 0.39}]
-    return $tx
+    # vdd taps down both sides of the frame, so that the frame's strapping is symmetric
+    set taps {}
+    foreach tx [list [expr {$left - ($inside + $outside) / 2.0}] [expr {$right + ($inside + $outside) / 2.0}]] {
+        rect nsubdiff [expr {$tx - 0.17}] [expr {$bottom + 0.3}] [expr {$tx + 0.17}] [expr {$top - 0.3}]
+        rect nsubdiffcont [expr {$tx - 0.085}] [expr {$bottom + 0.42}] [expr {$tx + 0.085}] [expr {$top - 0.42}]
+        rect viali [expr {$tx - 0.085}] [expr {$bottom + 0.42}] [expr {$tx + 0.085}] [expr {$top - 0.42}]
+        rect metal1 [expr {$tx - 0.115}] [expr {$bottom + 0.39}] [expr {$tx + 0.115}] [expr {$top - 0.39}]
+        lappend taps $tx
+    }
+    return $taps
 }
 
 # Cells to draw: all of them, or those named in CORE_CELLS
