@@ -237,14 +237,18 @@ set floorplan {
         {{XMPC1 XMQC1 XMK1 XMSD3 XMC XMK3 XMSD5 XMK4 XMCL XMSD4 XMK2 XMQC2 XMPC2}}
     }
     cmbias {
-        {{[slice 1 8 [p_mirror]]}}
-        {{[slice 2 8 [p_mirror]]}}
-        {{[slice 3 8 [p_mirror]]}}
-        {{[slice 4 8 [p_mirror]]}}
-        {{[slice 5 8 [p_mirror]]}}
-        {{[slice 6 8 [p_mirror]]}}
-        {{[slice 7 8 [p_mirror]]}}
-        {{[slice 8 8 [p_mirror]]}}
+        {{[slice 1 12 [p_mirror]]}}
+        {{[slice 2 12 [p_mirror]]}}
+        {{[slice 3 12 [p_mirror]]}}
+        {{[slice 4 12 [p_mirror]]}}
+        {{[slice 5 12 [p_mirror]]}}
+        {{[slice 6 12 [p_mirror]]}}
+        {{[slice 7 12 [p_mirror]]}}
+        {{[slice 8 12 [p_mirror]]}}
+        {{[slice 9 12 [p_mirror]]}}
+        {{[slice 10 12 [p_mirror]]}}
+        {{[slice 11 12 [p_mirror]]}}
+        {{[slice 12 12 [p_mirror]]}}
         {{[spread XMDZP 5]} {XMSO0 XMSD0 XMSO1 XMSD1 XMSO2 XMSD2 XMSO3 XMSD3 XMSO4 XMSD4 XMSO5 XMSD5} {XMIP0 XMIP1 XMIP2 XMIP3 XMIP4 XMIP5}}
         {{XM5N_1 XM5N_2 XMPB_1 XMPB_2 XMPB_3 XMPB_4 XMPB_5 XMPB_6 XMPB_7 XMPB_8 XMPB_9 XM8P_1 XM8P_2}}
         {{[spread XM14N 8] XMCN XMLP XMLN [spread XM13N 2 XM15N 2 XM16N 1]} {XM3P.1 XM1P.1 XM1P.2 XM3P.2} {XM9P}}
@@ -413,33 +417,46 @@ proc cell_parts {cell} {
     return $parts
 }
 
-# Track order in one channel: the two nets of each matched pair at mirrored places from
-# the edges inwards, so that each has the same kind of neighbours, and the other nets
-# between them with the shortest at the two ends of that group
+# Track order in one channel: the two nets of each matched pair on either side of the
+# channel's middle, nested, with the pair listed first innermost, so that both nets of a pair
+# have the same neighbours and nearly the same strap lengths. An odd net out sits in the
+# middle, and the other unpaired nets go outside, shortest outermost.
 proc arrange {nets pairs lengths} {
-    set front {}
-    set back {}
+    set inner {}
     set middle {}
     foreach net $nets {
         set index [lsearch -exact $pairs $net]
         set partner [lindex $pairs [expr {$index ^ 1}]]
         if {$index < 0 || $partner ni $nets} {
             lappend middle [list $net [dict get $lengths $net]]
-        } elseif {$net ni $back} {
-            lappend front $net
-            set back [linsert $back 0 $partner]
+        } elseif {$index % 2 == 0} {
+            lappend inner [list $net $partner $index]
+        } elseif {$partner ni $nets} {
+            lappend middle [list $net [dict get $lengths $net]]
         }
+    }
+    set upper {}
+    set lower {}
+    foreach pair [lsort -integer -index 2 $inner] {
+        set upper [linsert $upper 0 [lindex $pair 0]]
+        lappend lower [lindex $pair 1]
+    }
+    set middle [lsort -real -index 1 $middle]
+    set centre {}
+    if {[llength $middle] % 2} {
+        set centre [lindex $middle end 0]
+        set middle [lrange $middle 0 end-1]
     }
     set left {}
     set right {}
-    foreach item [lsort -real -index 1 $middle] index [lsearch -all $middle *] {
+    foreach item $middle index [lsearch -all $middle *] {
         if {$index % 2} {
-            set right [linsert $right 0 [lindex $item 0]]
+            set right [linsert $right end [lindex $item 0]]
         } else {
-            lappend left [lindex $item 0]
+            set left [linsert $left 0 [lindex $item 0]]
         }
     }
-    return [concat $front $left $right $back]
+    return [concat $left $upper $centre $lower $right]
 }
 
 proc draw_cell {cell} {
