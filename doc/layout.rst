@@ -99,8 +99,10 @@ so that its two nets see the same wiring:
 
 - in every channel that holds both, their tracks are drawn over one span and its mirror
   image, the union of the two;
-- their tracks sit at mirrored places counted from the two edges of the channel, and the
-  unpaired nets between them are ordered with the shortest at the two ends of that group;
+- their tracks sit on either side of the channel's middle, nested, with the loop nodes
+  innermost, so that both nets have the same neighbours and nearly the same strap lengths.
+  An odd unpaired net sits between the innermost pair, and the other unpaired nets go to the
+  two edges;
 - the second net's trunk takes the mirror of its partner's slot where that is free.
 
 The quad's A wells sit at the ends of its row, so d1, d3 and s1 reach further than d2, d4 and
@@ -169,10 +171,21 @@ stacks XMNB, XMPB, XMCSP, XM5N and XM8P are placed in order, and the six trim sw
 Results
 -------
 
-The figures below come from ``signoff run -j 1 signoff/diverserailfilter_core.toml`` on the
+The figures below come from ``signoff run -j 2 signoff/diverserailfilter_core.toml`` on the
 layouts of this tree (extracted, capacitance only, at the configuration's corners).
 
-RESULTS_TABLE
+========  ==========  ===========  ===========  =====
+cell      area (um2)  LVS          wiring (fF)  DRC
+========  ==========  ===========  ===========  =====
+sqn       14289       52 devices   838          clean
+sqp       11477       56 devices   647          clean
+cmbias    116722      378 devices  7535         clean
+========  ==========  ===========  ===========  =====
+
+The run signed off (14 minutes with ``-j 2``). On the gm bench, gm_r2r with the extracted
+cells gives a mid-rail gm of 12.95 uS (tt), 12.91 uS (ss_cold) and 12.76 uS (ff_hot), and
+gm_flatness, a stretch row, of 4.41 %, 53.95 % and 41.89 %. The handover of the new cmbias
+sets that row, not the wiring.
 
 DRC is the kit's KLayout deck and Magic's full rules, with density and antenna rules not run.
 The wiring figure is all of the extracted capacitance, most of it between vdd and vss and on
@@ -186,31 +199,35 @@ Total extracted capacitance of each matched net, from ``signoff extract
 signoff/diverserailfilter_core.toml sqn sqp`` on the same layouts (sum of every capacitor on
 the net):
 
-==========  ===========  ===========  ========  ===========  ===========  ========
-pair        sqn (fF)                  differ    sqp (fF)                  differ
-==========  ===========  ===========  ========  ===========  ===========  ========
-d1 / d2     24.2         24.8         2.2 %     15.0         15.1         0.7 %
-d3 / d4     22.0         22.2         0.8 %     19.1         20.2         5.2 %
-s1 / s2     44.4         46.1         3.6 %     36.0         34.7         3.5 %
-sn1 / sn2,  12.3         10.9         11.4 %    15.8         17.9         11.8 %
-sp1 / sp2
-g9 / g10    29.3         30.7         4.5 %     28.2         29.3         3.9 %
-cp1 / cp2   28.8         29.8         3.5 %     12.3         12.4         0.6 %
-cq1 / cq2   29.5         30.0         1.5 %     11.5         11.5         0.3 %
-outp/outn   21.0         20.6         2.0 %     22.9         23.7         3.7 %
-nm1/nm2,    26.6         26.5         0.4 %     30.1         30.5         1.4 %
-pm1/pm2
-==========  ===========  ===========  ========  ===========  ===========  ========
+==========  ========  ========  ========  ========  ========  ========
+pair        sqn (fF)            differ    sqp (fF)            differ
+==========  ========  ========  ========  ========  ========  ========
+d1 / d2     24.7      25.2      1.9 %     17.7      17.7      0.2 %
+d3 / d4     22.6      22.7      0.3 %     17.8      18.0      1.2 %
+s1 / s2     44.4      46.2      3.8 %     35.4      34.2      3.3 %
+sn1 / sn2   11.7      11.4      2.0 %
+sp1 / sp2                                 16.9      17.4      2.8 %
+g9 / g10    29.8      30.2      1.4 %     27.7      28.0      1.1 %
+cp1 / cp2   29.5      29.7      0.5 %     12.4      12.5      0.9 %
+cq1 / cq2   29.6      30.2      2.2 %     11.4      11.4      0.3 %
+outp/outn   20.6      20.5      0.5 %     22.7      23.1      1.8 %
+nm1 / nm2   27.0      27.2      0.9 %
+pm1 / pm2                                 30.2      30.7      1.6 %
+==========  ========  ========  ========  ========  ========  ========
 
 In the first layout sqn had d1 at 30.9 fF against 18.8 fF on d2, s1 at 56.4 fF against
 44.5 fF on s2 and sn1, sn2 at 34.0 and 30.0 fF. Every loop node of sqn is now shorter, most of
 all sn1 and sn2, which no longer cross the quad.
 
-Two pairs miss the 5 % that the layout aims at. sn1 couples 3.2 fF to vss against 2.5 fF on
-sn2, and sp1 8.5 fF against 10.4 fF on sp2, from the unpaired nets that end up next to them
-and the body straps of the wide vss and vdd wells, which sit on one side of their row. sqp's
-d3/d4 is just over, at 5.2 %. The mirror nodes x1/x2 and y1/y2 of the output mirrors carry 2
-to 5 fF each and differ by up to 1 fF, which is not mended either.
+Every listed pair is within 5 %. Only the small nodes inside the output mirrors (x1/x2,
+y1/y2, 2 to 5 fF each) and sqp's clamp nodes k1/k2 differ by more, up to 1.4 fF, because
+their devices are not placed symmetrically about the centre line.
+
+Two track orders were tried before this one. With the tracks in the order the nets first
+appear, d1 of sqn carried 24.3 fF against 20.7 fF on d2, most of it from its neighbours inp
+and inn. Placing each pair at mirrored places counted from the two edges of a channel gave
+the pairs the same neighbours, but one net of each pair then lay next to the device row and
+had the shorter straps, which left sn1/sn2 at 11.4 % and sp1/sp2 at 11.8 %.
 
 Loop stability
 --------------
@@ -219,7 +236,18 @@ The core's binding row is the loops bench on the extracted gm_r2r. Every figure 
 largest overshoot over the six common modes of the bench, with the extracted core, and the
 schematic gives 7.7 % at tt (see "Square-law cells", section Checks at tt).
 
-LOOPS_TABLE
+=====================================================  ========  ========  ========
+layout, run                                            tt        ss_cold   ff_hot
+=====================================================  ========  ========  ========
+first floorplan, first-cut cells, first layout round  31.25 %   34.28 %   20.90 %
+second floorplan before the track order and trunk      17.61 %   15.32 %   13.33 %
+slots were settled, ``signoff sim ... loops``
+second floorplan as drawn, the sign-off run above      19.29 %   17.11 %   13.70 %
+=====================================================  ========  ========  ========
+
+The worst point is VDD - 0.3 V at every corner, where the N cell carries the signal. The row is met at every corner, but with 0.7 % to spare at tt,
+and the final track order cost 1.7 % there against the layout before it, so any later growth
+of d1 to d4 or s1, s2 is worth checking on this bench first.
 
 The first layout's overshoot came from the capacitance of its loop nodes (see "The extracted
 N cell overshoots in the loops bench"), and its rows made d1 to d4 and sn1, sn2 cross the quad.
@@ -227,7 +255,10 @@ The second floorplan (rows reordered, flipped terminals, M9 and M10 in the middl
 row, the nb sinks above the sensors) meets the row at all three corners with the level-shifter
 compensation as drawn in the schematic (MK1, MK2 4/4 um), so sqn and sqp were not changed.
 
-FILTER_LOOPS
+The filter's own loop_stability row, the same bench in the models configuration with the
+extracted cells (``signoff sim signoff/diverserailfilter.toml loops --corner tt``), gave
+17.77 % at tt on the layout before the final track order. It was not rerun on the final
+layout, nor at ss_cold and ff_hot.
 
 Planted fault
 -------------
@@ -242,7 +273,8 @@ Not done
 
 - Antenna rules are not run.
 - Resistance is not extracted.
-- sn1/sn2, sp1/sp2 and sqp's d3/d4 miss the 5 % matching aim (see Loop and matched nets).
+- The output mirrors' inner nodes x1/x2 and y1/y2 are not matched (see Loop and matched nets).
 - The rows are not trimmed to a common width. cmbias's P mirror rows are twice as wide as its
   other rows, so a good part of its area is empty.
-- Of the models configuration's benches, only loops at tt was run with the final extracted core.
+- Of the models configuration's benches, only loops at tt was run with the extracted core,
+  and on the layout before the final track order.

@@ -21,3 +21,8 @@ A wider track pitch (0.8 um instead of 0.6 um) took only 1 to 3 fF off each node
 area and was dropped. The rest has to come from the N cell's loop compensation, which must be
 sized for the drawn node capacitances (see Drawn core, section Loop nodes); the row stays
 missed with the extracted core until then.
+
+The second floorplan, with the cells as changed since, met the row without a change to the
+compensation: M9 and M10 in the middle of their row, terminals flipped so that every loop node
+crosses one channel only, and the nb sinks next to the sensors, so that sn1 and sn2 no longer
+cross the quad (see "Drawn core", section Loop stability).
