@@ -27,15 +27,15 @@ net that has tracks in more than one channel, and every port, gets a vertical me
 that joins its tracks through via2. The trunk sits on the free slot nearest the middle of the
 net's straps, so its tracks stay short. Port labels are on the trunks.
 
-The rows are ordered to keep the loop nodes short. In sqn the quad row sits between the row of
-its drain loads (M5 to M8, MS1, MS2, MF1 and MF2) and the row of M9 and M10, so d1 to d4 and
-s1, s2 each run between neighbouring rows. sqp has the same arrangement, upside down.
+Every row is centred on one centre line, and a device right of that line is drawn mirrored,
+with its drain right of its gate. A row whose devices are listed symmetrically is then
+symmetric in its straps as well, which is what the matched nets below rely on.
 
 ============  ===========================================================
 layer         use
 ============  ===========================================================
 li            guard rings, device contacts (from the generator)
-metal1        terminal straps, body straps from the left side of each ring
+metal1        terminal straps, body straps from the outer side of each ring
 metal2        horizontal tracks, one per net per channel
 metal3        vertical trunks, port labels
 ============  ===========================================================
@@ -47,14 +47,67 @@ well as its devices from left to right. A device of several parts is drawn as th
 parallel devices of W/parts and named NAME.1, NAME.2 and so on in the floorplan. The script
 stops with an error if a device of the table is missing from the floorplan.
 
-Adding a device takes two edits. Say cmbias gains a trim leg XMT0, a pfet_01v8_lvt of
-0.5/20 um from bias_p to a switch node t0 with its gate on zp. It gets one row in the table::
+Adding a device takes two edits. Say cmbias gains a leg XMT6, a pfet_01v8_lvt of 0.42/20 um
+from a switch node t6 to vdd with its gate on zp. It gets one row in the table::
 
-    cmbias XMT0   pfet_lvt 0.5   20   1  t0 zp vdd vdd
+    cmbias XMT6    pfet_lvt 0.42   20    1   t6 zp vdd vdd
 
-and its name goes into a well of the same kind and body in the floorplan, here the vdd well of
-a pfet row. A new well is a new brace group in a row, and a new row is a new line. Resizing a
-device is an edit of its table row, and the rows and channels follow.
+and its name goes into a well of the same kind and body in the floorplan, here the P mirror's
+list in ``p_mirror``. A new well is a new brace group in a row, and a new row is a new line.
+Resizing a device is an edit of its table row, and the rows and channels follow.
+
+Loop nodes and flipped terminals
+--------------------------------
+
+The loop nodes of the square-law cells run between the quad and the rows next to it. So that
+each crosses one channel only, a short list in the script (``flipped``) sends chosen
+terminals to the other channel than usual. In sqn the quad's drains and the drains of M9 and
+M10 go north, so d1 to d4 sit in the channel between the quad and the row of their loads, and
+s1 and s2 in the channel between the quad and M9, M10. The drains of MF1 and MF2 go north too,
+next to the sensor gates, and the sinks M13 and M14 sit in the row just above, so sn1 and sn2
+join two neighbouring channels. sqp is the same upside down, with the quad's sources north,
+the sensor gates south and the P sinks in the row below.
+
+=====  =================================================================================
+row    sqn, top to bottom
+=====  =================================================================================
+1      copy cascodes MPC, MQC in wells of their own, MOS capacitors MK1 to MK4, MSD
+2      sinks M11 to M14 and the nb, vcp and vcl sinks
+3      copies and sensors, followers MF and folds M7, M8 in wells of their own, M5, M6
+       and the bias diodes
+4      input quad (deep n-well)
+5      M9, M10 in the middle, the output mirrors, MKL
+6      vcn stack, MSW
+=====  =================================================================================
+
+=====  =================================================================================
+row    sqp, top to bottom
+=====  =================================================================================
+1      M9, M10 and XMCP in the middle, the output mirrors and MSU, MKL in wells of their own
+2      input quad (n-wells)
+3      copies, sensors, followers, folds, M5, M6, MSD1, MSD2 and the bias diodes
+4      P sinks M11 to M14, pb and vcl sources
+5      copy cascodes, MOS capacitors MK1 to MK4, vcn and vcl diodes, bias detectors
+=====  =================================================================================
+
+Matched nets
+------------
+
+Each matched pair of a cell (``matched`` in the script: d1/d2, d3/d4, s1/s2, sn1/sn2 or
+sp1/sp2, g9/g10, cp1/cp2, cq1/cq2, outp/outn, the output mirror nodes and inp/inn) is drawn
+so that its two nets see the same wiring:
+
+- in every channel that holds both, their tracks are drawn over one span and its mirror
+  image, the union of the two;
+- their tracks sit on either side of the channel's middle, nested, with the loop nodes
+  innermost, so that both nets have the same neighbours and nearly the same strap lengths.
+  An odd unpaired net sits between the innermost pair, and the other unpaired nets go to the
+  two edges;
+- the second net's trunk takes the mirror of its partner's slot where that is free.
+
+The quad's A wells sit at the ends of its row, so d1, d3 and s1 reach further than d2, d4 and
+s2, and the span rule lengthens the shorter tracks to match. That costs about 2 fF on d2, d4
+and s2 but keeps the two halves of each loop alike.
 
 Wells
 -----
@@ -62,14 +115,18 @@ Wells
 pfets share an n-well where their bodies share a net, so most PMOS devices sit in one vdd well
 per row. A pfet whose body is its own source gets a well of its own, 2 um from the next well:
 in sqn that is M7, M8, MF1, MF2, MPC1, MQC1, MPC2 and MQC2, and in cmbias the input pair XM1P
-and XM3P on sp. Every well and every stretch of substrate is tapped by the guard rings, whose
-left side is strapped to the body net.
+and XM3P on sp. Regular-Vt pfets (sqn's MSD, sqp's MKL1 and MKL2, cmbias's trim switches and
+inverters) get vdd wells apart from the lvt devices. Every well and every stretch of substrate
+is tapped by the guard rings, whose outer side is strapped to the body net.
 
 sqn's input quad sits in a deep n-well (dnwell) with an n-well frame that overlaps its edge by
-0.5 um outside and 1.1 um inside and is tapped to vdd down its left side. Inside the frame, n-well
-bars divide the dnwell into four isolated p-wells, one for each well of the quad, and each
-p-well is tied to its source node through the rings of its devices. Every other nfet sits on
-the substrate, tied to vss.
+0.5 um outside and 1.1 um inside and is tapped to vdd down both sides. Inside the frame, n-well
+bars divide the dnwell into isolated p-wells, one for each well of the quad, and each p-well
+is tied to its source node through the rings of its devices. Every other nfet sits on the
+substrate, tied to vss.
+
+A gate shorter than 0.5 um (cmbias's trim inverters) has no room for a strap between its drain
+and source straps, so it gets only the gate contact on its own channel's side.
 
 Matching
 --------
@@ -87,105 +144,121 @@ devices   D     M1 M3    M4 M2    M2 M4    M3 M1    D
 
 Every device of the quad then has its centroid at the middle of the row, and the two source
 nodes get wells of the same size and the same edges. The dummies tie all four terminals to
-vss (sqn) or vdd (sqp), so LVS drops them. With the dummies in the end wells of s1, as first
-drawn, s1 carried 24.5 fF to vdd against 14.8 fF on s2 in the extraction, most of it the
-capacitance of the isolated p-well to the deep n-well; with wells of their own the two are
-15.3 and 14.8 fF.
+vss (sqn) or vdd (sqp), so LVS drops them.
 
 cmbias's unit mirrors are interdigitated by ratio. The script's ``spread`` spaces the units
 of each smaller group evenly among those already placed, and an array that is too long for one
-row is cut into two rows of about equal length with ``half``:
+row is cut into rows of about equal length with ``slice``:
 
-==========================================  ======================  ====
-units                                       ratio                   rows
-==========================================  ======================  ====
-XMOP, XMDP (P output mirror)                13 : 3                  2
-XMIB, XM14P, XMCSP (ib diode and copies)    10 : 8 : 2              2
-XMON, XMDN (N output mirror)                14 : 8                  2
-XM14N                                       8                       1
-XM13N, XM15N, XM16N                         2 : 2 : 1               1
-XM13P, XM15P, XM16P                         2 : 2 : 1               1
-XM3P, XM1P (P input pair)                   2 : 2, common-centroid  1
-==========================================  ======================  ====
+=================================================  ==========================  ====
+units                                              ratio                       rows
+=================================================  ==========================  ====
+XMDP, XMOP, XMT5 to XMT0 (P output mirror, trim)   92 : 91 : 16 : 8 : 4 : 2 :  12
+                                                   1 : 1 : 1
+XM14P, XMIB (N mirror of ib)                       22 : 10                     2
+XMON, XMDN (N output mirror), XMBLP                14 : 8, 1                   1
+XM15P, XM13P, XM16P                                10 : 2 : 2                  1
+XM14N                                              8                           1
+XM13N, XM15N, XM16N                                2 : 2 : 1                   1
+XMDZP, XM18                                        5, 5                        1
+XM3P, XM1P (P input pair)                          2 : 2, common-centroid      1
+=================================================  ==========================  ====
 
-The series stacks XMNB and XMPB are placed in order, each stack of three devices side by side.
+XMT0 is two units in series (half weight) and takes two slots of the P mirror. The series
+stacks XMNB, XMPB, XMCSP, XM5N and XM8P are placed in order, and the six trim switch pairs
+(XMSO, XMSD) and inverters (XMIP, XMIN) sit in rows of their own kind.
 
 Results
 -------
 
-The figures below come from ``signoff run -j 1 signoff/diverserailfilter_core.toml`` on the
+The figures below come from ``signoff run -j 2 signoff/diverserailfilter_core.toml`` on the
 layouts of this tree (extracted, capacitance only, at the configuration's corners).
 
 ========  ==========  ===========  ===========  =====
 cell      area (um2)  LVS          wiring (fF)  DRC
 ========  ==========  ===========  ===========  =====
-sqn       10220       49 devices   720          clean
-sqp       6964        50 devices   512          clean
-cmbias    28115       114 devices  1792         clean
+sqn       14289       52 devices   838          clean
+sqp       11477       56 devices   647          clean
+cmbias    116722      378 devices  7535         clean
 ========  ==========  ===========  ===========  =====
+
+The run signed off (14 minutes with ``-j 2``). On the gm bench, gm_r2r with the extracted
+cells gives a mid-rail gm of 12.95 uS (tt), 12.91 uS (ss_cold) and 12.76 uS (ff_hot), and
+gm_flatness, a stretch row, of 4.41 %, 53.95 % and 41.89 %. The handover of the new cmbias
+sets that row, not the wiring.
 
 DRC is the kit's KLayout deck and Magic's full rules, with density and antenna rules not run.
 The wiring figure is all of the extracted capacitance, most of it between vdd and vss and on
-the bias nets.
+the bias nets. cmbias grew more than four times over with the P trim, whose 33 unit legs and
+the 183 units of the P output mirror are all 0.42/20 um.
 
-On the gm bench, gm_r2r with the extracted cells gives:
+Loop and matched nets
+---------------------
 
-=======  ======================  ======================  =========================
-corner   mid-rail gm, extracted  mid-rail gm, schematic  gm_flatness, extracted
-=======  ======================  ======================  =========================
-tt       12.75 uS                13.00 uS                5.19 %
-ss_cold  12.85 uS                13.39 uS                47.87 %
-ff_hot   12.37 uS                not run                 15.86 %
-=======  ======================  ======================  =========================
+Total extracted capacitance of each matched net, from ``signoff extract
+signoff/diverserailfilter_core.toml sqn sqp`` on the same layouts (sum of every capacitor on
+the net):
 
-The schematic column is ``signoff sim signoff/diverserailfilter_core.toml gm --schematic`` at
-the same corners, where the schematic had 4.13 % (tt) and 46.32 % (ss_cold) of gm_flatness.
-The schematic misses the row by about as much, so the misses are not the layout's. Note that
-the extracted mid-rail gm is 1.9 % (tt) and 4.0 % (ss_cold) under the schematic's. Part of
-that may be the halving of M1 to M4, because narrow devices shift their threshold in the kit's
-models, but the split was not simulated on its own to separate it from the wiring.
+==========  ========  ========  ========  ========  ========  ========
+pair        sqn (fF)            differ    sqp (fF)            differ
+==========  ========  ========  ========  ========  ========  ========
+d1 / d2     24.7      25.2      1.9 %     17.7      17.7      0.2 %
+d3 / d4     22.6      22.7      0.3 %     17.8      18.0      1.2 %
+s1 / s2     44.4      46.2      3.8 %     35.4      34.2      3.3 %
+sn1 / sn2   11.7      11.4      2.0 %
+sp1 / sp2                                 16.9      17.4      2.8 %
+g9 / g10    29.8      30.2      1.4 %     27.7      28.0      1.1 %
+cp1 / cp2   29.5      29.7      0.5 %     12.4      12.5      0.9 %
+cq1 / cq2   29.6      30.2      2.2 %     11.4      11.4      0.3 %
+outp/outn   20.6      20.5      0.5 %     22.7      23.1      1.8 %
+nm1 / nm2   27.0      27.2      0.9 %
+pm1 / pm2                                 30.2      30.7      1.6 %
+==========  ========  ========  ========  ========  ========  ========
 
-The whole filter runs on the extracted core as well. The idd bench at tt
-(``signoff sim -j 1 signoff/diverserailfilter.toml idd --corner tt``) gave 58.36 uA in 22.4 s
-with the extracted cells, against 58.31 uA in 16.4 s with ``--schematic``, both run side by
-side. The extra time is the extraction and the larger netlist.
+In the first layout sqn had d1 at 30.9 fF against 18.8 fF on d2, s1 at 56.4 fF against
+44.5 fF on s2 and sn1, sn2 at 34.0 and 30.0 fF. Every loop node of sqn is now shorter, most of
+all sn1 and sn2, which no longer cross the quad.
 
-The gm_flatness row is the configuration's only locked row and it is stretch, so signoff
-reports the ``spec`` check of this configuration as an error (no binding row is measured by a
-bench) while DRC, LVS, extraction and the planted fault pass.
+Every listed pair is within 5 %. Only the small nodes inside the output mirrors (x1/x2,
+y1/y2, 2 to 5 fF each) and sqp's clamp nodes k1/k2 differ by more, up to 1.4 fF, because
+their devices are not placed symmetrically about the centre line.
 
-Loop nodes
-----------
+Two track orders were tried before this one. With the tracks in the order the nets first
+appear, d1 of sqn carried 24.3 fF against 20.7 fF on d2, most of it from its neighbours inp
+and inn. Placing each pair at mirrored places counted from the two edges of a channel gave
+the pairs the same neighbours, but one net of each pair then lay next to the device row and
+had the shorter straps, which left sn1/sn2 at 11.4 % and sp1/sp2 at 11.8 %.
 
-The drawn loop nodes carry far more capacitance than the schematic's wire-load estimate of 3
-to 3.5 fF each. Total extracted capacitance, from the same run:
+Loop stability
+--------------
 
-=====  ========  ========  ========  ========  ========  ========  ==========  ==========
-cell   d1 (fF)   d2 (fF)   d3 (fF)   d4 (fF)   s1 (fF)   s2 (fF)   sn1/sp1     sn2/sp2
-=====  ========  ========  ========  ========  ========  ========  ==========  ==========
-sqn    30.9      18.8      28.1      23.7      56.4      44.5      34.0        30.0
-sqp    17.2      9.9       17.2      17.0      39.8      32.1      19.2        14.6
-=====  ========  ========  ========  ========  ========  ========  ==========  ==========
+The core's binding row is the loops bench on the extracted gm_r2r. Every figure below is the
+largest overshoot over the six common modes of the bench, with the extracted core, and the
+schematic gives 7.7 % at tt (see "Square-law cells", section Checks at tt).
 
-About 15 fF of s1 and of s2 in sqn is the isolated p-well against the deep n-well, and the
-separate n-wells of MF1, MF2, M7 and M8 load d1 to d4. The A wells of the quad sit at the two
-ends of its row, so s1, d1 and d3 have the longer tracks, which is where the imbalance between
-the two halves comes from.
+=====================================================  ========  ========  ========
+layout, run                                            tt        ss_cold   ff_hot
+=====================================================  ========  ========  ========
+first floorplan, first-cut cells, first layout round  31.25 %   34.28 %   20.90 %
+second floorplan before the track order and trunk      17.61 %   15.32 %   13.33 %
+slots were settled, ``signoff sim ... loops``
+second floorplan as drawn, the sign-off run above      19.29 %   17.11 %   13.70 %
+=====================================================  ========  ========  ========
 
-With these loads the loops bench (``signoff sim -j 1 signoff/diverserailfilter.toml loops``)
-misses the loop_stability limit of 20 % on the extracted core, worst at mid-rail and
-VDD - 0.3 V, where the N cell carries the signal:
+The worst point is VDD - 0.3 V at every corner, where the N cell carries the signal. The row is met at every corner, but with 0.7 % to spare at tt,
+and the final track order cost 1.7 % there against the layout before it, so any later growth
+of d1 to d4 or s1, s2 is worth checking on this bench first.
 
-=======  =========================  ==========================
-corner   overshoot, extracted core  overshoot, schematic
-=======  =========================  ==========================
-tt       31.25 %                    4.26 %
-ss_cold  34.28 %                    not run
-ff_hot   20.90 %                    not run
-=======  =========================  ==========================
+The first layout's overshoot came from the capacitance of its loop nodes (see "The extracted
+N cell overshoots in the loops bench"), and its rows made d1 to d4 and sn1, sn2 cross the quad.
+The second floorplan (rows reordered, flipped terminals, M9 and M10 in the middle of their
+row, the nb sinks above the sensors) meets the row at all three corners with the level-shifter
+compensation as drawn in the schematic (MK1, MK2 4/4 um), so sqn and sqp were not changed.
 
-The N cell's loop compensation has to be sized for these node capacitances, and until then
-loop_stability is missed with the extracted core.
+The filter's own loop_stability row, the same bench in the models configuration with the
+extracted cells (``signoff sim signoff/diverserailfilter.toml loops --corner tt``), gave
+17.77 % at tt on the layout before the final track order. It was not rerun on the final
+layout, nor at ss_cold and ff_hot.
 
 Planted fault
 -------------
@@ -199,10 +272,9 @@ Not done
 --------
 
 - Antenna rules are not run.
-- cmbias's trim legs (ptrim0 to ptrim5) are not in its schematic yet, so the layout has only
-  labelled stubs for those ports.
-- The rows are not trimmed to a common width, and the channels take more area than the
-  devices. Tracks shared between the rows above and below a channel would save area.
 - Resistance is not extracted.
-- Of the models configuration's benches, only loops (tt, ss_cold, ff_hot) and idd (tt) were
-  run with the extracted core.
+- The output mirrors' inner nodes x1/x2 and y1/y2 are not matched (see Loop and matched nets).
+- The rows are not trimmed to a common width. cmbias's P mirror rows are twice as wide as its
+  other rows, so a good part of its area is empty.
+- Of the models configuration's benches, only loops at tt was run with the extracted core,
+  and on the layout before the final track order.

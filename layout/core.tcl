@@ -11,8 +11,8 @@ set devices {
     sqn XM4    nfet_lvt 1.08  8   2  d4 inp s2 s2
     sqn XM5    pfet_lvt 4.73  8   1  d3 bias_n vdd vdd
     sqn XM6    pfet_lvt 4.73  8   1  d4 bias_n vdd vdd
-    sqn XM7    pfet_lvt 0.55  1   1  g9 vcp d3 d3
-    sqn XM8    pfet_lvt 0.55  1   1  g10 vcp d4 d4
+    sqn XM7    pfet_lvt 0.55  1   1  g9 vcl d3 d3
+    sqn XM8    pfet_lvt 0.55  1   1  g10 vcl d4 d4
     sqn XM9    nfet_lvt 4     2   1  s1 g9 vss vss
     sqn XM10   nfet_lvt 4     2   1  s2 g10 vss vss
     sqn XM11   nfet     1     16  1  g9 nb vss vss
@@ -21,31 +21,31 @@ set devices {
     sqn XMK2   pfet_lvt 4     4   1  vdd g10 vdd vdd
     sqn XMB    pfet_lvt 4     8   1  bias_n bias_n vdd vdd
     sqn XMBN   pfet_lvt 0.5   8   1  nb bias_n vdd vdd
-    sqn XMNB   nfet     1     16  1  nb nb vss vss
-    sqn XMNC   nfet     1.39  16  1  vcp nb vss vss
-    sqn XMC    pfet_lvt 0.42  10  1  vcp vcp vdd vdd
+    sqn XMNB   nfet     3     16  1  nb nb vss vss
+    sqn XMNC   nfet     4.17  16  1  vcp nb vss vss
+    sqn XMC    pfet_lvt 0.85  10  1  vcp vcp vdd vdd
     sqn XMK3   pfet_lvt 4     4   1  vdd vcp vdd vdd
     sqn XMBC   pfet_lvt 1     8   1  vcn bias_n vdd vdd
     sqn XMCN   nfet     0.42  10  1  vcn vcn mcn_mid vss
     sqn XMCN2  nfet     0.42  10  1  mcn_mid vcn vss vss
-    sqn XMS1   pfet_lvt 4     2   1  d1 sn1 vdd vdd
-    sqn XMS2   pfet_lvt 4     2   1  d2 sn2 vdd vdd
+    sqn XMS1   pfet_lvt 6     1   1  d1 sn1 vdd vdd
+    sqn XMS2   pfet_lvt 6     1   1  d2 sn2 vdd vdd
     sqn XMF1   pfet_lvt 0.7   1   1  sn1 vcp d1 d1
     sqn XMF2   pfet_lvt 0.7   1   1  sn2 vcp d2 d2
     sqn XM13   nfet     1     16  1  sn1 nb vss vss
     sqn XM14   nfet     1     16  1  sn2 nb vss vss
-    sqn XMP1   pfet_lvt 4     2   1  cp1 sn1 vdd vdd
-    sqn XMPC1  pfet_lvt 6     1   1  outp vcp cp1 cp1
-    sqn XMQ1   pfet_lvt 4     2   1  cq1 sn1 vdd vdd
-    sqn XMQC1  pfet_lvt 6     1   1  nm1 vcp cq1 cq1
+    sqn XMP1   pfet_lvt 6     1   1  cp1 sn1 vdd vdd
+    sqn XMPC1  pfet_lvt 24    1   1  outp vcp cp1 cp1
+    sqn XMQ1   pfet_lvt 6     1   1  cq1 sn1 vdd vdd
+    sqn XMQC1  pfet_lvt 24    1   1  nm1 vcp cq1 cq1
     sqn XMDC1  nfet_lvt 2     1   1  nm1 vcn x1 vss
     sqn XMD1   nfet     1     8   1  x1 nm1 vss vss
     sqn XMN1   nfet     1     8   1  y1 nm1 vss vss
     sqn XMNC1  nfet_lvt 2     1   1  outn vcn y1 vss
-    sqn XMP2   pfet_lvt 4     2   1  cp2 sn2 vdd vdd
-    sqn XMPC2  pfet_lvt 6     1   1  outn vcp cp2 cp2
-    sqn XMQ2   pfet_lvt 4     2   1  cq2 sn2 vdd vdd
-    sqn XMQC2  pfet_lvt 6     1   1  nm2 vcp cq2 cq2
+    sqn XMP2   pfet_lvt 6     1   1  cp2 sn2 vdd vdd
+    sqn XMPC2  pfet_lvt 24    1   1  outn vcp cp2 cp2
+    sqn XMQ2   pfet_lvt 6     1   1  cq2 sn2 vdd vdd
+    sqn XMQC2  pfet_lvt 24    1   1  nm2 vcp cq2 cq2
     sqn XMDC2  nfet_lvt 2     1   1  nm2 vcn x2 vss
     sqn XMD2   nfet     1     8   1  x2 nm2 vss vss
     sqn XMN2   nfet     1     8   1  y2 nm2 vss vss
@@ -54,15 +54,18 @@ set devices {
     sqn XMSW   nfet     1     16  1  k nb vss vss
     sqn XMKL1  nfet     0.42  0.5 1  g9 k vss vss
     sqn XMKL2  nfet     0.42  0.5 1  g10 k vss vss
+    sqn XMCL   pfet_lvt 2.5   10  1  vcl vcl vdd vdd
+    sqn XMNCL  nfet     4.17  16  1  vcl nb vss vss
+    sqn XMK4   pfet_lvt 4     4   1  vdd vcl vdd vdd
 
     sqp XM1    pfet_lvt 1.05  4.5 2  d1 inp s1 s1
     sqp XM2    pfet_lvt 1.05  4.5 2  d2 inn s2 s2
     sqp XM3    pfet_lvt 1.05  4.5 2  d3 inn s1 s1
     sqp XM4    pfet_lvt 1.05  4.5 2  d4 inp s2 s2
-    sqp XM5    nfet     4.8   8   1  d3 bias_p vss vss
-    sqp XM6    nfet     4.8   8   1  d4 bias_p vss vss
-    sqp XM7    nfet_lvt 2     1   1  g9 vcn d3 vss
-    sqp XM8    nfet_lvt 2     1   1  g10 vcn d4 vss
+    sqp XM5    nfet     5.3   8   1  d3 bias_p vss vss
+    sqp XM6    nfet     5.3   8   1  d4 bias_p vss vss
+    sqp XM7    nfet_lvt 2     1   1  g9 vcl d3 vss
+    sqp XM8    nfet_lvt 2     1   1  g10 vcl d4 vss
     sqp XM9    pfet_lvt 8     2   1  s1 g9 vdd vdd
     sqp XM10   pfet_lvt 8     2   1  s2 g10 vdd vdd
     sqp XM11   pfet_lvt 4     4   1  g9 pb vdd vdd
@@ -73,28 +76,28 @@ set devices {
     sqp XMBP   nfet     1     8   1  pb bias_p vss vss
     sqp XMPB   pfet_lvt 4     4   1  pb pb vdd vdd
     sqp XMPC   pfet_lvt 2     4   1  vcn pb vdd vdd
-    sqp XMC    nfet     0.42  16  1  vcn vcn vss vss
+    sqp XMC    nfet     2.5   16  1  vcn vcn vss vss
     sqp XMK3   nfet_lvt 4     4   1  vss vcn vss vss
     sqp XMBC   nfet     0.5   8   1  vcp bias_p vss vss
     sqp XMCP   pfet_lvt 0.42  12  1  vcp vcp vdd vdd
-    sqp XMS1   nfet     2     2   1  d1 sp1 vss vss
-    sqp XMS2   nfet     2     2   1  d2 sp2 vss vss
+    sqp XMS1   nfet     8     2   1  d1 sp1 vss vss
+    sqp XMS2   nfet     8     2   1  d2 sp2 vss vss
     sqp XMF1   nfet_lvt 2     1   1  sp1 vcn d1 vss
     sqp XMF2   nfet_lvt 2     1   1  sp2 vcn d2 vss
     sqp XM13   pfet_lvt 4     4   1  sp1 pb vdd vdd
     sqp XM14   pfet_lvt 4     4   1  sp2 pb vdd vdd
-    sqp XMP1   nfet     2     2   1  cp1 sp1 vss vss
-    sqp XMPC1  nfet_lvt 10    1   1  outp vcn cp1 vss
-    sqp XMQ1   nfet     2     2   1  cq1 sp1 vss vss
-    sqp XMQC1  nfet_lvt 10    1   1  pm1 vcn cq1 vss
+    sqp XMP1   nfet     8     2   1  cp1 sp1 vss vss
+    sqp XMPC1  nfet_lvt 16    1   1  outp vcn cp1 vss
+    sqp XMQ1   nfet     8     2   1  cq1 sp1 vss vss
+    sqp XMQC1  nfet_lvt 16    1   1  pm1 vcn cq1 vss
     sqp XMDC1  pfet_lvt 4     1   1  pm1 vcp x1 vdd
     sqp XMD1   pfet_lvt 4     2   1  x1 pm1 vdd vdd
     sqp XMN1   pfet_lvt 4     2   1  y1 pm1 vdd vdd
     sqp XMNC1  pfet_lvt 4     1   1  outn vcp y1 vdd
-    sqp XMP2   nfet     2     2   1  cp2 sp2 vss vss
-    sqp XMPC2  nfet_lvt 10    1   1  outn vcn cp2 vss
-    sqp XMQ2   nfet     2     2   1  cq2 sp2 vss vss
-    sqp XMQC2  nfet_lvt 10    1   1  pm2 vcn cq2 vss
+    sqp XMP2   nfet     8     2   1  cp2 sp2 vss vss
+    sqp XMPC2  nfet_lvt 16    1   1  outn vcn cp2 vss
+    sqp XMQ2   nfet     8     2   1  cq2 sp2 vss vss
+    sqp XMQC2  nfet_lvt 16    1   1  pm2 vcn cq2 vss
     sqp XMDC2  pfet_lvt 4     1   1  pm2 vcp x2 vdd
     sqp XMD2   pfet_lvt 4     2   1  x2 pm2 vdd vdd
     sqp XMN2   pfet_lvt 4     2   1  y2 pm2 vdd vdd
@@ -105,57 +108,104 @@ set devices {
     sqp XMSU2  pfet_lvt 0.42  4   1  k2 pb vdd vdd
     sqp XMKL1  pfet     0.42  0.5 1  g9 k1 vdd vdd
     sqp XMKL2  pfet     0.42  0.5 1  g10 k2 vdd vdd
+    sqp XMCL   nfet     2     16  1  vcl vcl vss vss
+    sqp XMPCL  pfet_lvt 2     4   1  vcl pb vdd vdd
+    sqp XMK4   nfet_lvt 4     4   1  vss vcl vss vss
+    sqp XMSD3  nfet     0.42  16  1  k1 vcp kx vss
+    sqp XMSD4  nfet     0.42  16  1  k2 vcp kx vss
+    sqp XMSD5  nfet     0.42  4   1  kx kx vcn vss
 
-    cmbias XMIB   nfet_lvt 20    16   10 ib ib vss vss
-    cmbias XMNB_1 nfet_lvt 2     16   1  pbias ib mnb_1_1_1 vss
-    cmbias XMNB_2 nfet_lvt 2     16   1  mnb_1_1_1 ib mnb_1_1_2 vss
-    cmbias XMNB_3 nfet_lvt 2     16   1  mnb_1_1_2 ib vss vss
-    cmbias XMNB_4 nfet_lvt 2     16   1  pbias ib mnb_1_2_1 vss
-    cmbias XMNB_5 nfet_lvt 2     16   1  mnb_1_2_1 ib mnb_1_2_2 vss
-    cmbias XMNB_6 nfet_lvt 2     16   1  mnb_1_2_2 ib vss vss
-    cmbias XMNB_7 nfet_lvt 2     16   1  pbias ib mnb_1_3_1 vss
-    cmbias XMNB_8 nfet_lvt 2     16   1  mnb_1_3_1 ib mnb_1_3_2 vss
-    cmbias XMNB_9 nfet_lvt 2     16   1  mnb_1_3_2 ib vss vss
-    cmbias XMPB_1 pfet_lvt 1.78  16   1  pbias pbias mpb_1_1_1 vdd
-    cmbias XMPB_2 pfet_lvt 1.78  16   1  mpb_1_1_1 pbias mpb_1_1_2 vdd
-    cmbias XMPB_3 pfet_lvt 1.78  16   1  mpb_1_1_2 pbias vdd vdd
-    cmbias XMPB_4 pfet_lvt 1.78  16   1  pbias pbias mpb_1_2_1 vdd
-    cmbias XMPB_5 pfet_lvt 1.78  16   1  mpb_1_2_1 pbias mpb_1_2_2 vdd
-    cmbias XMPB_6 pfet_lvt 1.78  16   1  mpb_1_2_2 pbias vdd vdd
-    cmbias XMPB_7 pfet_lvt 1.78  16   1  pbias pbias mpb_1_3_1 vdd
-    cmbias XMPB_8 pfet_lvt 1.78  16   1  mpb_1_3_1 pbias mpb_1_3_2 vdd
-    cmbias XMPB_9 pfet_lvt 1.78  16   1  mpb_1_3_2 pbias vdd vdd
-    cmbias XM5N   pfet_lvt 2.69  16   1  d3n pbias vdd vdd
-    cmbias XM3N   nfet_lvt 1.03  8    1  d3n vref sn vss
-    cmbias XM1N   nfet_lvt 1.03  8    1  xn vcm sn vss
-    cmbias XM9N   nfet     0.5   2    1  sn d3n vss vss
-    cmbias XMCN   pfet_lvt 5     5    1  vdd d3n vdd vdd
-    cmbias XM13N  pfet_lvt 4     16   2  xn xn yn vdd
-    cmbias XM14N  pfet_lvt 15.56 16   8  yn pbias vdd vdd
-    cmbias XM15N  pfet_lvt 4     16   2  zn xn yn vdd
-    cmbias XM16N  pfet_lvt 2     16   1  m xn yn vdd
-    cmbias XMCSP  nfet_lvt 4     16   2  d3p ib vss vss
-    cmbias XM3P   pfet_lvt 2.92  4    2  d3p vref sp sp
-    cmbias XM1P   pfet_lvt 2.92  4    2  xp vcm sp sp
-    cmbias XM7P   nfet_lvt 0.5   2    1  g9p vref d3p vss
-    cmbias XM8P   pfet_lvt 1.355 16   1  g9p pbias vdd vdd
-    cmbias XM9P   pfet     1     2    1  sp g9p vdd vdd
-    cmbias XMCP   nfet_lvt 6     6    1  vss g9p vss vss
-    cmbias XM13P  nfet_lvt 4     16   2  xp xp yp vss
-    cmbias XM14P  nfet_lvt 16.16 16   8  yp ib vss vss
-    cmbias XM15P  nfet_lvt 4     16   2  zp xp yp vss
-    cmbias XM16P  nfet_lvt 2     16   1  m2 xp yp vss
-    cmbias XM17   nfet     1     4    1  m m m2 vss
-    cmbias XM18   nfet     0.59  4    1  zp m m2 vss
-    cmbias XM19   nfet     0.42  5.08 1  lp m m2 vss
-    cmbias XMLP   pfet_lvt 1     4    1  lp lp vdd vdd
-    cmbias XMLN   pfet_lvt 1     4    1  zn lp vdd vdd
-    cmbias XMDZN  nfet_lvt 0.74  20   1  zn ib vss vss
-    cmbias XMDN   nfet_lvt 8     20   8  zn zn vss vss
-    cmbias XMON   nfet_lvt 14    20   14 bias_n zn vss vss
-    cmbias XMDZP  pfet_lvt 0.73  18.7 1  zp pbias vdd vdd
-    cmbias XMDP   pfet_lvt 1.5   20   3  zp zp vdd vdd
-    cmbias XMOP   pfet_lvt 6.5   20   13 bias_p zp vdd vdd
+    cmbias XMIB    nfet_lvt 20     16    10  ib ib vss vss
+    cmbias XMNB_1  nfet_lvt 2      16    1   pbias ib mnb_1_1_1 vss
+    cmbias XMNB_2  nfet_lvt 2      16    1   mnb_1_1_1 ib mnb_1_1_2 vss
+    cmbias XMNB_3  nfet_lvt 2      16    1   mnb_1_1_2 ib vss vss
+    cmbias XMNB_4  nfet_lvt 2      16    1   pbias ib mnb_1_2_1 vss
+    cmbias XMNB_5  nfet_lvt 2      16    1   mnb_1_2_1 ib mnb_1_2_2 vss
+    cmbias XMNB_6  nfet_lvt 2      16    1   mnb_1_2_2 ib vss vss
+    cmbias XMNB_7  nfet_lvt 2      16    1   pbias ib mnb_1_3_1 vss
+    cmbias XMNB_8  nfet_lvt 2      16    1   mnb_1_3_1 ib mnb_1_3_2 vss
+    cmbias XMNB_9  nfet_lvt 2      16    1   mnb_1_3_2 ib vss vss
+    cmbias XMPB_1  pfet_lvt 1.78   16    1   pbias pbias mpb_1_1_1 vdd
+    cmbias XMPB_2  pfet_lvt 1.78   16    1   mpb_1_1_1 pbias mpb_1_1_2 vdd
+    cmbias XMPB_3  pfet_lvt 1.78   16    1   mpb_1_1_2 pbias vdd vdd
+    cmbias XMPB_4  pfet_lvt 1.78   16    1   pbias pbias mpb_1_2_1 vdd
+    cmbias XMPB_5  pfet_lvt 1.78   16    1   mpb_1_2_1 pbias mpb_1_2_2 vdd
+    cmbias XMPB_6  pfet_lvt 1.78   16    1   mpb_1_2_2 pbias vdd vdd
+    cmbias XMPB_7  pfet_lvt 1.78   16    1   pbias pbias mpb_1_3_1 vdd
+    cmbias XMPB_8  pfet_lvt 1.78   16    1   mpb_1_3_1 pbias mpb_1_3_2 vdd
+    cmbias XMPB_9  pfet_lvt 1.78   16    1   mpb_1_3_2 pbias vdd vdd
+    cmbias XM3N    nfet_lvt 5      8     1   d3n vref sn vss
+    cmbias XM1N    nfet_lvt 5      8     1   xn vcm sn vss
+    cmbias XM9N    nfet     0.5    2     1   sn d3n vss vss
+    cmbias XMCN    pfet_lvt 10     10    1   vdd d3n vdd vdd
+    cmbias XM13N   pfet_lvt 4      16    2   xn xn yn vdd
+    cmbias XM14N   pfet_lvt 16.12  16    8   yn pbias vdd vdd
+    cmbias XM15N   pfet_lvt 4      16    2   zn xn yn vdd
+    cmbias XM16N   pfet_lvt 2      16    1   m xn yn vdd
+    cmbias XM3P    pfet_lvt 6      4     2   d3p vref sp sp
+    cmbias XM1P    pfet_lvt 6      4     2   xp vcm sp sp
+    cmbias XM7P    nfet_lvt 0.5    2     1   g9p vref d3p vss
+    cmbias XM9P    pfet     1      2     1   sp g9p vdd vdd
+    cmbias XMCP    nfet_lvt 12     12    1   vss g9p vss vss
+    cmbias XM13P   nfet_lvt 4      16    2   xp xp yp vss
+    cmbias XM17    nfet     1      4     1   m m m2 vss
+    cmbias XM19    nfet     0.53   5.08  1   lp m m2 vss
+    cmbias XMLP    pfet_lvt 1      4     1   lp lp vdd vdd
+    cmbias XMLN    pfet_lvt 1      4     1   zn lp vdd vdd
+    cmbias XMDZN   nfet_lvt 1.1    20    1   zn ib vss vss
+    cmbias XMDN    nfet_lvt 8      20    8   zn zn vss vss
+    cmbias XMON    nfet_lvt 14     20    14  bias_n zn vss vss
+    cmbias XM14P   nfet_lvt 44.44  16    22  yp ib vss vss
+    cmbias XM15P   nfet_lvt 20     16    10  zp xp yp vss
+    cmbias XM16P   nfet_lvt 4      16    2   m2 xp yp vss
+    cmbias XM18    nfet     3.75   4     5   zp m m2 vss
+    cmbias XMDZP   pfet_lvt 4.75   18.7  5   zp pbias vdd vdd
+    cmbias XMDP    pfet_lvt 38.64  20    92  zp zp vdd vdd
+    cmbias XMOP    pfet_lvt 38.22  20    91  bias_p zp vdd vdd
+    cmbias XMT0_1  pfet_lvt 0.42   20    1   t0m zp vdd vdd
+    cmbias XMT0_2  pfet_lvt 0.42   20    1   t0 zp t0m vdd
+    cmbias XMT1    pfet_lvt 0.42   20    1   t1 zp vdd vdd
+    cmbias XMT2    pfet_lvt 0.84   20    2   t2 zp vdd vdd
+    cmbias XMT3    pfet_lvt 1.68   20    4   t3 zp vdd vdd
+    cmbias XMT4    pfet_lvt 3.36   20    8   t4 zp vdd vdd
+    cmbias XMT5    pfet_lvt 6.72   20    16  t5 zp vdd vdd
+    cmbias XMSO0   pfet     1      0.5   1   bias_p tn0 t0 vdd
+    cmbias XMSD0   pfet     1      0.5   1   zp ptrim0 t0 vdd
+    cmbias XMIP0   pfet     0.42   0.15  1   tn0 ptrim0 vdd vdd
+    cmbias XMIN0   nfet     0.42   0.15  1   tn0 ptrim0 vss vss
+    cmbias XMSO1   pfet     1      0.5   1   bias_p tn1 t1 vdd
+    cmbias XMSD1   pfet     1      0.5   1   zp ptrim1 t1 vdd
+    cmbias XMIP1   pfet     0.42   0.15  1   tn1 ptrim1 vdd vdd
+    cmbias XMIN1   nfet     0.42   0.15  1   tn1 ptrim1 vss vss
+    cmbias XMSO2   pfet     1      0.5   1   bias_p tn2 t2 vdd
+    cmbias XMSD2   pfet     1      0.5   1   zp ptrim2 t2 vdd
+    cmbias XMIP2   pfet     0.42   0.15  1   tn2 ptrim2 vdd vdd
+    cmbias XMIN2   nfet     0.42   0.15  1   tn2 ptrim2 vss vss
+    cmbias XMSO3   pfet     1      0.5   1   bias_p tn3 t3 vdd
+    cmbias XMSD3   pfet     1      0.5   1   zp ptrim3 t3 vdd
+    cmbias XMIP3   pfet     0.42   0.15  1   tn3 ptrim3 vdd vdd
+    cmbias XMIN3   nfet     0.42   0.15  1   tn3 ptrim3 vss vss
+    cmbias XMSO4   pfet     1      0.5   1   bias_p tn4 t4 vdd
+    cmbias XMSD4   pfet     1      0.5   1   zp ptrim4 t4 vdd
+    cmbias XMIP4   pfet     0.42   0.15  1   tn4 ptrim4 vdd vdd
+    cmbias XMIN4   nfet     0.42   0.15  1   tn4 ptrim4 vss vss
+    cmbias XMSO5   pfet     1      0.5   1   bias_p tn5 t5 vdd
+    cmbias XMSD5   pfet     1      0.5   1   zp ptrim5 t5 vdd
+    cmbias XMIP5   pfet     0.42   0.15  1   tn5 ptrim5 vdd vdd
+    cmbias XMIN5   nfet     0.42   0.15  1   tn5 ptrim5 vss vss
+    cmbias XMBLP   nfet_lvt 0.42   20    1   bias_p ib vss vss
+    cmbias XMCSP_1 nfet_lvt 2      16    1   d3p ib csp0 vss
+    cmbias XMCSP_2 nfet_lvt 2      16    1   csp0 ib vss vss
+    cmbias XMCSP_3 nfet_lvt 2      16    1   d3p ib csp1 vss
+    cmbias XMCSP_4 nfet_lvt 2      16    1   csp1 ib vss vss
+    cmbias XMCSP_5 nfet_lvt 2      16    1   d3p ib csp2 vss
+    cmbias XMCSP_6 nfet_lvt 2      16    1   csp2 ib vss vss
+    cmbias XMCSP_7 nfet_lvt 2      16    1   d3p ib csp3 vss
+    cmbias XMCSP_8 nfet_lvt 2      16    1   csp3 ib vss vss
+    cmbias XM8P_1  pfet_lvt 2.71   16    1   m8p pbias vdd vdd
+    cmbias XM8P_2  pfet_lvt 2.71   16    1   g9p pbias m8p vdd
+    cmbias XM5N_1  pfet_lvt 5.38   16    1   m5n pbias vdd vdd
+    cmbias XM5N_2  pfet_lvt 5.38   16    1   d3n pbias m5n vdd
 }
 
 # Ports, in the schematic's order
@@ -172,33 +222,68 @@ set ports {
 # terminal to its well's body, or to vss or vdd in a well of its own.
 set floorplan {
     sqn {
-        {{XMK1 XMP1 XMQ1 XMQ2 XMP2 XMK2 XMK3} {XMPC1} {XMQC1} {XMQC2} {XMPC2} {XMSD}}
-        {{XMC XMB XMS1 XM5 XM6 XMS2 XMBN XMBC} {XMF1} {XM7} {XM8} {XMF2}}
+        {{XMPC1} {XMQC1} {XMK1 XMK3} {XMSD} {XMK4 XMK2} {XMQC2} {XMPC2}}
+        {{XM11 XM13 XMNC XMNB XMNCL XM14 XM12}}
+        {{XMQ1 XMP1 XMS1} {XMF1} {XM7} {XM5 XMC XMB XMBN XMBC XMCL XM6} {XM8} {XMF2} {XMS2 XMP2 XMQ2}}
         {{dummy} {XM1.1 XM3.1} {XM4.1 XM2.1} {XM2.2 XM4.2} {XM3.2 XM1.2} {dummy}}
-        {{XMKL1 XM9 XMDC1 XMD1 XMN1 XMNC1 XMNC2 XMN2 XMD2 XMDC2 XM10 XMKL2}}
-        {{XM13 XM11 XMNB XM12 XM14}}
-        {{XMNC XMSW XMCN XMCN2}}
+        {{XMKL1 XMDC1 XMD1 XMN1 XMNC1 XM9 XM10 XMNC2 XMN2 XMD2 XMDC2 XMKL2}}
+        {{XMCN XMCN2 XMSW}}
     }
     sqp {
-        {{XMCP XM11 XMPB XMPC XM12} {XMKL1 XMKL2}}
-        {{XMSU1 XM9 XMD1 XMN1 XMDC1 XMNC1 XMNC2 XMDC2 XMN2 XMD2 XM10 XMSU2} {XM13 XM14}}
+        {{XMKL1} {XMSU1 XMDC1 XMD1 XMN1 XMNC1 XM9 XMCP XM10 XMNC2 XMN2 XMD2 XMDC2 XMSU2} {XMKL2}}
         {{dummy} {XM1.1 XM3.1} {XM4.1 XM2.1} {XM2.2 XM4.2} {XM3.2 XM1.2} {dummy}}
-        {{XMSD1 XMP1 XMQ1 XMS1 XMF1 XM7 XM5 XM6 XM8 XMF2 XMS2 XMQ2 XMP2 XMSD2}}
-        {{XMK1 XMPC1 XMQC1 XMBC XMB XMBP XMQC2 XMPC2 XMK2 XMK3} {XMC}}
+        {{XMQ1 XMP1 XMS1 XMF1 XMSD1 XM7 XM5 XMBP XMB XMBC XM6 XM8 XMSD2 XMF2 XMS2 XMP2 XMQ2}}
+        {{XM11 XM13 XMPC XMPB XMPCL XM14 XM12}}
+        {{XMPC1 XMQC1 XMK1 XMSD3 XMC XMK3 XMSD5 XMK4 XMCL XMSD4 XMK2 XMQC2 XMPC2}}
     }
     cmbias {
-        {{[half 1 [spread XMOP 13 XMDP 3]]}}
-        {{[half 2 [spread XMOP 13 XMDP 3]] XMDZP}}
-        {{XM5N XMPB_1 XMPB_2 XMPB_3 XMPB_4 XMPB_5 XMPB_6 XMPB_7 XMPB_8 XMPB_9}}
-        {{[spread XM14N 8] XM8P}}
-        {{XMCN XMLP XMLN [spread XM13N 2 XM15N 2 XM16N 1]} {XM3P.1 XM1P.1 XM1P.2 XM3P.2} {XM9P}}
-        {{[half 1 [spread XMIB 10 XM14P 8 XMCSP 2]]}}
-        {{[half 2 [spread XMIB 10 XM14P 8 XMCSP 2]]}}
-        {{XMDZN XMNB_1 XMNB_2 XMNB_3 XMNB_4 XMNB_5 XMNB_6 XMNB_7 XMNB_8 XMNB_9}}
-        {{[spread XM13P 2 XM15P 2 XM16P 1] XM3N XM1N XM9N XM7P XMCP XM17 XM18 XM19}}
-        {{[half 1 [spread XMON 14 XMDN 8]]}}
-        {{[half 2 [spread XMON 14 XMDN 8]]}}
+        {{[slice 1 12 [p_mirror]]}}
+        {{[slice 2 12 [p_mirror]]}}
+        {{[slice 3 12 [p_mirror]]}}
+        {{[slice 4 12 [p_mirror]]}}
+        {{[slice 5 12 [p_mirror]]}}
+        {{[slice 6 12 [p_mirror]]}}
+        {{[slice 7 12 [p_mirror]]}}
+        {{[slice 8 12 [p_mirror]]}}
+        {{[slice 9 12 [p_mirror]]}}
+        {{[slice 10 12 [p_mirror]]}}
+        {{[slice 11 12 [p_mirror]]}}
+        {{[slice 12 12 [p_mirror]]}}
+        {{[spread XMDZP 5]} {XMSO0 XMSD0 XMSO1 XMSD1 XMSO2 XMSD2 XMSO3 XMSD3 XMSO4 XMSD4 XMSO5 XMSD5} {XMIP0 XMIP1 XMIP2 XMIP3 XMIP4 XMIP5}}
+        {{XM5N_1 XM5N_2 XMPB_1 XMPB_2 XMPB_3 XMPB_4 XMPB_5 XMPB_6 XMPB_7 XMPB_8 XMPB_9 XM8P_1 XM8P_2}}
+        {{[spread XM14N 8] XMCN XMLP XMLN [spread XM13N 2 XM15N 2 XM16N 1]} {XM3P.1 XM1P.1 XM1P.2 XM3P.2} {XM9P}}
+        {{[slice 1 2 [spread XM14P 22 XMIB 10]]}}
+        {{[slice 2 2 [spread XM14P 22 XMIB 10]]}}
+        {{XMDZN XMNB_1 XMNB_2 XMNB_3 XMNB_4 XMNB_5 XMNB_6 XMNB_7 XMNB_8 XMNB_9 XMCSP_1 XMCSP_2 XMCSP_3 XMCSP_4 XMCSP_5 XMCSP_6 XMCSP_7 XMCSP_8}}
+        {{[spread XM15P 10 XM13P 2 XM16P 2]} {XM3N XM1N XM9N XM7P XMCP XM17 [spread XM18 5] XM19} {XMIN0 XMIN1 XMIN2 XMIN3 XMIN4 XMIN5}}
+        {{[spread XMON 14 XMDN 8] XMBLP}}
     }
+}
+
+# Terminals strapped to the other channel than usual (gates north, the rest south), so
+# that a loop node reaches the row it loops to across one channel only. A body that is
+# its device's source follows the source.
+set flipped {
+    sqn {
+        XM1 drain XM2 drain XM3 drain XM4 drain XM9 drain XM10 drain
+        XMF1 drain XMF2 drain XMP1 drain XMP2 drain XMQ1 drain XMQ2 drain
+    }
+    sqp {
+        XM1 source XM2 source XM3 source XM4 source
+        XMS1 {gate drain} XMS2 {gate drain} XMP1 gate XMP2 gate XMQ1 gate XMQ2 gate
+        XMF1 source XMF2 source XM5 drain XM6 drain XM7 source XM8 source
+        XMSD1 gate XMSD2 gate XM11 drain XM12 drain XM13 drain XM14 drain
+        XMPC1 source XMPC2 source XMQC1 source XMQC2 source
+    }
+    cmbias {}
+}
+
+# Matched nets: in every channel that holds both, the two tracks are drawn over the same
+# span, mirrored about the cell's centre line
+set matched {
+    sqn {d1 d2 d3 d4 s1 s2 sn1 sn2 g9 g10 cp1 cp2 cq1 cq2 outp outn nm1 nm2 x1 x2 y1 y2 inp inn}
+    sqp {d1 d2 d3 d4 s1 s2 sp1 sp2 g9 g10 cp1 cp2 cq1 cq2 outp outn pm1 pm2 x1 x2 y1 y2 k1 k2 inp inn}
+    cmbias {}
 }
 
 # Units of several devices interdigitated by ratio: each group after the first is spread
@@ -230,13 +315,17 @@ proc spread {args} {
     return $order
 }
 
-# One half of a list of units, for an array drawn in two rows
-proc half {which units} {
-    set middle [expr {([llength $units] + 1) / 2}]
-    if {$which == 1} {
-        return [lrange $units 0 [expr {$middle - 1}]]
-    }
-    return [lrange $units $middle end]
+# One of count slices of about equal length of a list of units, for an array drawn in
+# several rows
+proc slice {which count units} {
+    set first [expr {(($which - 1) * [llength $units] + $count / 2) / $count}]
+    set next [expr {($which * [llength $units] + $count / 2) / $count}]
+    return [lrange $units $first [expr {$next - 1}]]
+}
+
+# cmbias's P output mirror with its trim legs, all units of one size on zp
+proc p_mirror {} {
+    return [spread XMDP 92 XMOP 91 XMT5 16 XMT4 8 XMT3 4 XMT2 2 XMT1 1 XMT0_1 1 XMT0_2 1]
 }
 
 # Drawing rules of the scheme, in um
@@ -286,22 +375,28 @@ proc measure {parts} {
         if {[info exists ring_cache($key)]} continue
         box 0 0 0 0
         set instance scratch[array size ring_cache]
-        generate $model $w $l $instance
+        generate $model $w $l $instance [expr {$l < 0.5 ? {1 0} : {1 1}}]
         set child [instance list celldef $instance]
         lassign [cellname list property $child FIXED_BBOX] x1 y1 x2 y2
         set ring_cache($key) [list [expr {($x2 - $x1) * $grid / 2}] [expr {($y2 - $y1) * $grid / 2}]]
     }
 }
 
-proc generate {model w l name} {
+proc generate {model w l name {contacts {1 1}}} {
+    lassign $contacts top bottom
     magic::gencell sky130::[model_name $model] $name w $w l $l nf 1 m 1 guard 1 \
-        topc 1 botc 1 viagate 1 viasrc 100 viadrn 100 viagl 100 full_metal 1
+        topc $top botc $bottom viagate 1 viasrc 100 viadrn 100 viagl 100 full_metal 1
 }
 
-proc place {model w l name x y} {
+proc place {model w l name x y mirrored contacts} {
     lassign [ring_size $model $w $l] hw hh
     box [u [expr {$x - $hw}]] [u [expr {$y - $hh}]] [u [expr {$x - $hw}]] [u [expr {$y - $hh}]]
-    generate $model $w $l $name
+    generate $model $w $l $name $contacts
+    if {$mirrored} {
+        select cell $name
+        sideways
+        select clear
+    }
 }
 
 # Device parts of one cell, by name: model W L drain gate source body
@@ -322,8 +417,50 @@ proc cell_parts {cell} {
     return $parts
 }
 
+# Track order in one channel: the two nets of each matched pair on either side of the
+# channel's middle, nested, with the pair listed first innermost, so that both nets of a pair
+# have the same neighbours and nearly the same strap lengths. An odd net out sits in the
+# middle, and the other unpaired nets go outside, shortest outermost.
+proc arrange {nets pairs lengths} {
+    set inner {}
+    set middle {}
+    foreach net $nets {
+        set index [lsearch -exact $pairs $net]
+        set partner [lindex $pairs [expr {$index ^ 1}]]
+        if {$index < 0 || $partner ni $nets} {
+            lappend middle [list $net [dict get $lengths $net]]
+        } elseif {$index % 2 == 0} {
+            lappend inner [list $net $partner $index]
+        } elseif {$partner ni $nets} {
+            lappend middle [list $net [dict get $lengths $net]]
+        }
+    }
+    set upper {}
+    set lower {}
+    foreach pair [lsort -integer -index 2 $inner] {
+        set upper [linsert $upper 0 [lindex $pair 0]]
+        lappend lower [lindex $pair 1]
+    }
+    set middle [lsort -real -index 1 $middle]
+    set centre {}
+    if {[llength $middle] % 2} {
+        set centre [lindex $middle end 0]
+        set middle [lrange $middle 0 end-1]
+    }
+    set left {}
+    set right {}
+    foreach item $middle index [lsearch -all $middle *] {
+        if {$index % 2} {
+            set right [linsert $right end [lindex $item 0]]
+        } else {
+            set left [linsert $left 0 [lindex $item 0]]
+        }
+    }
+    return [concat $left $upper $centre $lower $right]
+}
+
 proc draw_cell {cell} {
-    global floorplan ports well_gap iso_gap strap via1 via2 track track_pitch
+    global floorplan flipped matched ports well_gap iso_gap strap via1 via2 track track_pitch
     global trunk trunk_pitch channel_margin sd_offset frame
     set parts [cell_parts $cell]
     set rows [dict get $floorplan $cell]
@@ -377,38 +514,74 @@ proc draw_cell {cell} {
     measure $parts
     load $cell
 
-    # Rows from the top down: north channel (gates), devices, south channel (drains,
-    # sources, bodies). Every terminal is strapped straight to its net's track.
-    set y 0.0
-    set straps {}
-    set channels {}
-    set isolated {}
+    # Row kinds and widths. Every row is centred on the widest one, so that a row drawn
+    # symmetrically is symmetric about the cell's centre line.
+    set kinds {}
+    set widths {}
     foreach wells $layout {
         set kind ""
-        set height 0.0
-        set north {}
-        set south {}
+        set width 0.0
         foreach members $wells {
             foreach member $members {
                 lassign $member name model w l drain gate source body
                 lassign [ring_size $model $w $l] hw hh
-                set height [expr {max($height, $hh)}]
                 set type [string index $model 0]
                 if {$kind ne "" && [string map {iso n} $kind] ne $type} {
                     error "$cell: row of $name mixes nfets and pfets"
                 }
                 if {$type eq "n" && $body ne "vss"} {set type iso}
                 if {$kind ne "iso"} {set kind $type}
-                if {$gate ni $north} {lappend north $gate}
-                foreach net [list $drain $source $body] {
-                    if {$net ni $south} {lappend south $net}
+                set width [expr {$width + 2 * $hw}]
+            }
+        }
+        set gap [expr {$kind eq "iso" ? $iso_gap : $well_gap}]
+        lappend kinds $kind
+        lappend widths [expr {$width + $gap * ([llength $wells] - 1)}]
+    }
+    set axis [expr {[tcl::mathfunc::max {*}$widths] / 2.0}]
+    set cell_flips [dict get $flipped $cell]
+
+    # Rows from the top down: north channel (gates), devices, south channel (drains,
+    # sources, bodies), except for the flipped terminals. Every terminal is strapped
+    # straight to its net's track.
+    set y 0.0
+    set straps {}
+    set channels {}
+    set isolated {}
+    foreach wells $layout kind $kinds width $widths {
+        set height 0.0
+        set north {}
+        set south {}
+        set sides {}
+        foreach members $wells {
+            foreach member $members {
+                lassign $member name model w l drain gate source body
+                lassign [ring_size $model $w $l] hw hh
+                set height [expr {max($height, $hh)}]
+                set flips {}
+                regsub {\.[0-9]+$} $name {} base
+                if {[dict exists $cell_flips $base]} {
+                    set flips [dict get $cell_flips $base]
+                }
+                set side [dict create gate north drain south source south]
+                foreach terminal $flips {
+                    dict set side $terminal [expr {[dict get $side $terminal] eq "north" ? "south" : "north"}]
+                }
+                dict set side body [expr {$body eq $source ? [dict get $side source] : "south"}]
+                dict set sides $name $side
+                foreach terminal {gate drain source body} net [list $gate $drain $source $body] {
+                    if {[dict get $side $terminal] eq "north"} {
+                        if {$net ni $north} {lappend north $net}
+                    } elseif {$net ni $south} {
+                        lappend south $net
+                    }
                 }
             }
         }
-        if {$kind eq "iso" && "vdd" ni $south} {lappend south vdd}
+        if {$kind eq "iso" && "vdd" ni $north} {lappend north vdd}
         set margin [expr {$kind eq "iso" ? $frame + 1.0 : $channel_margin}]
-        set north_channel [llength $channels]
-        set south_channel [expr {$north_channel + 1}]
+        set lane(north) [llength $channels]
+        set lane(south) [expr {$lane(north) + 1}]
         set start [expr {$y - $channel_margin}]
         lappend channels [list $start $north]
         set center [expr {$start - [llength $north] * $track_pitch - $margin - $height}]
@@ -416,26 +589,44 @@ proc draw_cell {cell} {
         lappend channels [list $start $south]
         set y [expr {$start - [llength $south] * $track_pitch - $channel_margin}]
 
-        set x 0.0
+        set x [expr {$axis - $width / 2.0}]
         set gap [expr {$kind eq "iso" ? $iso_gap : $well_gap}]
         set boxes {}
         foreach members $wells {
             if {$boxes ne ""} {set x [expr {$x + $gap}]}
             set left $x
             set top 0.0
+            set last [expr {[llength $members] - 1}]
             foreach member $members index [lsearch -all $members *] {
                 lassign $member name model w l drain gate source body
                 lassign [ring_size $model $w $l] hw hh
                 set x [expr {$x + $hw}]
-                place $model $w $l $name $x $center
 
-                # The gate strap starts at the bottom gate contact, whose metal1 alone is
-                # under the minimum area.
-                lappend straps [list $gate $x [expr {$center - $hh + 0.2}] $north_channel]
-                lappend straps [list $drain [expr {$x - $l / 2.0 - $sd_offset}] $center $south_channel]
-                lappend straps [list $source [expr {$x + $l / 2.0 + $sd_offset}] $center $south_channel]
-                if {$index == 0} {
-                    lappend straps [list $body [expr {$x - $hw}] $center $south_channel]
+                # A device right of the centre line is drawn mirrored, its drain right of
+                # its gate. A well that lies wholly there has its body strap on the right.
+                set mirrored [expr {$x > $axis + 0.01}]
+                set sign [expr {$mirrored ? -1 : 1}]
+                if {$index == 0} {set right_strap $mirrored}
+
+                # The gate strap starts at the far gate contact, whose metal1 alone is
+                # under the minimum area. A gate shorter than 0.5 um leaves no room for a
+                # strap beside the drain and source straps, so it gets its near contact only.
+                set side [dict get $sides $name]
+                set far [expr {[dict get $side gate] eq "north" ? -1 : 1}]
+                set contacts {1 1}
+                set reach [expr {$hh - 0.2}]
+                if {$l < 0.5} {
+                    set far [expr {-$far}]
+                    set contacts [expr {$far > 0 ? {1 0} : {0 1}}]
+                    set reach [expr {$hh - 0.55}]
+                }
+                place $model $w $l $name $x $center $mirrored $contacts
+                lappend straps [list $gate $x [expr {$center + $far * $reach}] $lane([dict get $side gate])]
+                set offset [expr {$sign * ($l / 2.0 + $sd_offset)}]
+                lappend straps [list $drain [expr {$x - $offset}] $center $lane([dict get $side drain])]
+                lappend straps [list $source [expr {$x + $offset}] $center $lane([dict get $side source])]
+                if {$index == ($right_strap ? $last : 0)} {
+                    lappend straps [list $body [expr {$x - $sign * $hw}] $center $lane([dict get $side body])]
                 }
                 set top [expr {max($top, $hh)}]
                 set x [expr {$x + $hw}]
@@ -443,14 +634,16 @@ proc draw_cell {cell} {
             lappend boxes [list $left [expr {$center - $top}] $x [expr {$center + $top}]]
         }
         if {$kind eq "iso"} {
-            lappend isolated [list $boxes $center $height $south_channel]
+            lappend isolated [list $boxes $center $height $lane(north)]
         }
     }
 
     load $cell
     foreach row $isolated {
         lassign $row boxes center height channel
-        lappend straps [list vdd [draw_isolation $boxes $center $height] $center $channel]
+        foreach tx [draw_isolation $boxes $center $height] {
+            lappend straps [list vdd $tx $center $channel]
+        }
     }
 
     # Trunks: one vertical metal3 line for each net on more than one track, and each port,
@@ -461,21 +654,68 @@ proc draw_cell {cell} {
     foreach channel $channels {
         foreach net [lindex $channel 1] {dict incr count $net}
     }
+    # Slots lie in mirrored pairs about the centre line, and the second net of a matched
+    # pair takes the mirror of its partner's slot where that is free.
     set taken {}
+    set slots {}
+    set lowest [expr {-int($axis / $trunk_pitch)}]
+    set pairs [dict get $matched $cell]
     foreach net [dict keys $count] {
         if {[dict get $count $net] == 1 && $net ni $cell_ports} continue
         set xs {}
         foreach item $straps {
             if {[lindex $item 0] eq $net} {lappend xs [lindex $item 1]}
         }
-        set slot [expr {int(round(([tcl::mathop::+ {*}$xs] / [llength $xs] - 0.5) / $trunk_pitch))}]
+        set slot [expr {int(round(([tcl::mathop::+ {*}$xs] / [llength $xs] - $axis) / $trunk_pitch - 0.5))}]
+        set index [lsearch -exact $pairs $net]
+        if {$index >= 0 && [dict exists $slots [lindex $pairs [expr {$index ^ 1}]]]} {
+            set mirror [expr {-1 - [dict get $slots [lindex $pairs [expr {$index ^ 1}]]]}]
+            if {$mirror ni $taken} {set slot $mirror}
+        }
         for {set step 0} {1} {incr step} {
             set try [expr {$slot + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
-            if {$try >= 0 && $try ni $taken} break
+            if {$try >= $lowest && $try ni $taken} break
         }
         lappend taken $try
-        dict set trunks $net [expr {0.5 + $try * $trunk_pitch}]
+        dict set slots $net $try
+        dict set trunks $net [expr {$axis + ($try + 0.5) * $trunk_pitch}]
     }
+
+    # Track ends, with the tracks of each matched pair widened to one mirrored span
+    set ends [dict create]
+    foreach channel $channels number [lsearch -all $channels *] {
+        foreach net [lindex $channel 1] {
+            set xs {}
+            foreach item $straps {
+                lassign $item snet sx sy target
+                if {$snet eq $net && $target == $number} {lappend xs $sx}
+            }
+            if {[dict exists $trunks $net]} {lappend xs [dict get $trunks $net]}
+            dict set ends $number $net [list [expr {[tcl::mathfunc::min {*}$xs] - $via2 / 2}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + $via2 / 2}]]
+        }
+    }
+    foreach {first second} [dict get $matched $cell] {
+        dict for {number tracks} $ends {
+            if {![dict exists $tracks $first] || ![dict exists $tracks $second]} continue
+            lassign [dict get $tracks $first] a1 a2
+            lassign [dict get $tracks $second] b1 b2
+            set x1 [expr {min($a1, 2 * $axis - $b2)}]
+            set x2 [expr {max($a2, 2 * $axis - $b1)}]
+            dict set ends $number $first [list $x1 $x2]
+            dict set ends $number $second [list [expr {2 * $axis - $x2}] [expr {2 * $axis - $x1}]]
+        }
+    }
+
+    set order {}
+    foreach channel $channels number [lsearch -all $channels *] {
+        set lengths [dict map {net span} [dict get $ends $number] {
+            expr {[lindex $span 1] - [lindex $span 0]}
+        }]
+        lappend order [list [lindex $channel 0] \
+            [arrange [lindex $channel 1] [dict get $matched $cell] $lengths]]
+    }
+    set channels $order
 
     # Tracks and straps
     set spans [dict create]
@@ -483,11 +723,9 @@ proc draw_cell {cell} {
         lassign $channel start nets
         foreach net $nets index [lsearch -all $nets *] {
             set ty [expr {$start - ($index + 0.5) * $track_pitch}]
-            set xs {}
             foreach item $straps {
                 lassign $item snet sx sy target
                 if {$snet ne $net || $target != $number} continue
-                lappend xs $sx
                 set half [expr {$strap / 2.0}]
                 set reach [expr {$via1 / 2 + 0.06}]
                 rect metal1 [expr {$sx - $half}] [expr {min($sy, $ty - $reach)}] \
@@ -499,13 +737,11 @@ proc draw_cell {cell} {
             }
             if {[dict exists $trunks $net]} {
                 set tx [dict get $trunks $net]
-                lappend xs $tx
                 rect via2 [expr {$tx - $via2 / 2}] [expr {$ty - $via2 / 2}] \
                     [expr {$tx + $via2 / 2}] [expr {$ty + $via2 / 2}]
                 dict lappend spans $net $ty
             }
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - $via2 / 2}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $via2 / 2}]
+            lassign [dict get $ends $number $net] x1 x2
             rect metal2 $x1 [expr {$ty - $track / 2}] $x2 [expr {$ty + $track / 2}]
             if {![dict exists $trunks $net]} {
                 label_net $net [expr {$x1 + 0.1}] $ty metal2 $cell_ports
@@ -516,9 +752,9 @@ proc draw_cell {cell} {
     # A port that no device reaches yet keeps a labelled stub at the top
     foreach net $cell_ports {
         if {![dict exists $spans $net]} {
-            for {set try 0} {$try in $taken} {incr try} {}
+            for {set try $lowest} {$try in $taken} {incr try} {}
             lappend taken $try
-            set tx [expr {0.5 + $try * $trunk_pitch}]
+            set tx [expr {$axis + ($try + 0.5) * $trunk_pitch}]
             dict set trunks $net $tx
             dict set spans $net [list -0.3 -0.3]
         }
@@ -565,13 +801,16 @@ proc draw_isolation {boxes center height} {
         rect nwell [expr {[lindex $this 2] + $pwell}] $bottom [expr {[lindex $next 0] - $pwell}] $top
     }
 
-    # vdd tap down the frame's left side
-    set tx [expr {$left - ($inside + $outside) / 2.0}]
-    rect nsubdiff [expr {$tx - 0.17}] [expr {$bottom + 0.3}] [expr {$tx + 0.17}] [expr {$top - 0.3}]
-    rect nsubdiffcont [expr {$tx - 0.085}] [expr {$bottom + 0.42}] [expr {$tx + 0.085}] [expr {$top - 0.42}]
-    rect viali [expr {$tx - 0.085}] [expr {$bottom + 0.42}] [expr {$tx + 0.085}] [expr {$top - 0.42}]
-    rect metal1 [expr {$tx - 0.115}] [expr {$bottom + 0.39}] [expr {$tx + 0.115}] [expr {$top - 0.39}]
-    return $tx
+    # vdd taps down both sides of the frame, so that the frame's strapping is symmetric
+    set taps {}
+    foreach tx [list [expr {$left - ($inside + $outside) / 2.0}] [expr {$right + ($inside + $outside) / 2.0}]] {
+        rect nsubdiff [expr {$tx - 0.17}] [expr {$bottom + 0.3}] [expr {$tx + 0.17}] [expr {$top - 0.3}]
+        rect nsubdiffcont [expr {$tx - 0.085}] [expr {$bottom + 0.42}] [expr {$tx + 0.085}] [expr {$top - 0.42}]
+        rect viali [expr {$tx - 0.085}] [expr {$bottom + 0.42}] [expr {$tx + 0.085}] [expr {$top - 0.42}]
+        rect metal1 [expr {$tx - 0.115}] [expr {$bottom + 0.39}] [expr {$tx + 0.115}] [expr {$top - 0.39}]
+        lappend taps $tx
+    }
+    return $taps
 }
 
 # Cells to draw: all of them, or those named in CORE_CELLS
