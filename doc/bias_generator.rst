@@ -204,18 +204,42 @@ Gain flatness
 gain_flatness is judged with gm_in inside the filter on the ac bench. The trim search inside
 the ac bench is not in this tree yet, so these runs are at code 32, untrimmed.
 
-====== ========================================================== ========== =========
-========== try    change                                                      ss_cold    tt
-ff_hot ====== ========================================================== ==========
-========= ========== 0      first cut (vref_in 0.783 V at ss_cold)                      6.69
-dB    not run   not run 1      vref_in midway; pairs 40 um2 (N) and 150 um2 (P); dead
-0.385 dB   not run   not run zones 1.15 and lift 1.27 times wider; no trim 2      the trim
-and the five-fold P path (code 32)                 0.412 dB   not run   not run 3      pairs
-back to 40 um2 and 24 um2 a side; I0 strings; N       0.358 dB   0.362 dB  not run dead zone
-W 1.1 um, P dead zone five units of W 0.95 um 4      N limiter 3.6 % wider (restores the
-first cut's full N      0.470 dB   not run   1.665 dB output), two more fixed P output
-units, four times the P fold capacitor ======
-========================================================== ========== ========= ==========
+.. list-table:: gain_flatness tries at code 32 (ac bench, schematic, first-cut sqn and sqp)
+   :header-rows: 1
+
+   * - try
+     - change
+     - ss_cold
+     - tt
+     - ff_hot
+   * - 0
+     - first cut (vref_in 0.783 V at ss_cold)
+     - 6.69 dB
+     - not run
+     - not run
+   * - 1
+     - vref_in midway; pairs 40 um2 (N) and 150 um2 (P); dead zones 1.15 and lift 1.27 times
+       wider; no trim
+     - 0.385 dB
+     - not run
+     - not run
+   * - 2
+     - the trim and the five-fold P path (code 32)
+     - 0.412 dB
+     - not run
+     - not run
+   * - 3
+     - pairs back to 40 um2 and 24 um2 a side; I0 strings; N dead zone W 1.1 um, P dead zone
+       five units of W 0.95 um
+     - 0.358 dB
+     - 0.362 dB
+     - not run
+   * - 4
+     - N limiter 3.6 % wider (restores the first cut's full N output), two more fixed P output
+       units, four times the P fold capacitor
+     - 0.470 dB
+     - not run
+     - 1.665 dB
 
 Every figure is the ac bench's gain_dev_db at that corner (runs ``ac`` at ss_cold, tt and
 ff_hot). Try 4 brought the full N output back to the first cut's value, so mid-rail keeps
@@ -236,20 +260,35 @@ ramps, and a faster start of the N ramp would only move it.
 Checks on the rest of the filter
 --------------------------------
 
-========================== ================================================
-===================== check                      figure
-run ========================== ================================================
-===================== integrators' P bias (R2,   4.5e-6 nA at tt, 1.1e-6 nA at ss_cold,
-review bench's deck, R17), below 1 nA           6.1e-4 nA at ff_hot (vcm = VDD/2,
-scratch copy vref_int = 0.3 VDD) supply current             62.1 uA at tt (first cut 58 uA),
-limit 80 uA    ``idd`` at tt input noise                299.3 uVrms at ff_hot, limit 300
-uVrms           ``noise`` at ff_hot loop stability             7.0 % overshoot at tt, limit
-20 %                ``loops`` at tt CMFB phase margin          74.2 deg and 72.3 deg, limit
-50 deg              ``cmfb`` at tt start-up                   28.5 us to settle (limit 100
-us), common mode    ``startup`` at tt within 2.9 mV, gain within 0.11 dB generator step
-no sustained ringing at tt, ss_cold and ff_hot;  scratch deck, cmbias the P output settles
-to 1 % within 11 us and     alone the N output within 16 us ==========================
-================================================ =====================
+.. list-table:: Checks on the rest of the filter (schematic)
+   :header-rows: 1
+
+   * - check
+     - figure
+     - run
+   * - integrators' P bias (R2, R17), below 1 nA
+     - 4.5e-6 nA at tt, 1.1e-6 nA at ss_cold, 6.1e-4 nA at ff_hot (vcm = VDD/2, vref_int =
+       0.3 VDD)
+     - review bench's deck, scratch copy
+   * - supply current
+     - 62.1 uA at tt (first cut 58 uA), limit 80 uA
+     - ``idd`` at tt
+   * - input noise
+     - 299.3 uVrms at ff_hot, limit 300 uVrms
+     - ``noise`` at ff_hot
+   * - loop stability
+     - 7.0 % overshoot at tt, limit 20 %
+     - ``loops`` at tt
+   * - CMFB phase margin
+     - 74.2 deg and 72.3 deg, limit 50 deg
+     - ``cmfb`` at tt
+   * - start-up
+     - 28.5 us to settle (limit 100 us), common mode within 2.9 mV, gain within 0.11 dB
+     - ``startup`` at tt
+   * - generator step
+     - no sustained ringing at tt, ss_cold and ff_hot; the P output settles to 1 % within 11 us
+       and the N output within 16 us
+     - scratch deck, cmbias alone
 
 The supply current is largest at an input common mode of 0 V (62.1 uA against 51.6 uA at
 VDD/2 and at VDD), where gm_in's P half is on and its five-fold P path draws its current.

@@ -29,6 +29,6 @@
    * - final common-mode error after either release
      - 3.0 mV
      - overload, tt
-   * - |gain - 1| of the 20 kHz tone after release from 0 V, from VDD
+   * - distance of the 20 kHz tone's gain from 1 after release from 0 V, from VDD
      - 1.18 %, 1.18 %
      - overload, tt

@@ -236,14 +236,26 @@ The core's binding row is the loops bench on the extracted gm_r2r. Every figure 
 largest overshoot over the six common modes of the bench, with the extracted core, and the
 schematic gives 7.7 % at tt (see "Square-law cells", section Checks at tt).
 
-=====================================================  ========  ========  ========
-layout, run                                            tt        ss_cold   ff_hot
-=====================================================  ========  ========  ========
-first floorplan, first-cut cells, first layout round  31.25 %   34.28 %   20.90 %
-second floorplan before the track order and trunk      17.61 %   15.32 %   13.33 %
-slots were settled, ``signoff sim ... loops``
-second floorplan as drawn, the sign-off run above      19.29 %   17.11 %   13.70 %
-=====================================================  ========  ========  ========
+.. list-table:: Largest overshoot of the loops bench, extracted core
+   :header-rows: 1
+
+   * - layout, run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - first floorplan, first-cut cells, first layout round
+     - 31.25 %
+     - 34.28 %
+     - 20.90 %
+   * - second floorplan before the track order and trunk slots were settled,
+       ``signoff sim ... loops``
+     - 17.61 %
+     - 15.32 %
+     - 13.33 %
+   * - second floorplan as drawn, the sign-off run above
+     - 19.29 %
+     - 17.11 %
+     - 13.70 %
 
 The worst point is VDD - 0.3 V at every corner, where the N cell carries the signal. The row is met at every corner, but with 0.7 % to spare at tt,
 and the final track order cost 1.7 % there against the layout before it, so any later growth
