@@ -1,10 +1,11 @@
 Design notes
 ============
 
-This note explains how the first cut of diverserailfilter works, block by block, for a
-colleague who will pick it up. Figures come from schematic runs (cell netlists from xschem with
-estimated wire loads) and name the bench and corner that made them. The locked rows and their
-state at every corner are in the README and in ``signoff/pending``.
+This note explains how diverserailfilter works, block by block, for a colleague who will pick
+it up. Each figure names the bench and corner that made it and whether it came from the
+schematic (xschem netlists, with estimated wire loads for the cells that are not drawn) or
+from the extracted layout of sqn, sqp and cmbias. The locked rows and their state at every
+corner are in the README and in ``signoff/pending``.
 
 Filter
 ------
@@ -29,10 +30,11 @@ References and bias
 The 1 uA ib pin is sunk into an NMOS diode and folded once into a PMOS diode, whose copies give
 1 uA to each of the three generators, the two CMFBs and the vref_in replica. A ladder of ten
 180 kohm res_high_po_0p35 units (1 uA) gives vcmo = 0.6 VDD, vhalf = 0.5 VDD and
-vref_int = 0.3 VDD, each tap filtered by 0.8 pF of MIM. vref_in is a replica of the N cell's
-lower edge: a diode-connected nfet_01v8_lvt at 1 uA over a 90 kohm resistor. It sits at
-0.742 V at tt, 0.783 V at ss_cold and 0.695 V at ff_hot (operating point of the filter at
-mid-rail input).
+vref_int = 0.3 VDD, each tap filtered by 0.8 pF of MIM. vref_in sits midway between a replica
+of the N cell's lower edge and a replica of the P cell's upper edge, so the handover is centred
+in the gap between the two cells' full-bias edges at every corner. The ac bench reads it at
+0.753 V at tt, 0.674 V at ss_cold and 0.834 V at ff_hot (schematic). "Bias generator" has the
+edges per corner and the replicas.
 
 The input common mode is sensed by two strings of six 200 um res_high_po_0p35 units
 (1.2 Mohm per side). The benches drive the inputs through 10 kohm per side, where the 2.4 Mohm
@@ -40,6 +42,10 @@ of differential input resistance costs under 0.05 dB.
 
 Square-law cells
 ----------------
+
+The sizes in this section are those of the first cut. "Square-law cells" gives what changed
+since: the own cascode bias of the level-shifter folds, the raised and wider sensors, the
+quieter sinks and sqp's bias detectors.
 
 sqn follows the paper's circuit (section III, Fig. 2). M1 to M4 are nfet_01v8_lvt at
 W/L = 1.08/8 um, each pair's bodies tied to its shared source node (this needs isolated p-wells
@@ -81,10 +87,48 @@ current at 1.3 % (sigma over the six fixed-seed samples of the review bench at t
 5 % in the first sizing.
 
 At ss_cold the P cell's upper edge (about 0.60 V) falls below the N cell's lower edge (about
-0.72 V), so there is no window in which both can carry the handover, and the gain dips by
-almost 7 dB there. This is the plan's first risk, and it stays open. The ways forward are a
-lower P full-bias current, which puts the P devices in weaker inversion and widens their range,
-and isolated p-wells for the N cell's source nodes.
+0.72 V), so the handover runs in the gap with both cells at partial current. The generator's
+ramps are steep enough to hand the whole current over inside it, and its P output passes
+through the 6-bit production trim described below. "Bias generator" gives the edges, the
+P-path table, the trim's range and steps and the mismatch table; "Square-law cells" gives the
+cells' rail ends, their deviation from linear and the sensitivity of G.
+
+P trim and its search
+---------------------
+
+gm_in's P scale is trimmed once in production. The code (ptrim0 to ptrim5, code 32 untrimmed)
+steers unit legs of cmbias's P output mirror, so the handover ramp and the P plateau move
+together. gm_fw and gm_fb are wired to code 32, and their P cells carry nothing anyway.
+
+The tester finds the code at 27 C and 1.8 V in test mode. It measures G at an input common
+mode of VDD - 0.3 V (the N cell alone) and at 0.3 V (the P cell alone), each as the linear
+term of a cubic fit over 0, +-25 mV and +-50 mV steps, so offset and the cubic bend drop out.
+A successive approximation from the top bit keeps each bit while G_P/G_N stays at or under 1,
+and the code above the result is measured too, so the residual is half a step. A code of 0 or
+63 is flagged as saturated. ``tester/trim.py`` holds the procedure and writes the same search
+as ngspice commands, which the ac, thd and gm benches include before their own measurement.
+Each of these benches therefore finds its own code in the same run and mismatch draw, then goes
+back to the corner's temperature and supply and measures. They print trim_code,
+trim_saturated, trim_untrimmed_ratio (the first step, at code 32) and trim_ratio; the gm bench
+also measures the ratio again after its sweep (trim_recheck_ratio), which shows that the
+search and the measurement saw the same draw. The gain over common mode is trimmed and the
+offset is not.
+
+The ac bench takes the differential gain over the input common mode from DC sweeps at +5 mV
+and -5 mV, on a 25 mV grid from 0 V to VDD and in 5 mV steps over vref_in +- 0.15 V. Only
+gm_in depends on the input common mode, and it sets the numerator of H(s) alone, so the
+deviation at 10 kHz follows the DC one. The bench checks that with AC points at 10 kHz at
+0.3 V, vref_in and VDD - 0.3 V, and the post script fails if the two disagree by more than
+0.05 dB. It goes this way because every operating point of the whole filter from scratch needs
+gmin stepping (the idle P cells of the integrators leave nodes that plain Newton iteration
+does not settle), about ten times the cost of a point of a DC sweep.
+
+Drawn core
+----------
+
+sqn, sqp and cmbias are drawn by one Magic script, and every whole-filter bench simulates
+their extraction in gm_in, gm_fw and gm_fb. "Drawn core" explains the floorplan, the wells,
+the common-centroid quads and the results of its sign-off configuration.
 
 Common-mode feedback
 --------------------
