@@ -278,8 +278,9 @@ set flipped {
     cmbias {}
 }
 
-# Matched nets: in every channel that holds both, the two tracks are drawn over the same
-# span, mirrored about the cell's centre line
+# Matched nets, in pairs, loop nodes first. In every channel that holds both, the two tracks
+# are drawn over one span mirrored about the cell's centre line, on either side of the
+# channel's middle, and the second trunk takes the mirror of the first one's slot.
 set matched {
     sqn {d1 d2 d3 d4 s1 s2 sn1 sn2 g9 g10 cp1 cp2 cq1 cq2 outp outn nm1 nm2 x1 x2 y1 y2 inp inn}
     sqp {d1 d2 d3 d4 s1 s2 sp1 sp2 g9 g10 cp1 cp2 cq1 cq2 outp outn pm1 pm2 x1 x2 y1 y2 k1 k2 inp inn}
