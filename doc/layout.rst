@@ -255,10 +255,10 @@ The second floorplan (rows reordered, flipped terminals, M9 and M10 in the middl
 row, the nb sinks above the sensors) meets the row at all three corners with the level-shifter
 compensation as drawn in the schematic (MK1, MK2 4/4 um), so sqn and sqp were not changed.
 
-The filter's own loop_stability row, the same bench in the models configuration with the
-extracted cells (``signoff sim signoff/diverserailfilter.toml loops --corner tt``), gave
-17.77 % at tt on the layout before the final track order. It was not rerun on the final
-layout, nor at ss_cold and ff_hot.
+The filter's own loop_stability row is the same bench in the models configuration with the
+extracted cells (``signoff sim signoff/diverserailfilter.toml loops --corner CORNER``). On the
+final layout it gave 19.29 % at tt and 17.11 % at ss_cold, the same as the core's row, and
+13.70 % at ff_hot. On the layout before the final track order it gave 17.77 % at tt.
 
 Planted fault
 -------------
@@ -276,5 +276,4 @@ Not done
 - The output mirrors' inner nodes x1/x2 and y1/y2 are not matched (see Loop and matched nets).
 - The rows are not trimmed to a common width. cmbias's P mirror rows are twice as wide as its
   other rows, so a good part of its area is empty.
-- Of the models configuration's benches, only loops at tt was run with the extracted core,
-  and on the layout before the final track order.
+- Of the models configuration's benches, only loops was run with the final extracted core.
