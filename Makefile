@@ -23,10 +23,13 @@ build/cells/%.spice: xschem/%.sch scripts/netlist_cell.sh scripts/wireload.py
 # the drawn core, written by one Magic run
 layout: $(LAYOUTS)
 
+# Magic exits 0 after a Tcl error in the script, so old layouts go first and the log is read.
 $(LAYOUTS) &: layout/core.tcl
 	mkdir -p build/layout
+	rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 \
 	    || { tail -20 build/layout/magic.log; exit 1; }
+	if grep -q "Error parsing\|^Error" build/layout/magic.log; then tail -20 build/layout/magic.log; exit 1; fi
 	for gds in $(LAYOUTS); do test -s $$gds || { echo "no $$gds"; exit 1; }; done
 
 layout-png: $(LAYOUTS) scripts/layout_png.py
