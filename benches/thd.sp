@@ -15,7 +15,7 @@ vtest test_en 0 0
 * 0.3 V for the first 150 us, then VDD - 0.3 V, in one transient; vcmstep is zero for the search
 vcmin cm_dc 0 0.3
 vcmstep cm_src cm_dc pwl(0 0 150u 0 150.1u {vdd-0.6})
-vdiff ip_src cm_src dc 0 sin(0 0.1 20k)
+vdiff ip_src cm_src dc 0 ac 0.5 sin(0 0.1 20k)
 ediff in_src cm_src ip_src cm_src -1
 vsclk sclk_src 0 0
 vsdi sdi_src 0 0

@@ -107,6 +107,9 @@ A successive approximation from the top bit keeps each bit while G_P/G_N stays a
 and the code above the result is measured too, so the residual is half a step. A code of 0 or
 63 is flagged as saturated. ``tester/trim.py`` holds the procedure and writes the same search
 as ngspice commands, which the ac, thd and gm benches include before their own measurement.
+The benches' search takes each G as the small-signal slope at the step's common mode, the
+limit of the fit's linear term, because five DC steps cost five operating points of the whole
+filter each; its decisions and outputs are those of the tester's procedure.
 Each of these benches therefore finds its own code in the same run and mismatch draw, then goes
 back to the corner's temperature and supply and measures. They print trim_code,
 trim_saturated, trim_untrimmed_ratio (the first step, at code 32) and trim_ratio; the gm bench

@@ -76,31 +76,30 @@ def _apply_code():
         "alter vptrim%d dc = $&trim_level" % (2**bit, 2**(bit + 1), bit) for bit in range(BITS))
 
 
-def _measure(pads, steps, common):
-    half = [step / 2 for step in steps]
-    spacing = np.diff(half)
-    if not np.allclose(spacing, spacing[0]) or spacing[0] <= 0:
-        raise ValueError("the ngspice search sweeps rising, evenly spaced steps only")
-    # the middle step's weight is zero to rounding, and is written so
-    weights = " + ".join("%.10g * trim_i[%d]" % (weight if abs(weight) > 1e-9 else 0, index)
-                         for index, weight in enumerate(linear_weights(steps)))
+def _measure(pads, common):
+    """G as the small-signal slope at one common mode: the limit of the fit's linear term.
+
+    The bench's vdiff carries an AC magnitude of 0.5, 1 V differential. One operating point
+    and one AC point stand in for the tester's five DC steps, each of which costs an operating
+    point of the whole filter here.
+    """
     return """alter vcmin dc = %g
-dc vdiff %.6g %.6g %.6g
-let trim_i = i(%s) - i(%s)
-let trim_g = %s
-destroy $curplot""" % (common, half[0], half[-1], spacing[0], pads[0], pads[1], weights)
+ac lin 1 1k 1k
+let trim_i = real(i(%s) - i(%s))
+let trim_g = trim_i / 2
+destroy $curplot""" % (common, pads[0], pads[1])
 
 
 def _indent(text, depth):
     return "\n".join(" " * depth + line for line in text.splitlines())
 
 
-def control(pads, pad_nodes, mode=None, steps=STEPS_V):
+def control(pads, pad_nodes, mode=None):
     """ngspice .control text of the search; mode names the source that enters test mode, if any."""
     low = RAIL_MARGIN_V
     high = SEARCH_VDD_V - RAIL_MARGIN_V
     ratio = "\n".join(["let trim_supply = %g" % SEARCH_VDD_V, _apply_code(),
-                        _measure(pads, steps, low), "let trim_ratio = trim_g / trim_gn"])
+                        _measure(pads, low), "let trim_ratio = trim_g / trim_gn"])
     names = ("trim_corner_supply trim_corner_temp trim_pad_p trim_pad_n trim_code trim_keep trim_trial "
              "trim_mask trim_untrimmed trim_gn trim_g trim_i trim_ratio trim_low trim_final "
              "trim_saturated trim_level trim_supply").split()
@@ -187,11 +186,11 @@ let trim_supply = trim_corner_supply
 """ % {"declare": "\n".join("let %s = 0" % name for name in names),
        "node_p": pad_nodes[0], "node_n": pad_nodes[1], "pad_p": pads[0], "pad_n": pads[1],
        "temp": SEARCH_TEMP_C, "vdd": SEARCH_VDD_V, "half": SEARCH_VDD_V / 2, "enter": enter,
-       "leave": leave, "measure_n": _measure(pads, steps, high), "top_mask": 2**(BITS - 1),
+       "leave": leave, "measure_n": _measure(pads, high), "top_mask": 2**(BITS - 1),
        "ratio_loop": _indent(ratio, 2), "ratio": ratio, "top": TOP, "apply": _apply_code()}
 
 
-def recheck(pads, pad_nodes, mode=None, steps=STEPS_V):
+def recheck(pads, pad_nodes, mode=None):
     """ngspice .control text that measures G_P/G_N again at the found code, at 27 C and 1.8 V.
 
     It runs after the bench's own measurement. A ratio equal to the search's final one shows
@@ -226,7 +225,7 @@ let trim_supply = trim_corner_supply
 .endc
 """ % {"temp": SEARCH_TEMP_C, "vdd": SEARCH_VDD_V, "half": SEARCH_VDD_V / 2, "pad_p": pads[0],
        "pad_n": pads[1], "enter": enter, "leave": leave, "apply": _apply_code(),
-       "measure_n": _measure(pads, steps, high), "measure_p": _measure(pads, steps, RAIL_MARGIN_V)}
+       "measure_n": _measure(pads, high), "measure_p": _measure(pads, RAIL_MARGIN_V)}
 
 
 def main(argv=None):

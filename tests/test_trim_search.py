@@ -82,22 +82,17 @@ def test_linear_weights_take_g_and_cancel_offset_and_bends():
 def test_control_names_the_bench_sources():
     text = trim.control(("vforcep", "vforcen"), ("forcep", "forcen"), mode="vtest")
     assert "alter vtest dc = 1.8" in text and "alter vtest dc = 0" in text
-    assert "i(vforcep) - i(vforcen)" in text
     assert "let trim_pad_p = v(forcep)" in text
     assert all("alter vptrim%d" % bit in text for bit in range(trim.BITS))
     assert "vtest" not in trim.control(("vop", "von"), ("outp", "outn"))
-
-
-def test_control_refuses_uneven_steps():
-    with pytest.raises(ValueError):
-        trim.control(("vp", "vn"), ("p", "n"), steps=(-0.05, -0.02, 0.0, 0.025, 0.05))
+    assert "ac lin 1 1k 1k" in text and "real(i(vforcep) - i(vforcen))" in text
 
 
 TOY = """toy: a cell whose G_P follows the code at vcm = 0.3 V and whose G_N is fixed at 1.5 V
 vdd vdd 0 1.71
 btemp trim_temp 0 v=temper
 vcmin cm 0 0.9
-vdiff ip cm 0
+vdiff ip cm dc 0 ac 0.5
 ediff in cm ip cm -1
 vptrim0 t0 0 0
 vptrim1 t1 0 0
