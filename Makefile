@@ -97,4 +97,4 @@ clean:
 
 # each block's shortest bench at the crossings the locked corners leave out, outside CI
 crossings: build
-	$(PYTHON) scripts/crossings.py --jobs 3 doc/crossings_table.rst
+	$(PYTHON) scripts/crossings.py --jobs 3 build/crossings.rst
