@@ -6,8 +6,12 @@ mode anywhere from 0 V to VDD. The input transconductor is the rail-to-rail line
 of "A linear CMOS VI-converter with a common-mode input range from the negative to the positive
 supply rail" (sections II and III): an N-input and a P-input difference-of-squares cell in
 parallel, whose bias currents a common-mode bias generator moves from one cell to the other as
-the input common mode moves, so that the sum of their gm stays constant. The filter runs from
-1.71 V to 1.89 V and 0 C to 70 C, and draws 58 uA at typical.
+the input common mode moves, so that the sum of their gm stays constant. The P cell's scale in
+the input transconductor is trimmed once in production (a 6-bit code on ptrim0 to ptrim5, found
+by the tester in test mode), so the gain over common mode is trimmed and the offset is not. The
+input cell and its bias generator are drawn in Magic and every whole-filter bench simulates
+their extraction. The filter runs from 1.71 V to 1.89 V and 0 C to 70 C, and draws about
+62 uA at typical.
 
 ```
              vcm_in (two 1.2 Mohm kit resistors)
@@ -62,30 +66,42 @@ planted faults are not built yet.
 
 ## Using it
 
-`make` builds the cell netlists and the controller and runs the filter at typical (the func, ac
-and idd benches), printing each row. `make test` is the test command: pytest on the project's
-own Python, then `signoff run` on every configuration in signoff/, after printing
-signoff/pending.
+`make` builds the cell netlists, the drawn core's layout, the controller and the benches' trim
+search, then runs the filter at typical (the func, ac and idd benches, one process each) and
+prints each row, a missed one marked as missed. `make test` is the test command: pytest on the
+project's own Python, then `signoff run` on every configuration in signoff/, after printing
+signoff/pending. `make crossings` runs each block's shortest bench at the crossings of process,
+supply and temperature that the locked corners leave out (doc/crossings.rst), and `make
+layout-png` redraws doc/core_layout.png.
 
 The project needs `signoff`, the sign-off tool of this machine, together with xschem, ngspice
-(with its d_cosim and Icarus support), Icarus Verilog and the sky130A PDK under $PDK_ROOT.
-Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending
-the last line is SIGNOFF OPEN, which is not a sign-off. `.ci/run` installs what the project
-uses and runs `make test` from a clean build.
+(with its d_cosim and Icarus support), Icarus Verilog, Magic, Netgen, KLayout and the sky130A
+PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand
+in signoff/pending the last line is SIGNOFF OPEN, which is not a sign-off. `.ci/run` installs
+what the project uses and runs `make test` from a clean build.
+
+There are two sign-off configurations. signoff/diverserailfilter.toml (kind models) holds every
+locked row of the filter and simulates the drawn cells as extracted. signoff/diverserailfilter_core.toml
+(kind analog) judges the drawn core alone: DRC, LVS, extraction, the gm bench's stretch row and
+the project's loop-stability row of the extracted transconductor, and a planted layout fault.
 
 The leaf cells are xschem schematics. cmfb and tgate were written by hand. sqn, sqp, outcopy and
 cmbias were first typed out from device tables by short design-time scripts that are not part
-of the project; the .sch files are now the sources and have been edited directly since. The
-levels above the cells, the benches and the controller are written by hand.
+of the project, and so were cmbias's P trim legs; the .sch files are the sources and are edited
+directly. The levels above the cells, the benches, layout/core.tcl and the controller are
+written by hand, except the trim search that the ac, thd and gm benches include, which
+tester/trim.py writes into build/benches/ at build time.
 `scripts/plots.py` makes the PNG plots in doc/ from a sign-off run folder.
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: sqn, sqp, cmbias, outcopy, cmfb, tgate |
+| layout/ | core.tcl, the Magic script that draws sqn, sqp and cmbias |
 | spice/ | gm_r2r (sqn + sqp + cmbias) and the filter top level |
 | rtl/ | test_ctrl.sv and its self-checking testbench |
 | benches/ | ngspice decks and their post-processing, the tester and system scripts |
-| tester/ | key frame waveforms and the tester's gm fit |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tester/ | key frame waveforms, the tester's gm fit and the P trim search |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| crossings/ | the crossing corners, for runs outside CI |
 | doc/ | design review, design notes and the record of design failures |
-| tests/ | pytest tests; tests/cases holds the inputs the project wrote |
+| tests/ | pytest tests; tests/cases holds the inputs the project wrote, tests/faults the planted faults |
