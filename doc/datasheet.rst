@@ -3,9 +3,12 @@ diverserailfilter datasheet
 
 diverserailfilter is a fully differential second-order Butterworth gm-C lowpass with a 250 kHz
 cutoff and unity gain, for SKY130. Its input accepts a common mode from 0 V to VDD, single-ended
-or differential. Every figure below comes from ngspice runs of the schematic (xschem cell
-netlists with estimated wire loads and junction areas) unless it is marked as the model's;
-nothing here comes from an extracted layout yet. Offset is untrimmed.
+or differential. The gain over the input common mode is trimmed once in production (gm_in's P
+scale, a 6-bit code at 27 C and 1.8 V) and the offset is untrimmed. Each figure names its run and
+says whether it came from the model, the schematic (xschem cell netlists with estimated wire
+loads and junction areas) or the extracted layout of sqn, sqp and cmbias. The drawn core's
+area is 14 289 um2 (sqn), 11 477 um2 (sqp) and 116 722 um2 (cmbias), from the extracted layout
+(``signoff run signoff/diverserailfilter_core.toml``).
 
 Operating conditions
 --------------------
@@ -64,6 +67,12 @@ Ports
 Test mode
 ---------
 
+The tester's procedure for the P trim code: G at an input common mode of VDD - 0.3 V (the N
+cell alone) and at 0.3 V (the P cell alone), both at 27 C and 1.8 V, then a successive
+approximation over ptrim5 to ptrim0 on G_P/G_N from code 32, and the code above the result
+measured too, so the residual is half a step. A result of 0 or 63 is flagged as saturated. The
+code is held by the chip's fuse or register block on ptrim0 to ptrim5.
+
 After rst_n rises, the tester sends the key 16'hA5C6 MSB first, one bit per rising sclk edge,
 changing sdi only while sclk is low, and raises sdi during the high phase of the 16th clock
 (the stop). Test mode then opens S1 and connects gm_in's outputs to tstp and tstn. The tester
@@ -97,10 +106,12 @@ Recorded runs outside the rows (schematic, tt, ``make review`` and ``make overlo
 Area
 ----
 
-No layout is drawn yet. The passives alone, from the netlists, are 10,530 um2 of MIM (C1 and
-C2 2,738 and 5,408 um2, the CMFB compensation 784 um2, the reference filters 1,600 um2) and
-1,500 um2 of res_high_po body (the reference ladder, the vref_in replica and the common-mode
-sense), before spacing. The drawn area will be reported with the layout.
+The drawn core, from its sign-off run on the extracted layout, is 14,289 um2 (sqn), 11,477 um2
+(sqp) and 116,722 um2 (cmbias), one of each per transconductor. cmbias is large because its P
+output mirror and trim legs are 216 units of 0.42 um by 20 um. The passives alone, from the
+netlists, are 10,530 um2 of MIM (C1 and C2 2,738 and 5,408 um2, the CMFB compensation 784 um2,
+the reference filters 1,600 um2) and 1,500 um2 of res_high_po body, before spacing. The rest of
+the filter is not drawn yet.
 
 Plots
 -----
