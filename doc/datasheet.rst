@@ -67,12 +67,6 @@ Ports
 Test mode
 ---------
 
-The tester's procedure for the P trim code: G at an input common mode of VDD - 0.3 V (the N
-cell alone) and at 0.3 V (the P cell alone), both at 27 C and 1.8 V, then a successive
-approximation over ptrim5 to ptrim0 on G_P/G_N from code 32, and the code above the result
-measured too, so the residual is half a step. A result of 0 or 63 is flagged as saturated. The
-code is held by the chip's fuse or register block on ptrim0 to ptrim5.
-
 After rst_n rises, the tester sends the key 16'hA5C6 MSB first, one bit per rising sclk edge,
 changing sdi only while sclk is low, and raises sdi during the high phase of the 16th clock
 (the stop). Test mode then opens S1 and connects gm_in's outputs to tstp and tstn. The tester
@@ -81,6 +75,12 @@ takes G as the linear term of a cubic fit of I_tstp - I_tstn against the step vo
 by 2. The cutoff follows as the half-power frequency of the biquad with that G and the node
 capacitances of the corner. rst_n low returns to normal mode at once. Any other frame locks the
 controller out until the next reset.
+
+The tester's procedure for the P trim code: G at an input common mode of VDD - 0.3 V (the N
+cell alone) and at 0.3 V (the P cell alone), both at 27 C and 1.8 V, then a successive
+approximation over ptrim5 to ptrim0 on G_P/G_N from code 32, and the code above the result
+measured too, so the residual is half a step. A result of 0 or 63 is flagged as saturated. The
+code is held by the chip's fuse or register block on ptrim0 to ptrim5.
 
 Figures
 -------
