@@ -90,6 +90,19 @@ let trim_g = trim_i / 2
 destroy $curplot""" % (common, pads[0], pads[1])
 
 
+def _to_search(pads, mode):
+    lines = ["option temp=%g" % SEARCH_TEMP_C, "alter vdd dc = %g" % SEARCH_VDD_V,
+             "alter %s dc = %g" % (pads[0], SEARCH_VDD_V / 2), "alter %s dc = %g" % (pads[1], SEARCH_VDD_V / 2)]
+    return "\n".join(lines + ["alter %s dc = %g" % (mode, SEARCH_VDD_V) if mode else ""])
+
+
+def _to_corner(pads, mode):
+    lines = ["alter %s dc = 0" % mode if mode else "", "alter vdd dc = $&trim_corner_supply",
+             "alter %s dc = $&trim_pad_p" % pads[0], "alter %s dc = $&trim_pad_n" % pads[1],
+             "option temp=$&trim_corner_temp", "let trim_supply = trim_corner_supply", _apply_code()]
+    return "\n".join(lines)
+
+
 def _indent(text, depth):
     return "\n".join(" " * depth + line for line in text.splitlines())
 
@@ -103,8 +116,6 @@ def control(pads, pad_nodes, mode=None):
     names = ("trim_corner_supply trim_corner_temp trim_pad_p trim_pad_n trim_code trim_keep trim_trial "
              "trim_mask trim_untrimmed trim_gn trim_g trim_i trim_ratio trim_low trim_final "
              "trim_saturated trim_level trim_supply").split()
-    enter = "alter %s dc = %g" % (mode, SEARCH_VDD_V) if mode else ""
-    leave = "alter %s dc = 0" % mode if mode else ""
     return """
 * P trim search, written by tester/trim.py
 .control
@@ -122,10 +133,6 @@ let trim_pad_n = v(%(node_n)s)
 destroy $curplot
 
 * 27 C and 1.8 V, pads at half the supply
-option temp=%(temp)g
-alter vdd dc = %(vdd)g
-alter %(pad_p)s dc = %(half)g
-alter %(pad_n)s dc = %(half)g
 %(enter)s
 
 * G_N once, near the top rail
@@ -176,18 +183,11 @@ echo "trim_ratio = $&trim_final"
 
 * back to the corner, the code applied at its supply
 %(leave)s
-alter vdd dc = $&trim_corner_supply
-alter %(pad_p)s dc = $&trim_pad_p
-alter %(pad_n)s dc = $&trim_pad_n
-option temp=$&trim_corner_temp
-let trim_supply = trim_corner_supply
-%(apply)s
 .endc
 """ % {"declare": "\n".join("let %s = 0" % name for name in names),
-       "node_p": pad_nodes[0], "node_n": pad_nodes[1], "pad_p": pads[0], "pad_n": pads[1],
-       "temp": SEARCH_TEMP_C, "vdd": SEARCH_VDD_V, "half": SEARCH_VDD_V / 2, "enter": enter,
-       "leave": leave, "measure_n": _measure(pads, high), "top_mask": 2**(BITS - 1),
-       "ratio_loop": _indent(ratio, 2), "ratio": ratio, "top": TOP, "apply": _apply_code()}
+       "node_p": pad_nodes[0], "node_n": pad_nodes[1], "enter": _to_search(pads, mode),
+       "leave": _to_corner(pads, mode), "measure_n": _measure(pads, high), "top_mask": 2**(BITS - 1),
+       "ratio_loop": _indent(ratio, 2), "ratio": ratio, "top": TOP}
 
 
 def recheck(pads, pad_nodes, mode=None):
@@ -197,16 +197,10 @@ def recheck(pads, pad_nodes, mode=None):
     that the search and the measurement saw the same mismatch draw.
     """
     high = SEARCH_VDD_V - RAIL_MARGIN_V
-    enter = "alter %s dc = %g" % (mode, SEARCH_VDD_V) if mode else ""
-    leave = "alter %s dc = 0" % mode if mode else ""
     return """
 * the search's last ratio measured again, written by tester/trim.py
 .control
 setplot const
-option temp=%(temp)g
-alter vdd dc = %(vdd)g
-alter %(pad_p)s dc = %(half)g
-alter %(pad_n)s dc = %(half)g
 %(enter)s
 let trim_supply = %(vdd)g
 %(apply)s
@@ -216,16 +210,9 @@ let trim_gn = trim_g
 let trim_ratio = trim_g / trim_gn
 echo "trim_recheck_ratio = $&trim_ratio"
 %(leave)s
-alter vdd dc = $&trim_corner_supply
-alter %(pad_p)s dc = $&trim_pad_p
-alter %(pad_n)s dc = $&trim_pad_n
-option temp=$&trim_corner_temp
-let trim_supply = trim_corner_supply
-%(apply)s
 .endc
-""" % {"temp": SEARCH_TEMP_C, "vdd": SEARCH_VDD_V, "half": SEARCH_VDD_V / 2, "pad_p": pads[0],
-       "pad_n": pads[1], "enter": enter, "leave": leave, "apply": _apply_code(),
-       "measure_n": _measure(pads, high), "measure_p": _measure(pads, RAIL_MARGIN_V)}
+""" % {"vdd": SEARCH_VDD_V, "enter": _to_search(pads, mode), "leave": _to_corner(pads, mode),
+       "apply": _apply_code(), "measure_n": _measure(pads, high), "measure_p": _measure(pads, RAIL_MARGIN_V)}
 
 
 def main(argv=None):
