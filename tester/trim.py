@@ -1,6 +1,5 @@
 """P trim of gm_in: the tester's successive approximation, and the same search as ngspice commands."""
 import argparse
-import math
 import sys
 
 import numpy as np
@@ -30,11 +29,7 @@ def code_bits(code):
 
 
 def _ratio(value, code):
-    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)):
-        raise ValueError("G_P/G_N at code %d is not a number: %r" % (code, value))
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError("G_P/G_N at code %d must be positive and finite, not %r" % (code, value))
-    return float(value)
+    return fit._positive("G_P/G_N at code %d" % code, value)
 
 
 def search(ratio_at):
