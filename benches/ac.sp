@@ -35,8 +35,6 @@ setplot const
 let supply = 0
 let vref = 0
 let common = 0
-let start = 0
-let stop = 0
 let half = 0.0025
 
 * the corner, with the code the search found
@@ -51,24 +49,15 @@ echo "acmid $&supply"
 echo "vref_in_v = $&vref"
 
 * Differential gain over the common mode from DC sweeps at +-5 mV, each point starting from the
-* last: an operating point from scratch costs about seven sweep points here. Only gm_in moves
+* last: an operating point from scratch costs about seven sweep points here. The whole range
+* is swept in 5 mV steps, the handover's resolution, because points 10 mV or 25 mV apart do not
+* converge from their neighbours as often and cost more in all. Only gm_in moves
 * with the input common mode, and it sets the numerator of H(s) alone, so the gain at 10 kHz
 * moves with the DC gain; the 10 kHz points further down check that.
 let mid = supply / 2
-let start = vref - 0.15
-let stop = vref + 0.15
-if start < 0
-  let start = 0
-end
-if stop > supply
-  let stop = supply
-end
 alter vdiff dc = $&half
-dc vcmin 0 $&supply 0.025
+dc vcmin 0 $&supply 0.005
 wrdata ac_grid_plus.txt v(outp) - v(outn)
-destroy $curplot
-dc vcmin $&start $&stop 0.005
-wrdata ac_fine_plus.txt v(outp) - v(outn)
 destroy $curplot
 dc vcmin $&supply $&supply 0.025
 wrdata ac_top_plus.txt v(outp) - v(outn)
@@ -79,11 +68,8 @@ destroy $curplot
 setplot const
 let half = -0.0025
 alter vdiff dc = $&half
-dc vcmin 0 $&supply 0.025
+dc vcmin 0 $&supply 0.005
 wrdata ac_grid_minus.txt v(outp) - v(outn)
-destroy $curplot
-dc vcmin $&start $&stop 0.005
-wrdata ac_fine_minus.txt v(outp) - v(outn)
 destroy $curplot
 dc vcmin $&supply $&supply 0.025
 wrdata ac_top_minus.txt v(outp) - v(outn)

@@ -13,7 +13,7 @@ FINE_V = 0.005
 FINE_SPAN_V = 0.15
 STEP_V = 0.01
 AGREE_DB = 0.05
-RANGES = ("grid", "fine", "top", "mid")
+RANGES = ("grid", "top", "mid")
 
 
 def sweep_gains(folder, name):
@@ -44,12 +44,12 @@ def flatness(folder, log):
         raise measure.MeasureError("the reference point is not at mid-rail")
     reference = float(reference[0])
 
-    commons = np.concatenate([sweeps[name][0] for name in ("grid", "fine", "top")])
-    gains = np.concatenate([sweeps[name][1] for name in ("grid", "fine", "top")])
+    commons = np.concatenate([sweeps[name][0] for name in ("grid", "top")])
+    gains = np.concatenate([sweeps[name][1] for name in ("grid", "top")])
     if measure.largest_gap(commons, 0.0, supply) > GRID_V + 1e-6:
         raise measure.MeasureError("the sweep has a gap wider than 25 mV")
     low, high = max(0.0, vref - FINE_SPAN_V), min(supply, vref + FINE_SPAN_V)
-    if measure.largest_gap(sweeps["fine"][0], low, high) > FINE_V + 1e-6:
+    if measure.largest_gap(commons, low, high) > FINE_V + 1e-6:
         raise measure.MeasureError("the handover steps have a gap wider than 5 mV")
     worst = measure.worst_gain_deviation_db(gains, reference)
 

@@ -118,7 +118,8 @@ search and the measurement saw the same draw. The gain over common mode is trimm
 offset is not.
 
 The ac bench takes the differential gain over the input common mode from DC sweeps at +5 mV
-and -5 mV, on a 25 mV grid from 0 V to VDD and in 5 mV steps over vref_in +- 0.15 V. Only
+and -5 mV, in 5 mV steps from 0 V to VDD, which holds the 25 mV grid and the 5 mV steps over
+vref_in +- 0.15 V that the handover needs. Only
 gm_in depends on the input common mode, and it sets the numerator of H(s) alone, so the
 deviation at 10 kHz follows the DC one. The bench checks that with AC points at 10 kHz at
 0.3 V, vref_in and VDD - 0.3 V, and the post script fails if the two disagree by more than

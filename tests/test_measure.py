@@ -197,7 +197,7 @@ def test_ac_gains_cancel_the_output_offset():
     assert gains[0] == pytest.approx(0.99) and gains[len(gains) // 2] == pytest.approx(1.0)
 
 
-@pytest.mark.parametrize("name", ["ac_run_no_fine", "ac_run_hole", "ac_run_disagree"])
+@pytest.mark.parametrize("name", ["ac_run_coarse", "ac_run_hole", "ac_run_disagree"])
 def test_ac_flatness_fails_a_short_or_inconsistent_run(name):
     with pytest.raises(measure.MeasureError):
         ac_post.flatness(*ac_case(name))
@@ -207,7 +207,7 @@ def test_ac_flatness_fails_a_garbled_sweep(tmp_path):
     folder, log = ac_case("ac_run_good")
     for name in os.listdir(folder):
         text = open(os.path.join(folder, name)).read()
-        if name == "ac_fine_minus.txt":
+        if name == "ac_grid_minus.txt":
             text = text.replace("e-", "e_", 1)
         (tmp_path / name).write_text(text)
     with pytest.raises(measure.MeasureError):
