@@ -12,9 +12,10 @@ xdut inp inn outp outn ib rst_n test_en tstp tstn ptrim0 ptrim1 ptrim2 ptrim3 pt
 * It is low for the measurement and raised only by the trim search.
 vtest test_en 0 0
 
-* differential drive about a common mode, inn following vdiff inverted
-vcmin cm_src 0 {vdd/2}
-vdiff ip_src cm_src dc 0 ac 0.5
+* differential drive about a common mode, inn following vdiff inverted: a 10 kHz tone of
+* 10 mV peak differential in the transient, 1 V differential in AC analyses
+vcmin cm_src 0 dc {vdd/2} pwl(0 {vdd/2})
+vdiff ip_src cm_src dc 0 ac 0.5 sin(0 5m 10k 0)
 ediff in_src cm_src ip_src cm_src -1
 vsclk sclk_src 0 0
 vsdi sdi_src 0 0
@@ -30,14 +31,13 @@ btemp trim_temp 0 v=temper
 .include $ROOT/build/benches/trim_filter.inc
 
 .control
-save outp outn vdd xdut.vref_in
+save ip_src in_src outp outn vdd xdut.vref_in
 setplot const
 let supply = 0
 let vref = 0
 let common = 0
-let half = 0.0025
 
-* the corner, with the code the search found
+* the corner, with the code the search found: the mid-rail operating point gives vref_in
 let common = trim_corner_supply / 2
 alter vcmin dc = $&common
 op
@@ -48,65 +48,8 @@ setplot const
 echo "acmid $&supply"
 echo "vref_in_v = $&vref"
 
-* Differential gain over the common mode from DC sweeps at +-5 mV, each point starting from the
-* last: an operating point from scratch costs about seven sweep points here. The whole range
-* is swept in 5 mV steps, the handover's resolution, because points 10 mV or 25 mV apart do not
-* converge from their neighbours as often and cost more in all. Only gm_in moves
-* with the input common mode, and it sets the numerator of H(s) alone, so the gain at 10 kHz
-* moves with the DC gain; the 10 kHz points further down check that.
-let mid = supply / 2
-alter vdiff dc = $&half
-dc vcmin 0 $&supply 0.005
-wrdata ac_grid_plus.txt v(outp) - v(outn)
-destroy $curplot
-dc vcmin $&supply $&supply 0.025
-wrdata ac_top_plus.txt v(outp) - v(outn)
-destroy $curplot
-dc vcmin $&mid $&mid 0.025
-wrdata ac_mid_plus.txt v(outp) - v(outn)
-destroy $curplot
-setplot const
-let half = -0.0025
-alter vdiff dc = $&half
-dc vcmin 0 $&supply 0.005
-wrdata ac_grid_minus.txt v(outp) - v(outn)
-destroy $curplot
-dc vcmin $&supply $&supply 0.025
-wrdata ac_top_minus.txt v(outp) - v(outn)
-destroy $curplot
-dc vcmin $&mid $&mid 0.025
-wrdata ac_mid_minus.txt v(outp) - v(outn)
-destroy $curplot
-setplot const
-alter vdiff dc = 0
-
-* 10 kHz at mid-rail, near both rails and at vref_in
-setplot const
-let common = 0.3
-alter vcmin dc = $&common
-ac lin 1 10k 10k
-let gain = mag(v(outp) - v(outn))
-echo "ac10k $&const.common $&gain"
-destroy $curplot
-setplot const
-let common = vref
-alter vcmin dc = $&common
-ac lin 1 10k 10k
-let gain = mag(v(outp) - v(outn))
-echo "ac10k $&const.common $&gain"
-destroy $curplot
-setplot const
-let common = supply - 0.3
-alter vcmin dc = $&common
-ac lin 1 10k 10k
-let gain = mag(v(outp) - v(outn))
-echo "ac10k $&const.common $&gain"
-destroy $curplot
-
-* mid-rail: the reference, and the cutoff
-setplot const
+* mid-rail: the cutoff, and the gain at 10 kHz by AC as a check on the transient below
 let common = supply / 2
-alter vcmin dc = $&common
 ac dec 200 1k 3meg
 let response = db(v(outp) - v(outn))
 let passband = response[0]
@@ -120,5 +63,92 @@ setplot const
 ac lin 1 10k 10k
 let gain = mag(v(outp) - v(outn))
 echo "ac10kmid $&const.common $&gain"
+destroy $curplot
+setplot const
+
+* Gain at 10 kHz over the input common mode, from one transient: the common mode is held at
+* each point for a settling time and one period of the tone, then moved to the next point.
+* Points: mid-rail first (the reference), then 0 V to VDD on a 25 mV grid with both ends, and
+* 5 mV steps over vref_in +- 0.15 V, where the handover lies. Each point costs one period of the
+* tone from the last solution, where an operating point from scratch costs several.
+let t_move = 20e-6
+let t_settle = 30e-6
+let t_period = 100e-6
+let t_first = 200e-6
+let grid = 0.025
+let fine = 0.005
+let low = vref - 0.15
+let high = vref + 0.15
+if low < 0
+  let low = 0
+end
+if high > supply
+  let high = supply
+end
+let count = floor(low / grid) + 1 + floor((high - low) / fine + 1e-6) + 1 + floor((supply - high) / grid) + 2
+let schedule = vector(4 * count + 8)
+let pairs = 0
+let now = 0
+let level = common
+let schedule[0] = 0
+let schedule[1] = level
+let pairs = 1
+* mid-rail, measured from the start
+let now = t_settle + t_period
+echo "acpoint $&level $&t_settle $&now"
+let next = 0
+let step = 0
+let index = 0
+let stage = 0
+while stage < 4
+  if stage = 0
+    let next = index * grid
+    if next >= low - 1e-9
+      let stage = 1
+      let index = 0
+    end
+  end
+  if stage = 1
+    let next = low + index * fine
+    if next > high + 1e-9
+      let stage = 2
+      let index = floor(high / grid) + 1
+    end
+  end
+  if stage = 2
+    let next = index * grid
+    if next > supply - 1e-9
+      let stage = 3
+      let next = supply
+    end
+  end
+  let step = t_move
+  if pairs = 1
+    let step = t_first
+  end
+  let schedule[2 * pairs] = now
+  let schedule[2 * pairs + 1] = level
+  let schedule[2 * pairs + 2] = now + step
+  let schedule[2 * pairs + 3] = next
+  let pairs = pairs + 2
+  let level = next
+  let t_start = now + step + t_settle
+  let now = t_start + t_period
+  echo "acpoint $&level $&t_start $&now"
+  let index = index + 1
+  if stage = 3
+    let stage = 4
+  end
+end
+let used = vector(2 * pairs)
+let k = 0
+while k < 2 * pairs
+  let used[k] = schedule[k]
+  let k = k + 1
+end
+alter @vcmin[pwl] = used
+echo "acpoints $&pairs $&now"
+tran 2u $&now 0 2u
+wrdata ac_tran.txt v(ip_src) - v(in_src) v(outp) - v(outn)
 .endc
 .end

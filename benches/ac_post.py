@@ -1,5 +1,10 @@
-"""Gain flatness over the input common mode, from the sweeps that benches/ac.sp wrote."""
-import math
+"""Gain flatness over the input common mode, from the transient that benches/ac.sp ran.
+
+The deck holds the input common mode at each point for a settling time and one period of a
+10 kHz differential tone, and prints 'acpoint COMMON START STOP' for each measuring window.
+The gain at a point is the tone's amplitude at the output over its amplitude at the input, over
+that window. The first point is mid-rail, the reference.
+"""
 import os
 import sys
 
@@ -8,64 +13,64 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
+TONE_HZ = 10e3
 GRID_V = 0.025
 FINE_V = 0.005
 FINE_SPAN_V = 0.15
-STEP_V = 0.01
 AGREE_DB = 0.05
-RANGES = ("grid", "top", "mid")
 
 
-def sweep_gains(folder, name):
-    """(common modes, differential gain) of one range, from its sweeps at +5 mV and -5 mV differential."""
-    plus = measure.read_columns(os.path.join(folder, "ac_%s_plus.txt" % name), 2)
-    minus = measure.read_columns(os.path.join(folder, "ac_%s_minus.txt" % name), 2)
-    if plus.shape != minus.shape or not np.allclose(plus[0], minus[0], atol=1e-9):
-        raise measure.MeasureError("the %s sweeps do not share their common modes" % name)
-    gains = (plus[1] - minus[1]) / STEP_V
-    if np.any(gains <= 0):
-        raise measure.MeasureError("a gain of the %s sweep is not positive" % name)
-    return plus[0], gains
+def point_gains(time, differential_in, differential_out, windows):
+    """Gain at each (common mode, start, stop) window: output tone over input tone."""
+    gains = []
+    for common, start, stop in windows:
+        into = abs(measure.tone(time, differential_in, TONE_HZ, start, stop))
+        out = abs(measure.tone(time, differential_out, TONE_HZ, start, stop))
+        if not into > 0:
+            raise measure.MeasureError("no input tone in the window at %.4f V" % common)
+        gains.append(out / into)
+    return np.array(gains)
 
 
-def deviation_db(gain, reference):
-    return 20 * math.log10(gain / reference)
+def read_transient(path):
+    """(time, differential input, differential output) from the deck's wrdata file."""
+    columns = measure.read_columns(path, 4)
+    if not np.allclose(columns[0], columns[2], rtol=0, atol=1e-15):
+        raise measure.MeasureError("the two columns of %s do not share their times" % path)
+    return columns[0], columns[1], columns[3]
 
 
 def flatness(folder, log):
-    """(worst |gain - mid-rail gain| in dB, vref_in, largest DC/10 kHz disagreement in dB)."""
+    """(worst |gain - mid-rail gain| in dB, vref_in, |transient - AC| at mid-rail in dB)."""
     supply = measure.read_points(log, "acmid")[-1][0]
     vref = measure.figures(log).get("vref_in_v")
     if vref is None:
         raise measure.MeasureError("the log has no vref_in_v")
-    sweeps = {name: sweep_gains(folder, name) for name in RANGES}
-    middle, reference = sweeps["mid"]
-    if middle.size != 1 or abs(middle[0] - supply / 2) > 1e-6:
-        raise measure.MeasureError("the reference point is not at mid-rail")
-    reference = float(reference[0])
+    windows = measure.read_points(log, "acpoint")
+    if any(len(window) != 3 for window in windows):
+        raise measure.MeasureError("an acpoint line does not hold a common mode, a start and a stop")
+    time, differential_in, differential_out = read_transient(os.path.join(folder, "ac_tran.txt"))
+    gains = point_gains(time, differential_in, differential_out, windows)
 
-    commons = np.concatenate([sweeps[name][0] for name in ("grid", "top")])
-    gains = np.concatenate([sweeps[name][1] for name in ("grid", "top")])
+    reference_common = windows[0][0]
+    if abs(reference_common - supply / 2) > 1e-6:
+        raise measure.MeasureError("the first point is not at mid-rail")
+    reference = gains[0]
+    commons = np.array([window[0] for window in windows[1:]])
+    if np.any(commons < -1e-9) or np.any(commons > supply + 1e-9):
+        raise measure.MeasureError("a point lies outside 0 V to VDD")
     if measure.largest_gap(commons, 0.0, supply) > GRID_V + 1e-6:
-        raise measure.MeasureError("the sweep has a gap wider than 25 mV")
+        raise measure.MeasureError("the points leave a gap wider than 25 mV")
     low, high = max(0.0, vref - FINE_SPAN_V), min(supply, vref + FINE_SPAN_V)
     if measure.largest_gap(commons, low, high) > FINE_V + 1e-6:
-        raise measure.MeasureError("the handover steps have a gap wider than 5 mV")
-    worst = measure.worst_gain_deviation_db(gains, reference)
+        raise measure.MeasureError("the handover points leave a gap wider than 5 mV")
+    worst = measure.worst_gain_deviation_db(gains[1:], reference)
 
-    # the same deviation at 10 kHz, where the bench measured it by AC
-    middle_10k = measure.read_points(log, "ac10kmid")[-1][1]
-    order = np.argsort(commons)
-    disagreement = 0.0
-    for common, gain in measure.read_points(log, "ac10k"):
-        if not 0 <= common <= supply:
-            raise measure.MeasureError("a 10 kHz point lies outside the supply")
-        dc = np.interp(common, commons[order], gains[order])
-        at_10k = deviation_db(gain, middle_10k)
-        disagreement = max(disagreement, abs(at_10k - deviation_db(dc, reference)))
-        worst = max(worst, abs(at_10k))
+    # the transient's mid-rail gain against the AC analysis at the same point and frequency
+    ac_gain = measure.read_points(log, "ac10kmid")[-1][1]
+    disagreement = abs(20 * np.log10(reference / ac_gain))
     if disagreement > AGREE_DB:
-        raise measure.MeasureError("DC and 10 kHz deviations differ by %.3f dB" % disagreement)
+        raise measure.MeasureError("transient and AC gains at mid-rail differ by %.3f dB" % disagreement)
     return worst, vref, disagreement
 
 

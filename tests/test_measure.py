@@ -177,38 +177,111 @@ def test_largest_gap_fails_short_or_garbled_sweeps():
         measure.largest_gap([], 0.0, 0.1)
 
 
-# the ac bench's sweeps
-def ac_case(name):
-    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", name)
-    with open(os.path.join(folder, "run.log")) as handle:
-        return folder, handle.read()
+# the ac bench's transient: a run written here in the deck's own format
+AC_PERIOD = 100e-6
+AC_SETTLE = 30e-6
 
 
-def test_ac_flatness_sees_the_notch_between_grid_points():
-    worst, vref, disagreement = ac_post.flatness(*ac_case("ac_run_good"))
+def ac_schedule(supply=1.8, vref=0.74, grid=0.025, fine=0.005, span=0.15):
+    """Common modes in the deck's order: mid-rail, then the grid and the handover steps upwards."""
+    low, high = max(0.0, vref - span), min(supply, vref + span)
+    points = [k * grid for k in range(int(low / grid + 1e-9) + 1) if k * grid < low - 1e-9]
+    points += [low + k * fine for k in range(int(round((high - low) / fine)) + 1)]
+    points += [k * grid for k in range(int(high / grid) + 1, int(supply / grid + 1e-9) + 1)]
+    if points[-1] < supply - 1e-9:
+        points.append(supply)
+    return [supply / 2] + points
+
+
+def write_ac_run(folder, commons, gain_at, supply=1.8, vref=0.74, ac_gain=None, garble=False):
+    """run.log and ac_tran.txt of a run whose differential gain is gain_at(common mode)."""
+    lines = ["acmid %g" % supply, "vref_in_v = %g" % vref]
+    starts = AC_SETTLE + np.arange(len(commons)) * (AC_SETTLE + AC_PERIOD)
+    for common, start in zip(commons, starts):
+        lines.append("acpoint %.6f %.9g %.9g" % (common, start, start + AC_PERIOD))
+    time = np.arange(0.0, starts[-1] + AC_PERIOD + 0.5e-6, 1e-6)
+    # each point's gain takes over halfway through its settling time
+    which = np.searchsorted(starts - AC_SETTLE / 2, time, side="right") - 1
+    gain = np.array([gain_at(common) for common in commons])[np.maximum(which, 0)]
+    level = np.array(commons)[np.maximum(which, 0)]
+    into = 0.01 * np.sin(2 * math.pi * 1e4 * time)
+    # an output offset that moves with the common mode, which the tone's amplitude ignores
+    out = gain * into + 0.02 * level
+    reference = gain_at(commons[0]) if ac_gain is None else ac_gain
+    lines.append("ac10kmid %g %.9g" % (supply / 2, reference))
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    rows = ["%.9e %.9e %.9e %.9e" % row for row in zip(time, into, time, out)]
+    if garble:
+        rows[len(rows) // 2] = rows[len(rows) // 2].replace("e", "x", 1)
+    (folder / "ac_tran.txt").write_text("\n".join(rows) + "\n")
+    return str(folder), (folder / "run.log").read_text()
+
+
+def notch(depth, where, bump=1.0, bump_at=1.5):
+    def gain(common):
+        if abs(common - where) < 1e-6:
+            return depth
+        if abs(common - bump_at) < 1e-6:
+            return bump
+        return 1.0
+    return gain
+
+
+def test_ac_flatness_finds_a_notch_on_a_handover_step(tmp_path):
+    worst, vref, disagreement = ac_post.flatness(*write_ac_run(tmp_path, ac_schedule(), notch(0.95, 0.735)))
     assert vref == pytest.approx(0.74)
-    assert worst == pytest.approx(-20 * math.log10(0.95), rel=1e-6)
-    assert disagreement < 1e-6
+    assert worst == pytest.approx(-20 * math.log10(0.95), rel=1e-3)
+    assert disagreement < 1e-3
 
 
-def test_ac_gains_cancel_the_output_offset():
-    folder, _ = ac_case("ac_run_good")
-    commons, gains = ac_post.sweep_gains(folder, "grid")
-    assert gains[0] == pytest.approx(0.99) and gains[len(gains) // 2] == pytest.approx(1.0)
+@pytest.mark.parametrize("low, high", [(0.95, 1.07), (1.07, 0.95)])
+def test_ac_flatness_takes_the_larger_deviation_in_either_place(tmp_path, low, high):
+    worst, _, _ = ac_post.flatness(*write_ac_run(tmp_path, ac_schedule(), notch(low, 0.735, high, 1.5)))
+    assert worst == pytest.approx(20 * math.log10(1.07), rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["ac_run_coarse", "ac_run_hole", "ac_run_disagree"])
-def test_ac_flatness_fails_a_short_or_inconsistent_run(name):
+def test_ac_flatness_is_relative_to_mid_rail(tmp_path):
+    def gain(common):
+        return 2.0 if abs(common - 0.9) < 1e-6 else 1.0
+    worst, _, _ = ac_post.flatness(*write_ac_run(tmp_path, ac_schedule(), gain, ac_gain=2.0))
+    assert worst == pytest.approx(20 * math.log10(2.0), rel=1e-3)
+
+
+def test_ac_flatness_fails_a_coarse_grid(tmp_path):
+    commons = [c for c in ac_schedule() if not (1.29 < c < 1.31)]
     with pytest.raises(measure.MeasureError):
-        ac_post.flatness(*ac_case(name))
+        ac_post.flatness(*write_ac_run(tmp_path, commons, notch(1.0, 0.0)))
 
 
-def test_ac_flatness_fails_a_garbled_sweep(tmp_path):
-    folder, log = ac_case("ac_run_good")
-    for name in os.listdir(folder):
-        text = open(os.path.join(folder, name)).read()
-        if name == "ac_grid_minus.txt":
-            text = text.replace("e-", "e_", 1)
-        (tmp_path / name).write_text(text)
+def test_ac_flatness_fails_a_hole_in_the_handover_steps(tmp_path):
+    commons = [c for c in ac_schedule() if abs(c - 0.75) > 1e-6]
     with pytest.raises(measure.MeasureError):
-        ac_post.flatness(str(tmp_path), log)
+        ac_post.flatness(*write_ac_run(tmp_path, commons, notch(1.0, 0.0)))
+
+
+def test_ac_flatness_fails_without_the_top_end(tmp_path):
+    commons = ac_schedule()[:-1]
+    with pytest.raises(measure.MeasureError):
+        ac_post.flatness(*write_ac_run(tmp_path, commons, notch(1.0, 0.0)))
+
+
+def test_ac_flatness_fails_when_transient_and_ac_disagree(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        ac_post.flatness(*write_ac_run(tmp_path, ac_schedule(), notch(1.0, 0.0), ac_gain=1.02))
+
+
+def test_ac_flatness_fails_a_garbled_transient(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        ac_post.flatness(*write_ac_run(tmp_path, ac_schedule(), notch(1.0, 0.0), garble=True))
+
+
+def test_ac_flatness_fails_a_missing_transient(tmp_path):
+    folder, log = write_ac_run(tmp_path, ac_schedule(), notch(1.0, 0.0))
+    os.remove(os.path.join(folder, "ac_tran.txt"))
+    with pytest.raises(measure.MeasureError):
+        ac_post.flatness(folder, log)
+
+
+def test_ac_flatness_fails_without_mid_rail_first(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        ac_post.flatness(*write_ac_run(tmp_path, ac_schedule()[1:], notch(1.0, 0.0)))
