@@ -117,15 +117,15 @@ also measures the ratio again after its sweep (trim_recheck_ratio), which shows 
 search and the measurement saw the same draw. The gain over common mode is trimmed and the
 offset is not.
 
-The ac bench takes the differential gain over the input common mode from DC sweeps at +5 mV
-and -5 mV, in 5 mV steps from 0 V to VDD, which holds the 25 mV grid and the 5 mV steps over
-vref_in +- 0.15 V that the handover needs. Only
-gm_in depends on the input common mode, and it sets the numerator of H(s) alone, so the
-deviation at 10 kHz follows the DC one. The bench checks that with AC points at 10 kHz at
-0.3 V, vref_in and VDD - 0.3 V, and the post script fails if the two disagree by more than
-0.05 dB. It goes this way because every operating point of the whole filter from scratch needs
-gmin stepping (the idle P cells of the integrators leave nodes that plain Newton iteration
-does not settle), about ten times the cost of a point of a DC sweep.
+The ac bench measures the gain at 10 kHz over the input common mode in one transient. The
+common mode is held at each point for 30 us and then one period of a 10 mV peak differential
+tone, and is moved to the next point in 20 us. The points are mid-rail first (the reference),
+then 0 V to VDD on a 25 mV grid with both ends, with 5 mV steps over vref_in +- 0.15 V where the
+handover lies. The post script takes the tone's amplitude at the output over that at the source
+in each window, and fails on a gap in the points or when the transient's mid-rail gain differs
+from an AC analysis at 10 kHz by more than 0.05 dB. We went this way because every operating
+point of the whole filter from scratch needs gmin stepping (doc/failures has the note), while a
+time step settles from the last one in two or three iterations.
 
 Drawn core
 ----------

@@ -260,8 +260,8 @@ otherwise; ``signoff/pending`` lists everything still open.
      - medium
      - The ac bench adds 5 mV steps over vref_in +- 0.15 V to its 25 mV grid.
      - the ac bench and its post script's gap checks (tests in tests/test_measure.py)
-     - built: 5 mV steps from 0 V to VDD, checked by the post script's gap tests (25 mV
-       everywhere, 5 mV over vref_in +- 0.15 V)
+     - built: 5 mV steps over vref_in +- 0.15 V and a 25 mV grid elsewhere, in the ac bench's
+       transient at 10 kHz, checked by the post script's gap tests
    * - S1
      - A DC replica servo of the P/N ratio had no return path, so its integrator would run to a
        rail.

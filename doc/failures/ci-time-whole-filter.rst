@@ -1,21 +1,32 @@
-Whole-filter runs outgrow CI's time
-===================================
+Whole-filter operating points too slow for the ac bench
+=======================================================
 
-With this round's cmbias (378 devices, most of them the P trim's 0.42 um by 20 um units) in all
-three transconductors and the drawn cells extracted, one operating point of the whole filter
-from scratch took about 11 s at tt (8 runs sharing 8 cores), and plain Newton iteration never
-settled it: every point went through gmin stepping, and at tt the dynamic kind failed and the
-slower true gmin stepping took over. The idle P cells of gm_fw and gm_fb leave their source
-nodes and shunt gates to leakage, which is what Newton iteration cannot settle.
+With the trimmed cmbias (378 devices, most of them 0.42 um by 20 um units) in all three
+transconductors and the drawn cells extracted, one operating point of the whole filter from
+scratch took about 8 s at tt on an idle machine. Plain Newton iteration never settled it: every
+point went through gmin stepping, about 1,160 iterations at 7 ms each. A listing of device
+conductances after the operating point (gm_r2r in the integrators' bias, vcm at VDD/2 and vref
+at 0.54 V) showed the cause. The P cell of gm_fw and gm_fb carries no current by design, so
+every node of sqp there sits on about 1e-10 S, and the idle part of cmbias's P path (the trim
+legs' common node, the limiter and the fold) on 1e-9 to 1e-12 S. Even sqn and cmbias alone at
+full bias need gmin stepping from scratch, so one operating point per common mode costs several
+seconds whatever the P path does.
 
-The ac bench needs its gain at more than 130 common modes, after a trim search. Per-point AC
-analyses passed signoff's 30 minute limit at tt (schematic). DC sweeps at +-5 mV converge from
-point to point in 5 mV steps (about 1.6 s a point alone, 4 s or more with eight runs sharing
-the machine) but not in 25 mV steps, and the two 361-point sweeps had not finished after
-28 minutes in a clean-clone run of .ci/run. With ten mismatch samples of the ac bench, five of
-thd and five of testmode, the whole configuration would take well over CI's two hours.
+The ac bench measured its gain with one operating point for each of more than 130 common modes.
+Per-point AC analyses passed signoff's 30 minute limit at tt. DC sweeps at +-2.5 mV converged
+from point to point only in 5 mV steps, and even there went through gmin stepping at some
+points (a 21-point stretch at mid-rail took 40 s), so the two 361-point sweeps had not
+finished after 28 minutes in a clean-clone run of .ci/run.
 
-The fix has to come from the circuit: an off state of sqp and sqn whose every node is held by
-a device, so that an operating point converges by Newton iteration, and a P trim whose legs do
-not multiply the generator's device count in the integrators. Until then this round stays off
-main.
+Fix: the ac bench now measures what the specification asks for, the gain at 10 kHz, in one
+transient. The input common mode is held at each point for 30 us of settling and one period of
+a 10 mV peak differential tone, then moved in 20 us to the next point. Each time step starts
+from the last solution, where every node has its capacitance, so it settles in two or three
+Newton iterations. At tt on the extracted core the whole ac run (search, mid-rail AC and a
+122-point transient over 18.6 ms) took 546 s with seven other benches sharing the machine,
+against more than 30 minutes before. The transient's gain at mid-rail is checked against a 10
+kHz AC analysis at the same point (within 0.05 dB).
+
+Still open: the idle P path holds its nodes by leakage only, and an off state in which a device
+holds every node of sqp and of the P trim would let operating points converge by Newton
+iteration.
