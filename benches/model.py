@@ -37,7 +37,7 @@ HYSTERESIS_LIMIT = 0.01
 FIT_RESIDUAL_LIMIT = 0.01
 # The fixture's 10 kohm per input side.
 SOURCE_RESISTANCE_OHM = 20e3
-SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa", "set skywaterpdk")
 CELL_FILES = ("spice/gm_r2r.sp",)
 FILTER_FILES = ("spice/gm_r2r.sp", "spice/diverserailfilter.sp")
 SINGULAR = re.compile(r"(?i)^warning: singular matrix")
