@@ -9,7 +9,7 @@ LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN_CELLS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TYPICAL_BENCHES := func ac idd
 
-.PHONY: all build cells layout layout-png logic searches crossings table test pytest signoff review overload model-sweeps clean
+.PHONY: all build cells layout layout-png logic searches crossings table test pytest signoff review overload model-sweeps flow clean
 
 all: build table
 
@@ -91,6 +91,10 @@ review overload: build
 model-sweeps: build
 	signoff sim signoff/diverserailfilter.toml model --corner tt --samples 0
 	$(PYTHON) benches/model_sweeps.py build/signoff/diverserailfilter.sim.model/spec/model/tt
+
+# the controller through the stock OpenROAD flow on sky130hd, checked at its slow and fast corners
+flow:
+	signoff sim signoff/diverserailfilter.toml flow
 
 clean:
 	rm -rf build

@@ -61,8 +61,7 @@ at every corner, and signoff/pending lists every row that is not met, with its r
 | logic_bench, logic_reset | 0 | 0, 0 | | met |
 
 The model's figures are those of the model bench's own runs (the model against the
-transistors at the same corner). The OpenROAD flow of the controller, the drawn core and the
-planted faults are not built yet.
+transistors at the same corner). The drawn core and the planted faults are not built yet.
 
 ## Using it
 
@@ -74,9 +73,16 @@ signoff/pending. `make crossings` runs each block's shortest bench at the crossi
 supply and temperature that the locked corners leave out (doc/crossings.rst), and `make
 layout-png` redraws doc/core_layout.png.
 
+`make flow` runs the flow bench, which takes test_ctrl through the stock OpenROAD-flow-scripts
+flow for sky130hd in build/flow/ (flow/config.mk, with sclk at 10 MHz in flow/test_ctrl.sdc) and
+then times the routed block at the slow and fast corners with a 5 % derate. It prints the
+detailed router's last violation count and the worst setup and hold slack of the two corners,
+which the rows flow_routing, flow_setup_slack and flow_hold_slack judge. A run takes about a
+minute and a half, and doc/flow.rst has its figures.
+
 The project needs `signoff`, the sign-off tool of this machine, together with xschem, ngspice
-(with its d_cosim and Icarus support), Icarus Verilog, Magic, Netgen, KLayout and the sky130A
-PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand
+(with its d_cosim and Icarus support), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD,
+yosys, OpenROAD-flow-scripts under $FLOW_HOME and the sky130A PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand
 in signoff/pending the last line is SIGNOFF OPEN, which is not a sign-off. `.ci/run` installs
 what the project uses and runs `make test` from a clean build.
 
@@ -99,6 +105,7 @@ tester/trim.py writes into build/benches/ at build time.
 | layout/ | core.tcl, the Magic script that draws sqn, sqp and cmbias |
 | spice/ | gm_r2r (sqn + sqp + cmbias) and the filter top level |
 | rtl/ | test_ctrl.sv and its self-checking testbench |
+| flow/ | the controller's OpenROAD flow configuration, SDC and timing check |
 | benches/ | ngspice decks and their post-processing, the tester and system scripts |
 | tester/ | key frame waveforms, the tester's gm fit and the P trim search |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
