@@ -61,7 +61,20 @@ at every corner, and signoff/pending lists every row that is not met, with its r
 | logic_bench, logic_reset | 0 | 0, 0 | | met |
 
 The model's figures are those of the model bench's own runs (the model against the
-transistors at the same corner). The drawn core and the planted faults are not built yet.
+transistors at the same corner).
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the
+project, rebuilds and reruns against the row that must catch it.
+
+| fault | slip | caught by |
+|---|---|---|
+| key_count_off_by_one | test_ctrl enters test mode after 15 bits instead of 16 | logic_bench |
+| cmfb_no_compensation | the CMFB's compensation capacitors CCP and CCN left out | cmfb1_phase_margin |
+| shared_quad_well | sqp's input quad drawn in one n-well instead of A B B A | LVS of sqp (core configuration) |
+
+The fault that moves a figure of the model is not built yet (signoff/pending).
 
 ## Using it
 
