@@ -72,9 +72,8 @@ project, rebuilds and reruns against the row that must catch it.
 |---|---|---|
 | key_count_off_by_one | test_ctrl enters test mode after 15 bits instead of 16 | logic_bench |
 | cmfb_no_compensation | the CMFB's compensation capacitors CCP and CCN left out | cmfb1_phase_margin |
+| gm_in_bias_half | gm_in's bias mirror at half width, which moves G_in and the model's gain and noise | input_noise |
 | shared_quad_well | sqp's input quad drawn in one n-well instead of A B B A | LVS of sqp (core configuration) |
-
-The fault that moves a figure of the model is not built yet (signoff/pending).
 
 ## Using it
 
