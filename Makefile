@@ -84,8 +84,13 @@ signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # runs outside the locked rows, at typical
-review overload: build
+review: build
 	signoff sim signoff/diverserailfilter.toml $@ --corner tt --samples 0
+
+overload: build
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/diverserailfilter.toml overload --corner $$corner --samples 0 || exit 1; \
+	done
 
 # the model's long records (THD against amplitude, SNR) from one fit at typical
 model-sweeps: build
