@@ -148,7 +148,7 @@ while k < 2 * pairs
 end
 alter @vcmin[pwl] = used
 echo "acpoints $&pairs $&now"
-tran 2u $&now 0 2u
+tran 4u $&now 0 4u
 wrdata ac_tran.txt v(ip_src) - v(in_src) v(outp) - v(outn)
 .endc
 .end
