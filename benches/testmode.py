@@ -15,7 +15,7 @@ from tester import fit, frame  # noqa: E402
 
 STEPS_V = (0.0, 0.025, -0.025, 0.05, -0.05)
 RAIL_MARGIN_V = 0.3
-HOLD_S = 4e-6
+HOLD_S = 8e-6
 COMMON_SETTLE_S = 6e-6
 RAMP_S = 100e-9
 BIT_PERIOD_S = 200e-9

@@ -21,3 +21,11 @@ and the two must agree within 0.5 %, a sixteenth of the prediction limit. At tt 
 within 0.011 %. At ff_hot the steps at VDD - 0.3 V still creep by about 15 nA over 2.5 us and
 then jump back by 5 nA, which moves G there by 0.16 %, so a tighter bound would fail the bench
 at that corner on a figure the prediction does not use.
+
+With the drawn core extracted, the 4 us steps were no longer enough. In a sign-off run of the
+whole configuration, G from the last quarter of the steps and from the quarter before differed
+by 1.09 % at ff_hot and 0.9 % at ss_cold, and the bench stopped on its own check there. The
+extraction adds the wiring capacitance to the bias generator's slow nodes. The steps are now
+8 us long, and the two quarters agree within 0.04 % at ss_cold and 0.06 % at ff_hot
+(`signoff sim signoff/diverserailfilter.toml testmode` at each corner, extracted core), where
+the prediction errors are 7.13 % and 7.61 %.
