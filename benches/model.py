@@ -30,9 +30,9 @@ NODE_HZ = 250e3
 # Differential sweep of the DC curves, as a slow transient ramp: a DC sweep of gm_r2r falls
 # back to gmin stepping at every point and costs a minute per curve.
 CURVE_PEAK_V = 0.45
-RAMP_S = 100e-6
+RAMP_S = 400e-6
 RAMP_START_S = 10e-6
-RAMP_STEP_S = 0.5e-6
+RAMP_STEP_S = 2e-6
 HYSTERESIS_LIMIT = 0.01
 FIT_RESIDUAL_LIMIT = 0.01
 # The fixture's 10 kohm per input side.

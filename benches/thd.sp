@@ -33,7 +33,7 @@ btemp trim_temp 0 v=temper
 .control
 save outp outn
 alter vcmin dc = 0.3
-tran 20n 300u 0 20n
+tran 50n 300u 0 50n
 let out = v(outp) - v(outn)
 wrdata thd.txt out
 .endc

@@ -46,6 +46,15 @@ below is the ac bench (schematic); "not run" means the attempt was not run at th
      - 3.91 dB
      - 0.35 dB
      - 1.97 dB
+   * - 5, extracted
+     - the cells of attempt 5 drawn and extracted in all three transconductors; the gain is now
+       measured at 10 kHz in one transient after the search (codes 9 to 30, none saturated);
+       clean-clone run of .ci/run
+     - 1.09 dB
+     - 1.02 dB
+     - 4.20 dB
+     - 0.62 dB
+     - 2.12 dB
 
 Analysis so far. At tt and sf the row is met or close, and at ss_cold the handover in the
 gap works (the N share at VDD/2 is 100 %). At ff_hot and fs the gain falls by up to 3.9 dB
@@ -56,11 +65,26 @@ notch is deeper than with the first cut's. The next attempt is on sqn's behaviou
 (its off-state clamp and the start of its loops), then a refit of cmbias's lift and dead zones
 to the new cells.
 
+With the core extracted the row is missed at every corner. At tt the curve is flat to within
+0.06 dB away from the handover and drops to -1.09 dB in a 20 mV wide notch at 0.69 V, 60 mV
+under vref_in, followed by a bump of +0.21 dB at 0.80 V. The notch is deeper at ff_hot and fs,
+where the trim search sets codes 30, and shallower at sf and ss_cold, where it sets 9 to 13.
+
 gain_flatness_mismatch
 ----------------------
 
-Not run this round: it cannot hold while the corners miss. The first cut gave 0.79 dB, worst
-of 10 samples.
+It cannot hold while the corners miss. The first cut gave 0.79 dB, worst of 10 samples, and
+the extracted core gives 0.65 to 1.58 dB over its 10 samples at tt (clean-clone run of
+.ci/run).
+
+thd_low_cm_mismatch
+-------------------
+
+Met by the first cut of this round's cells on the schematic (-42.54 dB worst of 5). With the
+core extracted, one of the 5 samples at tt gives -37.49 dB and the others -40.88 dB to
+-42.08 dB (clean-clone run of .ci/run). No attempt has been made on the extracted core yet;
+resizing sqn's sensors and copies for gain, which test_mode_prediction_mismatch also needs, is
+the next one.
 
 test_mode_prediction_mismatch
 -----------------------------
@@ -88,6 +112,10 @@ test_mode_prediction_mismatch
      - as 2, with outcopy's MCPN back at 0.42 um
      - 6.04 %
      - 11.18 %
+   * - 3, extracted
+     - the same cells drawn and extracted (clean-clone run of .ci/run)
+     - 7.0 %
+     - 12.69 %
 
 The delvto sensitivity of gm_r2r ("Square-law cells", section Mismatch) puts 4.2 % of the
 4.4 % sigma of G per transconductor in sqn's sensors and their copies. The error of the

@@ -10,6 +10,12 @@ import sys
 import tomllib
 
 CONFIG = "signoff/diverserailfilter.toml"
+# signoff calls a run "schematic" when any cell in it is, and "configured" for a bench's own
+# netlist or command; sqn, sqp and cmbias are extracted in every whole-filter and gm_r2r run.
+SOURCES = {
+    "schematic": "extracted sqn, sqp, cmbias; schematic outcopy, cmfb, tgate",
+    "configured": "the bench's own netlist or command",
+}
 
 
 def rows():
@@ -63,7 +69,7 @@ def main(run, command):
         for where in corners + ["mismatch"]:
             number = values[name].get(where)
             cells.append("" if number is None else "%.4g" % number)
-        cells.append(", ".join(sorted(sources[name])) or "")
+        cells.append(", ".join(sorted(SOURCES.get(source, source) for source in sources[name])) or "")
         table.append(cells)
     for cells in table:
         lines.append("   * - " + cells[0])
