@@ -99,7 +99,10 @@ table above; at fs the bench stopped on its own hysteresis check. The
 model's THD against amplitude and its SNR come from ``make model-sweeps`` and are described in
 doc/model.rst.
 
-Recorded runs outside the rows (schematic, tt, ``make review`` and ``make overload``):
+Recorded runs outside the rows: ``make review`` (schematic, tt) and ``make
+overload`` (extracted core, tt, ss_cold and ff_hot). In the overload run inp is held at 0 V and
+then at VDD for 100 us each, with a 100 mVpp 20 kHz tone throughout, and the gain after each
+release is compared with the gain before the overload; within 1 % is the aim.
 
 .. include:: datasheet_runs.rst
 

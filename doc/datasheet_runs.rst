@@ -20,15 +20,19 @@
    * - 50 mV and 20 mV chord over small-signal gm at mid-rail
      - 0.9978, 0.9997
      - review, tt
-   * - peak supply current with inp held at 0 V, at VDD
-     - 124 uA, 92 uA
-     - overload, tt
-   * - common-mode recovery to 20 mV after release from 0 V, from VDD
-     - 3.6 us, 2.7 us
-     - overload, tt
-   * - final common-mode error after either release
-     - 3.0 mV
-     - overload, tt
-   * - distance of the 20 kHz tone's gain from 1 after release from 0 V, from VDD
-     - 1.18 %, 1.18 %
-     - overload, tt
+   * - gain of the 20 kHz tone before the overload (tt, ss_cold, ff_hot)
+     - 0.9877, 0.9874, 0.9880
+     - overload (make overload), extracted core
+   * - peak supply current with inp held at 0 V, at VDD (tt, ss_cold, ff_hot)
+     - 122.7 and 94.6 uA, 103.5 and 89.8 uA, 137.0 and 96.9 uA
+     - overload (make overload), extracted core
+   * - common-mode recovery to 20 mV after release from 0 V, from VDD (tt, ss_cold, ff_hot)
+     - 6.3 and 3.1 us, 3.2 and 3.7 us, 6.6 and 2.1 us
+     - overload (make overload), extracted core
+   * - final common-mode error after either release (tt, ss_cold, ff_hot)
+     - 3.6 mV, 4.6 mV, 2.2 mV
+     - overload (make overload), extracted core
+   * - change of the tone's gain after release from 0 V, from VDD, against the gain before (tt,
+       ss_cold, ff_hot)
+     - 0.022 and 0.007 %, 0.032 and 0.002 %, 0.044 and 0.031 %
+     - overload (make overload), extracted core
