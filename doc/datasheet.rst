@@ -91,13 +91,16 @@ silent in a transient. The rows still open are listed, with their reasons, in
 
 .. include:: datasheet_figures.rst
 
-The model bench (``benches/model.py``) fits the Python model to cell runs at each corner and
-compares its cutoff with an AC run of the whole filter at the same corner: 268.6 against
-266.9 kHz at tt (0.63 %), 243.0 against 240.7 kHz at ss_cold (0.96 %), 290.6 against 288.8 kHz
-at ff_hot (0.64 %) and 266.0 against 264.3 kHz at sf (0.65 %), in the same sign-off run as the
-table above; at fs the bench stopped on its own hysteresis check. The
-model's THD against amplitude and its SNR come from ``make model-sweeps`` and are described in
-doc/model.rst.
+The model bench (``benches/model.py``) fits the Python model to runs of gm_r2r (extracted core)
+and of the filter's nodes at each corner, and compares its cutoff with an AC run of the whole
+filter at the same corner: 272.1 against 270.0 kHz at tt (0.77 %), 243.2 against 241.2 kHz at
+ss_cold (0.84 %), 303.2 against 301.0 kHz at ff_hot (0.72 %), 271.2 against 269.0 kHz at sf
+(0.82 %) and 273.3 against 271.3 kHz at fs (0.74 %), in
+``signoff sim signoff/diverserailfilter.toml model``. The model's own gain deviation over the
+input common mode there is 0.63, 1.10, 3.24, 0.86 and 0.48 dB, and its THD at 0.3 V is -42.7,
+-48.1, -39.9, -48.6 and -40.4 dB. The model's THD against amplitude and its SNR come from
+``make model-sweeps`` and are described in doc/model.rst; they have not been rerun on the
+extracted core.
 
 Recorded runs outside the rows: ``make review`` (schematic, tt) and ``make
 overload`` (extracted core, tt, ss_cold and ff_hot). In the overload run inp is held at 0 V and

@@ -59,7 +59,7 @@ every row that is not met, with its reason.
 | test_mode_prediction | <= 8 % | 7.0 % | 7.95 % (sf) | met; 12.7 % over mismatch, open |
 | loop_stability (overshoot of gm_r2r's loops) | <= 20 % | 19.3 % | 19.3 % (tt) | met |
 | startup | <= 100 us | 29.3 us | 33.9 us (ss_cold) | met |
-| model_agreement (model cutoff) | <= 5 % | | | open: see signoff/pending |
+| model_agreement (model cutoff) | <= 5 % | 0.77 % | 0.84 % (ss_cold) | met |
 | gm_flatness (stretch) | <= 3 % | 4.4 % | 54 % (ss_cold) | missed |
 | logic_bench, logic_reset | 0 | 0, 0 | | met |
 | flow_routing, flow_setup_slack, flow_hold_slack | 0, >= 0, >= 0 | 0, 22.2 ns, 0.26 ns | slow and fast | met |
