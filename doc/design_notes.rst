@@ -163,10 +163,9 @@ The switches are lvt transmission gates, W = 1 um and L = 0.35 um, with their ow
 Overload
 --------
 
-The overload run (``make overload``, tt, schematic, made before the last change to sqn's
-cascode-bias diode) holds inp at 0 V and then at VDD for 100 us each with a 20 kHz tone
-running. Supply current peaks at 124 uA with inp at 0 V and 92 uA at VDD, no CMFB latches, both
-common modes are back within 20 mV 3.6 us and 2.7 us after release, and they end 3.0 mV from
-vcmo. The tone's gain afterwards is 1.18 % from unity after either release. The bench compares
-with unity, not with the gain before the overload, so it does not yet show the 1 % recovery
-that the review asks for. The run has not been made at the other corners.
+The overload run (``make overload``) holds inp at 0 V and then at VDD for 100 us each, with a
+20 kHz tone running from 120 us before the first overload, and compares the tone's gain after
+each release with its gain before. On the extracted core at tt, ss_cold and ff_hot the supply
+current peaks at 103 to 137 uA with inp at 0 V and 90 to 97 uA at VDD, no CMFB latches, both
+common modes are back within 20 mV 2.1 to 6.6 us after release and end 2.2 to 4.6 mV from
+vcmo, and the gain after either release is within 0.044 % of the gain before (the aim is 1 %).
