@@ -23,8 +23,15 @@ transient. The input common mode is held at each point for 30 us of settling and
 a 10 mV peak differential tone, then moved in 20 us to the next point. Each time step starts
 from the last solution, where every node has its capacitance, so it settles in two or three
 Newton iterations. At tt on the extracted core the whole ac run (search, mid-rail AC and a
-122-point transient over 18.6 ms) took 546 s with seven other benches sharing the machine,
-against more than 30 minutes before. The transient's gain at mid-rail is checked against a 10
+122-point transient over 18.6 ms in steps of at most 4 us) took 523 s with other runs sharing
+the machine, against more than 30 minutes before; 2 us steps gave the same flatness within
+0.001 dB.
+
+Two more things cut the time of every whole-filter run. ngspice's `set skywaterpdk` (the
+configurations' spice init) expands the kit's device subcircuits of the whole filter in 3 s
+instead of 51 s, with the same operating point to every printed digit, also under mismatch. The
+thd bench's transient takes steps of at most 50 ns instead of 20 ns, which gave the same THD
+to 0.01 dB at ff_hot in a third of the time. The transient's gain at mid-rail is checked against a 10
 kHz AC analysis at the same point (within 0.05 dB).
 
 Still open: the idle P path holds its nodes by leakage only, and an off state in which a device
