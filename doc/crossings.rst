@@ -6,7 +6,7 @@ specification's ranges also allow the other combinations of process, supply and 
 so each block's shortest bench is run once at those crossings, outside CI. The crossing
 corners are in ``crossings/diverserailfilter_crossings.toml`` (the sign-off configuration plus
 twelve corners), and ``make crossings`` runs every block's bench at every one of them through
-``scripts/crossings.py``, which writes a table like the one below into build/crossings.rst.
+``scripts/crossings.py``, which writes the tables below into build/.
 
 =================  ========  =======  ======  ============
 crossing           process   supply   temp    res and cap
@@ -28,95 +28,36 @@ ss_cold_rc_low     ss        1.71 V   0 C     low
 What was run
 ------------
 
-These runs used the schematic cells (``--schematic``) of this round's sqn, sqp and cmbias with
-the P trim at code 32. gm_r2r's loops bench ran at all twelve crossings and met the
-specification's 20 % everywhere (5.5 % to 8.2 %). The first attempt to run the other blocks
-started several corners of one bench at once, and those runs shared one run folder and gave
-no figure; only one crossing of each survived. The script now runs a bench's corners one
-after another. The cmfb, func, startup and trim benches have therefore not been run at the
-other crossings, and the whole filter's gain over common mode has not been run at the ff,
-70 C, 1.71 V crossing. These stand in ``signoff/pending`` under corner_crossings.
+Every block's shortest bench ran at all twelve crossings on the extracted core (sqn, sqp and
+cmbias as drawn, in all three transconductors), with ``scripts/crossings.py --only BENCH``,
+one bench at a time. The benches without a trim search run gm_in at code 32.
 
-.. list-table::
-   :header-rows: 1
+- gm_r2r (loops): met everywhere, 13.2 % to 19.6 % overshoot against 20 %. The worst are ff at
+  0 C (19.59 % at both supplies), above the 19.29 % of tt.
+- cmfb: met everywhere, phase margins 75.5 deg and 71.5 deg at the least against 50 deg.
+- start-up: met everywhere, settled in 26.9 us to 34.0 us. The tone's gain after start-up is
+  0.90 dB from its expected value at fs, 70 C, 1.71 V, against a limit of 1 dB, where the other
+  crossings give 0.05 dB to 0.13 dB.
+- cmbias and its P trim (trim bench, 27 C and 1.8 V, no locked row): steps of 0.48 % to 0.65 %
+  of G_P everywhere, and a range of -15.8 % to +17.2 % at ss, -15.7 % to +16.9 % at sf, -18.1 %
+  to +21.0 % at ff and -18.0 % to +20.8 % at fs. The untrimmed P/N ratio is 1.13 at ss and
+  1.11 at sf, which the range holds with about 4 % and 6 % to spare; ss and sf miss the range the
+  architecture asks for (-16 % to +18 %), which stands under trim_range in signoff/pending.
+- the filter with its controller and switches (func): FUNC_SUMMARY
 
-   * - block
-     - crossing
-     - figure
-     - state
-     - run
-   * - gm_r2r (sqn, sqp, cmbias)
-     - ss_cold_high
-     - loop_stability 8.19 % (at most 20)
-     - met
-     - signoff sim crossings/diverserailfilter_crossings.toml loops --corner ss_cold_high --schematic
-   * - gm_r2r (sqn, sqp, cmbias)
-     - ss_hot_low
-     - loop_stability 5.55 % (at most 20)
-     - met
-     - signoff sim crossings/diverserailfilter_crossings.toml loops --corner ss_hot_low --schematic
-   * - gm_r2r (sqn, sqp, cmbias)
-     - ss_hot_high
-     - loop_stability 6.12 % (at most 20)
-     - met
-     - signoff sim crossings/diverserailfilter_crossings.toml loops --corner ss_hot_high --schematic
-   * - gm_r2r (sqn, sqp, cmbias)
-     - ff_hot_low
-     - loop_stability 5.88 % (at most 20)
-     - met
-     - signoff sim crossings/diverserailfilter_crossings.toml loops --corner ff_hot_low --schematic
-   * - gm_r2r (sqn, sqp, cmbias)
-     - ff_cold_low
-     - loop_stability 6.89 % (at most 20)
-     - met
-     - signoff sim crossings/diverserailfilter_crossings.toml loops --corner ff_cold_low --schematic
-   * - gm_r2r (sqn, sqp, cmbias)
-     - ff_cold_high
-     - loop_stability 6.9 % (at most 20)
-     - met
-     - signoff sim crossings/diverserailfilter_crossings.toml loops --corner ff_cold_high --schematic
-   * - gm_r2r (sqn, sqp, cmbias)
-     - sf_cold_low
-     - loop_stability 7.23 % (at most 20)
-     - met
-     - signoff sim crossings/diverserailfilter_crossings.toml loops --corner sf_cold_low --schematic
-   * - gm_r2r (sqn, sqp, cmbias)
-     - sf_hot_low
-     - loop_stability 6.05 % (at most 20)
-     - met
-     - signoff sim crossings/diverserailfilter_crossings.toml loops --corner sf_hot_low --schematic
-   * - gm_r2r (sqn, sqp, cmbias)
-     - fs_cold_low
-     - loop_stability 6.99 % (at most 20)
-     - met
-     - signoff sim crossings/diverserailfilter_crossings.toml loops --corner fs_cold_low --schematic
-   * - gm_r2r (sqn, sqp, cmbias)
-     - fs_hot_low
-     - loop_stability 5.54 % (at most 20)
-     - met
-     - signoff sim crossings/diverserailfilter_crossings.toml loops --corner fs_hot_low --schematic
-   * - gm_r2r (sqn, sqp, cmbias)
-     - ff_hot_rc_high
-     - loop_stability 7.1 % (at most 20)
-     - met
-     - signoff sim crossings/diverserailfilter_crossings.toml loops --corner ff_hot_rc_high --schematic
-   * - gm_r2r (sqn, sqp, cmbias)
-     - ss_cold_rc_low
-     - loop_stability 7.42 % (at most 20)
-     - met
-     - signoff sim crossings/diverserailfilter_crossings.toml loops --corner ss_cold_rc_low --schematic
-   * - cmfb
-     - ss_hot_high
-     - cmfb1_phase_margin 74.97 deg, cmfb2_phase_margin 72.62 deg (at least 50)
-     - met
-     - signoff sim crossings/diverserailfilter_crossings.toml cmfb --corner ss_hot_high --schematic
-   * - filter with controller and switches
-     - ss_hot_high
-     - function_gain 0.13 dB (at most 1); function_stopband 24.74 dB (at least 15)
-     - met
-     - signoff sim crossings/diverserailfilter_crossings.toml func --corner ss_hot_high --schematic
-   * - start-up of the whole filter
-     - ss_cold_high
-     - startup 30.94 us (at most 100); startup_common_mode 4.5 mV (at most 20); startup_gain 0.117 dB (at most 1)
-     - met
-     - signoff sim crossings/diverserailfilter_crossings.toml startup --corner ss_cold_high --schematic
+The whole filter's gain over common mode (the ac bench) was not run at the crossings, because
+it is not a block's shortest bench; the fast and hot crossing at low supply (ff_hot_low) is the
+one where its notch would be looked for first.
+
+An earlier round ran gm_r2r's loops bench on the schematic cells at all twelve crossings
+(5.5 % to 8.2 %) and cmfb, func and startup at one crossing each, all met.
+
+.. include:: crossings_loops.rst
+
+.. include:: crossings_cmfb.rst
+
+.. include:: crossings_startup.rst
+
+.. include:: crossings_trim.rst
+
+.. include:: crossings_func.rst

@@ -81,13 +81,16 @@ otherwise; ``signoff/pending`` lists everything still open.
      - Mid-rail is N alone in gm_in as in the integrators; total node capacitance used; long
        input devices.
      - testmode bench and its mismatch row
-     - met at the five corners (3.6 to 6.8 %); 10.8 % over mismatch, open
+     - met at the five corners on the extracted core (5.9 to 7.95 %, 8 us steps); 12.7 % over
+       mismatch, open
    * - R10
      - Overload and lead-off are undefined.
      - medium
      - An overload run outside the locked rows.
      - overload run (one input at each rail for 100 us, then released)
-     - run at tt only (make overload): peak 124 uA, recovery 3.6 us, 3.0 mV of common-mode error
+     - run at tt, ss_cold and ff_hot on the extracted core (make overload): peak 137 uA, recovery
+       within 6.6 us, 4.6 mV of common-mode error at most, gain after release within 0.044 % of
+       the gain before
    * - R11
      - A minimum regular-Vt switch is 61 kohm at ss_cold.
      - low
