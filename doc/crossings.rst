@@ -43,7 +43,10 @@ one bench at a time. The benches without a trim search run gm_in at code 32.
   to +21.0 % at ff and -18.0 % to +20.8 % at fs. The untrimmed P/N ratio is 1.13 at ss and
   1.11 at sf, which the range holds with about 4 % and 6 % to spare; ss and sf miss the range the
   architecture asks for (-16 % to +18 %), which stands under trim_range in signoff/pending.
-- the filter with its controller and switches (func): FUNC_SUMMARY
+- the filter with its controller and switches (func): met everywhere, gain error 0.06 dB to 0.15 dB and
+  stopband 20.7 dB to 25.3 dB, except that at fs, 70 C, 1.71 V the gain error is 0.85 dB
+  against 1 dB. That crossing is the one where start-up's tone gain is also near its limit,
+  so it is the first place to look when the gain at 20 kHz moves.
 
 The whole filter's gain over common mode (the ac bench) was not run at the crossings, because
 it is not a block's shortest bench; the fast and hot crossing at low supply (ff_hot_low) is the
