@@ -122,6 +122,10 @@ the filter is not drawn yet.
 Plots
 -----
 
+Gain at 10 kHz against the input common mode from the ac bench, and gm of gm_r2r from the gm
+bench, at the five corners, both after the trim search and on the extracted core, from the
+clean-clone sign-off run (``scripts/plots.py``). The core's layout is in doc/layout.rst.
+
 .. image:: gain_vs_common_mode.png
 
 .. image:: gm_vs_common_mode.png

@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import ac_post  # noqa: E402
 import measure  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf", "fs"]
@@ -28,10 +29,20 @@ def sweep(run, bench, tag, corner):
     return np.array([point[0] for point in grid]), np.array([point[1] for point in grid]), points[-2][1]
 
 
-def plot(run, bench, tag, label, scale, name):
+def ac_sweep(run, bench, tag, corner):
+    """The ac bench's points from its transient: mid-rail first, then the sweep."""
+    folder = os.path.join(run, "spec", bench, corner)
+    if not os.path.exists(os.path.join(folder, "ac_tran.txt")):
+        return None
+    windows = measure.read_points(open(os.path.join(folder, "run.log")).read(), tag)
+    gains = ac_post.point_gains(*ac_post.read_transient(os.path.join(folder, "ac_tran.txt")), windows)
+    return np.array([window[0] for window in windows[1:]]), gains[1:], gains[0]
+
+
+def plot(run, bench, tag, label, scale, name, points=sweep):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:
-        found = sweep(run, bench, tag, corner)
+        found = points(run, bench, tag, corner)
         if found is not None:
             common, value, middle = found
             axes.plot(common, scale(value, middle), label=corner)
@@ -45,7 +56,7 @@ def plot(run, bench, tag, label, scale, name):
 
 def main(run):
     plot(run, "ac", "acpoint", "gain - mid-rail gain at 10 kHz (dB)",
-         lambda value, middle: 20 * np.log10(value / middle), "gain_vs_common_mode.png")
+         lambda value, middle: 20 * np.log10(value / middle), "gain_vs_common_mode.png", ac_sweep)
     plot(run, "gm", "gmpoint", "gm of gm_r2r (uS)", lambda value, middle: value, "gm_vs_common_mode.png")
 
 
