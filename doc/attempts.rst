@@ -54,7 +54,7 @@ below is the ac bench (schematic); "not run" means the attempt was not run at th
      - 1.02 dB
      - 4.20 dB
      - 0.62 dB
-     - 2.12 dB
+     - 2.13 dB
 
 Analysis so far. At tt and sf the row is met or close, and at ss_cold the handover in the
 gap works (the N share at VDD/2 is 100 %). At ff_hot and fs the gain falls by up to 3.9 dB
