@@ -109,6 +109,107 @@ release is compared with the gain before the overload; within 1 % is the aim.
 
 .. include:: datasheet_runs.rst
 
+P trim
+------
+
+ptrim0 to ptrim5 scale gm_in's P output from cmbias in 64 steps, code 32 being the design
+value. The gain over the input common mode is trimmed once, at 27 C and 1.8 V, by the tester's
+procedure under "Test mode"; the offset is untrimmed. The trim bench on the extracted core
+(27 C, 1.8 V, at the crossings' processes, doc/crossings.rst) gives a range of -15.8 % to
++17.2 % of G_P at ss, -15.7 % to +16.9 % at sf, -18.1 % to +21.0 % at ff and -18.0 % to +20.8 %
+at fs, in monotonic steps of 0.48 % to 0.65 %. It has not been run at tt on the extracted core.
+
+The codes below are those the ac bench's own search found in the clean-clone sign-off run; the
+thd bench found the same codes and ratios in its runs. G_P/G_N is measured at 0.3 V and
+VDD - 0.3 V at 27 C and 1.8 V, before the trim (code 32) and after it. No run saturated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - code
+     - saturated
+     - G_P/G_N at code 32
+     - G_P/G_N trimmed
+   * - tt
+     - 19
+     - no
+     - 1.079
+     - 1.001
+   * - ss_cold
+     - 9
+     - no
+     - 1.132
+     - 1.001
+   * - ff_hot
+     - 30
+     - no
+     - 1.011
+     - 0.998
+   * - sf
+     - 13
+     - no
+     - 1.107
+     - 1.002
+   * - fs
+     - 30
+     - no
+     - 1.011
+     - 0.999
+   * - tt, sample 1
+     - 32
+     - no
+     - 0.998
+     - 0.998
+   * - tt, sample 2
+     - 18
+     - no
+     - 1.085
+     - 1.001
+   * - tt, sample 3
+     - 15
+     - no
+     - 1.102
+     - 0.997
+   * - tt, sample 4
+     - 18
+     - no
+     - 1.087
+     - 0.999
+   * - tt, sample 5
+     - 17
+     - no
+     - 1.087
+     - 0.998
+   * - tt, sample 6
+     - 35
+     - no
+     - 0.984
+     - 1.002
+   * - tt, sample 7
+     - 17
+     - no
+     - 1.091
+     - 1.001
+   * - tt, sample 8
+     - 5
+     - no
+     - 1.168
+     - 0.998
+   * - tt, sample 9
+     - 7
+     - no
+     - 1.158
+     - 0.999
+   * - tt, sample 10
+     - 18
+     - no
+     - 1.078
+     - 0.998
+
+The gain over common mode after the trim is the gain_flatness row above. The untrimmed gain
+over common mode is not simulated again in CI.
+
 Area
 ----
 
