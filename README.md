@@ -87,7 +87,8 @@ prints each row, a missed one marked as missed. `make test` is the test command:
 project's own Python, then `signoff run` on every configuration in signoff/, after printing
 signoff/pending. `make crossings` runs each block's shortest bench at the crossings of process,
 supply and temperature that the locked corners leave out (doc/crossings.rst), and `make
-layout-png` redraws doc/core_layout.png.
+layout-png` redraws doc/core_layout.png. `make overload` runs the overload bench (each input held at a
+rail for 100 us, then released) at tt, ss_cold and ff_hot, outside the locked rows.
 
 `make flow` runs the flow bench, which takes test_ctrl through the stock OpenROAD-flow-scripts
 flow for sky130hd in build/flow/ (flow/config.mk, with sclk at 10 MHz in flow/test_ctrl.sdc) and
