@@ -87,8 +87,6 @@ if high > supply
 end
 let count = floor(low / grid) + 1 + floor((high - low) / fine + 1e-6) + 1 + floor((supply - high) / grid) + 2
 let schedule = vector(4 * count + 8)
-let pairs = 0
-let now = 0
 let level = common
 let schedule[0] = 0
 let schedule[1] = level

@@ -22,14 +22,8 @@ AGREE_DB = 0.05
 
 def point_gains(time, differential_in, differential_out, windows):
     """Gain at each (common mode, start, stop) window: output tone over input tone."""
-    gains = []
-    for common, start, stop in windows:
-        into = abs(measure.tone(time, differential_in, TONE_HZ, start, stop))
-        out = abs(measure.tone(time, differential_out, TONE_HZ, start, stop))
-        if not into > 0:
-            raise measure.MeasureError("no input tone in the window at %.4f V" % common)
-        gains.append(out / into)
-    return np.array(gains)
+    return np.array([measure.tone_gain(time, differential_out, differential_in, TONE_HZ, start, stop)
+                     for _, start, stop in windows])
 
 
 def read_transient(path):
@@ -40,23 +34,27 @@ def read_transient(path):
     return columns[0], columns[1], columns[3]
 
 
+def window_gains(folder, log):
+    """(common modes, gains) of every measuring window in the deck's order, mid-rail first."""
+    windows = measure.read_points(log, "acpoint")
+    if any(len(window) != 3 for window in windows):
+        raise measure.MeasureError("an acpoint line does not hold a common mode, a start and a stop")
+    time, differential_in, differential_out = read_transient(os.path.join(folder, "ac_tran.txt"))
+    return np.array([window[0] for window in windows]), point_gains(time, differential_in, differential_out, windows)
+
+
 def flatness(folder, log):
     """(worst |gain - mid-rail gain| in dB, vref_in, |transient - AC| at mid-rail in dB)."""
     supply = measure.read_points(log, "acmid")[-1][0]
     vref = measure.figures(log).get("vref_in_v")
     if vref is None:
         raise measure.MeasureError("the log has no vref_in_v")
-    windows = measure.read_points(log, "acpoint")
-    if any(len(window) != 3 for window in windows):
-        raise measure.MeasureError("an acpoint line does not hold a common mode, a start and a stop")
-    time, differential_in, differential_out = read_transient(os.path.join(folder, "ac_tran.txt"))
-    gains = point_gains(time, differential_in, differential_out, windows)
+    commons, gains = window_gains(folder, log)
 
-    reference_common = windows[0][0]
-    if abs(reference_common - supply / 2) > 1e-6:
+    if abs(commons[0] - supply / 2) > 1e-6:
         raise measure.MeasureError("the first point is not at mid-rail")
     reference = gains[0]
-    commons = np.array([window[0] for window in windows[1:]])
+    commons = commons[1:]
     if np.any(commons < -1e-9) or np.any(commons > supply + 1e-9):
         raise measure.MeasureError("a point lies outside 0 V to VDD")
     if measure.largest_gap(commons, 0.0, supply) > GRID_V + 1e-6:

@@ -10,8 +10,7 @@ WINDOW = (50e-6, 150e-6)
 
 
 def gain_db(time, output, source, frequency):
-    return 20 * math.log10(abs(measure.tone(time, output, frequency, *WINDOW)) /
-                           abs(measure.tone(time, source, frequency, *WINDOW)))
+    return 20 * math.log10(measure.tone_gain(time, output, source, frequency, *WINDOW))
 
 
 def main():

@@ -80,6 +80,14 @@ def tone(time, value, frequency, start, stop, count=4096):
     return 2 * np.mean(samples * phase)
 
 
+def tone_gain(time, output, source, frequency, start, stop):
+    """|output tone| over |source tone| over one window of whole periods."""
+    into = abs(tone(time, source, frequency, start, stop))
+    if not into > 0:
+        raise MeasureError("no %.4g Hz tone at the input from %.4g s to %.4g s" % (frequency, start, stop))
+    return abs(tone(time, output, frequency, start, stop)) / into
+
+
 def thd_db(time, value, fundamental, start, stop, harmonics=range(2, 10)):
     """Total harmonic distortion in dB: harmonics 2 to 9 against the fundamental."""
     first = abs(tone(time, value, fundamental, start, stop))

@@ -13,20 +13,14 @@ BEFORE = (20e-6, 120e-6)
 RELEASES = {"low": 221e-6, "high": 461e-6}
 AFTER = {"low": (250e-6, 350e-6), "high": (500e-6, 600e-6)}
 HELD = {"low": (121e-6, 220e-6), "high": (361e-6, 460e-6)}
-
-
-def gain(time, output, source, start, stop):
-    into = abs(measure.tone(time, source, 20e3, start, stop))
-    if not into > 0:
-        raise measure.MeasureError("no input tone from %.3g s to %.3g s" % (start, stop))
-    return abs(measure.tone(time, output, 20e3, start, stop)) / into
+TONE_HZ = 20e3
 
 
 def figures(columns):
     """(name, value) of the overload run: gain before, then per case current, recovery, error."""
     time, cm1, cm2, reference, output, source, idd = (columns[0], columns[1], columns[3], columns[5],
                                                        columns[7], columns[9], columns[11])
-    before = gain(time, output, source, *BEFORE)
+    before = measure.tone_gain(time, output, source, TONE_HZ, *BEFORE)
     found = [("overload_gain_before", before)]
     for case, release in RELEASES.items():
         start, stop = AFTER[case]
@@ -38,7 +32,7 @@ def figures(columns):
             window = (time >= release) & (time <= stop)
             settle = max(settle, measure.settle_time(time[window], common[window], final, BAND) - release)
             error = max(error, abs(final - float(np.mean(reference[late]))))
-        recovered = gain(time, output, source, start, stop)
+        recovered = measure.tone_gain(time, output, source, TONE_HZ, start, stop)
         held = (time >= HELD[case][0]) & (time <= HELD[case][1])
         found += [("overload_%s_idd_max_ua" % case, float(np.max(idd[held])) * 1e6),
                   ("overload_%s_recovery_us" % case, settle * 1e6),

@@ -27,7 +27,7 @@ def main():
         settle.append(measure.settle_time(time, common, final, BAND))
         error.append(abs(final - float(np.mean(reference[late]))))
 
-    gain = abs(measure.tone(time, output, 20e3, *TONE)) / abs(measure.tone(time, source, 20e3, *TONE))
+    gain = measure.tone_gain(time, output, source, 20e3, *TONE)
     print("settle_us = %.2f" % (max(settle) * 1e6))
     print("cm_error_mv = %.2f" % (max(error) * 1e3))
     print("gain_error_db = %.3f" % abs(20 * math.log10(gain)))

@@ -23,8 +23,7 @@ AFTER_S = (150e-6, 250e-6)
 
 
 def gain_db(time, output, source, window):
-    return 20 * math.log10(abs(measure.tone(time, output, TONE_HZ, *window)) /
-                           abs(measure.tone(time, source, TONE_HZ, *window)))
+    return 20 * math.log10(measure.tone_gain(time, output, source, TONE_HZ, *window))
 
 
 def deck(corner):

@@ -34,9 +34,8 @@ def ac_sweep(run, bench, tag, corner):
     folder = os.path.join(run, "spec", bench, corner)
     if not os.path.exists(os.path.join(folder, "ac_tran.txt")):
         return None
-    windows = measure.read_points(open(os.path.join(folder, "run.log")).read(), tag)
-    gains = ac_post.point_gains(*ac_post.read_transient(os.path.join(folder, "ac_tran.txt")), windows)
-    return np.array([window[0] for window in windows[1:]]), gains[1:], gains[0]
+    commons, gains = ac_post.window_gains(folder, open(os.path.join(folder, "run.log")).read())
+    return commons[1:], gains[1:], gains[0]
 
 
 def plot(run, bench, tag, label, scale, name, points=sweep):

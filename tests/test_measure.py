@@ -285,3 +285,16 @@ def test_ac_flatness_fails_a_missing_transient(tmp_path):
 def test_ac_flatness_fails_without_mid_rail_first(tmp_path):
     with pytest.raises(measure.MeasureError):
         ac_post.flatness(*write_ac_run(tmp_path, ac_schedule()[1:], notch(1.0, 0.0)))
+
+
+def test_tone_gain_is_output_over_source():
+    time, source = sine(amplitude=0.1)
+    _, output = sine(amplitude=0.25, phase=1.0)
+    assert measure.tone_gain(time, output, source, 20e3, 50e-6, 150e-6) == pytest.approx(2.5, rel=1e-3)
+    assert measure.tone_gain(time, source, output, 20e3, 50e-6, 150e-6) == pytest.approx(0.4, rel=1e-3)
+
+
+def test_tone_gain_fails_without_a_source_tone():
+    time, output = sine()
+    with pytest.raises(measure.MeasureError):
+        measure.tone_gain(time, output, np.zeros_like(time), 20e3, 50e-6, 150e-6)
