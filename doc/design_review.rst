@@ -82,7 +82,7 @@ otherwise; ``signoff/pending`` lists everything still open.
        input devices.
      - testmode bench and its mismatch row
      - met at the five corners on the extracted core (5.9 to 7.95 %, 8 us steps); 12.7 % over
-       mismatch, open
+       mismatch, open (clean-clone run of .ci/run)
    * - R10
      - Overload and lead-off are undefined.
      - medium
