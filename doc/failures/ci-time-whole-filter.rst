@@ -3,7 +3,8 @@ Whole-filter operating points too slow for the ac bench
 
 With the trimmed cmbias (378 devices, most of them 0.42 um by 20 um units) in all three
 transconductors and the drawn cells extracted, one operating point of the whole filter from
-scratch took about 8 s at tt on an idle machine. Plain Newton iteration never settled it: every
+scratch took about 8 s at tt on an idle machine (scratch decks of the extracted filter, not
+kept). Plain Newton iteration never settled it: every
 point went through gmin stepping, about 1,160 iterations at 7 ms each. A listing of device
 conductances after the operating point (gm_r2r in the integrators' bias, vcm at VDD/2 and vref
 at 0.54 V) showed the cause. The P cell of gm_fw and gm_fb carries no current by design, so
@@ -15,14 +16,16 @@ seconds whatever the P path does.
 The ac bench measured its gain with one operating point for each of more than 130 common modes.
 Per-point AC analyses passed signoff's 30 minute limit at tt. DC sweeps at +-2.5 mV converged
 from point to point only in 5 mV steps, and even there went through gmin stepping at some
-points (a 21-point stretch at mid-rail took 40 s), so the two 361-point sweeps had not
+points (a 21-point stretch at mid-rail took 40 s in a scratch deck of the extracted filter at
+tt, not kept), so the two 361-point sweeps had not
 finished after 28 minutes in a clean-clone run of .ci/run.
 
 Fix: the ac bench now measures what the specification asks for, the gain at 10 kHz, in one
 transient. The input common mode is held at each point for 30 us of settling and one period of
 a 10 mV peak differential tone, then moved in 20 us to the next point. Each time step starts
 from the last solution, where every node has its capacitance, so it settles in two or three
-Newton iterations. At tt on the extracted core the whole ac run (search, mid-rail AC and a
+Newton iterations. At tt on the extracted core the whole ac run
+(``signoff sim signoff/diverserailfilter.toml ac --corner tt``) (search, mid-rail AC and a
 122-point transient over 18.6 ms in steps of at most 4 us) took 523 s with other runs sharing
 the machine, against more than 30 minutes before; 2 us steps gave the same flatness within
 0.001 dB.
