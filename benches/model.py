@@ -58,7 +58,7 @@ def spiceinit(folder):
 
 def plain_deck(title, corner, files, body, control):
     """A deck of the given project files without the tester, at the model's tighter reltol."""
-    return tester_run.deck(title, corner, ".option reltol=1e-4\n" + body, control, files)
+    return tester_run.deck(title, corner, ".option reltol=1e-4 klu\n" + body, control, files)
 
 
 # Node admittances and operating point of the filter core
@@ -259,7 +259,7 @@ def filter_deck(corner):
         "* inputs at mid-rail, 1 V differential AC",
         "vip ip_src 0 dc {vdd/2} ac 0.5",
         "vin in_src 0 dc {vdd/2} ac 0.5 180",
-        ".option reltol=1e-4",
+        ".option reltol=1e-4 klu",
     ])
     # One analysis only, because Icarus runs in the first analysis of an ngspice process.
     control = """
