@@ -42,17 +42,17 @@ searches: build/benches/trim_filter.inc build/benches/trim_cell.inc build/benche
 
 build/benches/trim_filter.inc: tester/trim.py tester/fit.py
 	mkdir -p $(dir $@)
-	$(PYTHON) -m tester.trim --pads vforcep vforcen --pad-nodes forcep forcen --mode vtest > $@.tmp
+	$(PYTHON) -m tester.trim --pads vforcep vforcen --mode vtest > $@.tmp
 	mv $@.tmp $@
 
 build/benches/trim_cell.inc: tester/trim.py tester/fit.py
 	mkdir -p $(dir $@)
-	$(PYTHON) -m tester.trim --pads vop von --pad-nodes outp outn > $@.tmp
+	$(PYTHON) -m tester.trim --pads vop von > $@.tmp
 	mv $@.tmp $@
 
 build/benches/trim_cell_recheck.inc: tester/trim.py tester/fit.py
 	mkdir -p $(dir $@)
-	$(PYTHON) -m tester.trim --pads vop von --pad-nodes outp outn --recheck > $@.tmp
+	$(PYTHON) -m tester.trim --pads vop von --recheck > $@.tmp
 	mv $@.tmp $@
 
 build/logic/test_ctrl.vvp: rtl/test_ctrl.sv

@@ -26,7 +26,6 @@ vforcep forcep 0 {vdd/2}
 vforcen forcen 0 {vdd/2}
 rforcep tstp forcep 100
 rforcen tstn forcen 100
-btemp trim_temp 0 v=temper
 
 .include $ROOT/build/benches/trim_filter.inc
 

@@ -10,7 +10,6 @@ xg inp inn outp outn cm_src vref ib ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 sn
 vcmin cm_src 0 {vdd/2}
 vdiff ip_src cm_src dc 0 ac 0.5
 ediff in_src cm_src ip_src cm_src -1
-btemp trim_temp 0 v=temper
 
 .include $ROOT/build/benches/trim_cell.inc
 

@@ -61,10 +61,10 @@ def search(ratio_at):
 
 # The same procedure in ngspice's control language. The bench defines the sources vdd, vcmin
 # (input common mode) and vdiff (half the differential input, with inn following it inverted),
-# vptrim0 to vptrim5, the two pad sources that hold gm_in's outputs, and a B source on node
-# trim_temp with v=temper. The search makes the run's first analysis, an op at the corner, and
-# leaves the corner's temperature, supply and pad voltages as it found them, with the code
-# applied. Each value it keeps is a vector of the const plot, which `let` updates from any plot.
+# vptrim0 to vptrim5 and the two pad sources that hold gm_in's outputs, and its header gives
+# .temp. The search leaves the corner's temperature, supply and pad voltages as it found them,
+# with the code applied. Each value it keeps is a vector of the const plot, which `let`
+# updates from any plot.
 def _apply_code():
     return "\n".join(
         "let trim_level = (floor(trim_code / %d) - 2 * floor(trim_code / %d)) * trim_supply\n"
@@ -102,12 +102,23 @@ def _indent(text, depth):
     return "\n".join(" " * depth + line for line in text.splitlines())
 
 
-def control(pads, pad_nodes, mode=None):
-    """ngspice .control text of the search; mode names the source that enters test mode, if any."""
+def control(pads, mode=None):
+    """ngspice .control text of the search; mode names the source that enters test mode, if any.
+
+    The corner's supply, temperature and pad voltages are read from the sources and from .temp
+    rather than from an operating point, and a ratio measured once is not measured again, so
+    that the search costs eight operating points of the whole filter at most.
+    """
     low = RAIL_MARGIN_V
     high = SEARCH_VDD_V - RAIL_MARGIN_V
     ratio = "\n".join(["let trim_supply = %g" % SEARCH_VDD_V, _apply_code(),
-                        _measure(pads, low), "let trim_ratio = trim_g / trim_gn"])
+                        _measure(pads, low), "let trim_ratio = trim_g / trim_gn",
+                        "let trim_seen[trim_code] = trim_ratio"])
+    cached = """if trim_seen[trim_code] > 0
+  let trim_ratio = trim_seen[trim_code]
+else
+%s
+end""" % _indent(ratio, 2)
     names = ("trim_corner_supply trim_corner_temp trim_pad_p trim_pad_n trim_code trim_keep trim_trial "
              "trim_mask trim_untrimmed trim_gn trim_g trim_i trim_ratio trim_low trim_final "
              "trim_saturated trim_level trim_supply").split()
@@ -120,12 +131,11 @@ set num_threads=1
 option noopiter
 setplot const
 %(declare)s
-op
-let trim_corner_supply = v(vdd)
-let trim_corner_temp = v(trim_temp)
-let trim_pad_p = v(%(node_p)s)
-let trim_pad_n = v(%(node_n)s)
-destroy $curplot
+let trim_seen = vector(%(codes)d) * 0
+let trim_corner_supply = @vdd[dc]
+let trim_corner_temp = $temp
+let trim_pad_p = @%(pad_p)s[dc]
+let trim_pad_n = @%(pad_n)s[dc]
 
 * 27 C and 1.8 V, pads at half the supply
 %(enter)s
@@ -152,13 +162,13 @@ while trim_mask >= 1
 end
 
 * the largest code at or under 1, against the one above it
-%(ratio)s
+%(cached)s
 let trim_low = trim_ratio
 let trim_final = trim_ratio
 if trim_code < %(top)d
   let trim_keep = trim_code
   let trim_code = trim_code + 1
-%(ratio_loop)s
+%(cached_loop)s
   if abs(trim_ratio - 1) < abs(trim_low - 1)
     let trim_final = trim_ratio
   else
@@ -179,13 +189,13 @@ echo "trim_ratio = $&trim_final"
 * back to the corner, the code applied at its supply
 %(leave)s
 .endc
-""" % {"declare": "\n".join("let %s = 0" % name for name in names),
-       "node_p": pad_nodes[0], "node_n": pad_nodes[1], "enter": _to_search(pads, mode),
+""" % {"declare": "\n".join("let %s = 0" % name for name in names), "codes": TOP + 1,
+       "pad_p": pads[0], "pad_n": pads[1], "enter": _to_search(pads, mode),
        "leave": _to_corner(pads, mode), "measure_n": _measure(pads, high), "top_mask": 2**(BITS - 1),
-       "ratio_loop": _indent(ratio, 2), "ratio": ratio, "top": TOP}
+       "ratio_loop": _indent(ratio, 2), "cached": cached, "cached_loop": _indent(cached, 2), "top": TOP}
 
 
-def recheck(pads, pad_nodes, mode=None):
+def recheck(pads, mode=None):
     """ngspice .control text that measures G_P/G_N again at the found code, at 27 C and 1.8 V.
 
     It runs after the bench's own measurement. A ratio equal to the search's final one shows
@@ -214,14 +224,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="write the P trim search as ngspice commands")
     parser.add_argument("--pads", nargs=2, required=True, metavar=("POSITIVE", "NEGATIVE"),
                         help="the sources that hold gm_in's outputs, whose currents are read")
-    parser.add_argument("--pad-nodes", nargs=2, required=True, metavar=("POSITIVE", "NEGATIVE"),
-                        help="the nodes those sources drive")
     parser.add_argument("--mode", help="the source that puts the filter into test mode")
     parser.add_argument("--recheck", action="store_true",
                         help="write the second measurement at the found code instead of the search")
     arguments = parser.parse_args(argv)
     write = recheck if arguments.recheck else control
-    sys.stdout.write(write(arguments.pads, arguments.pad_nodes, arguments.mode))
+    sys.stdout.write(write(arguments.pads, arguments.mode))
     return 0
 
 

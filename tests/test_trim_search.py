@@ -80,17 +80,17 @@ def test_linear_weights_take_g_and_cancel_offset_and_bends():
 
 # the ngspice commands
 def test_control_names_the_bench_sources():
-    text = trim.control(("vforcep", "vforcen"), ("forcep", "forcen"), mode="vtest")
+    text = trim.control(("vforcep", "vforcen"), mode="vtest")
     assert "alter vtest dc = 1.8" in text and "alter vtest dc = 0" in text
-    assert "let trim_pad_p = v(forcep)" in text
+    assert "let trim_pad_p = @vforcep[dc]" in text
     assert all("alter vptrim%d" % bit in text for bit in range(trim.BITS))
-    assert "vtest" not in trim.control(("vop", "von"), ("outp", "outn"))
+    assert "vtest" not in trim.control(("vop", "von"))
     assert "ac lin 1 1k 1k" in text and "real(i(vforcep) - i(vforcen))" in text
 
 
 TOY = """toy: a cell whose G_P follows the code at vcm = 0.3 V and whose G_N is fixed at 1.5 V
+.temp 27
 vdd vdd 0 1.71
-btemp trim_temp 0 v=temper
 vcmin cm 0 0.9
 vdiff ip cm dc 0 ac 0.5
 ediff in cm ip cm -1
@@ -129,11 +129,14 @@ print v(code) v(vdd) v(outp)
 @pytest.mark.parametrize("untrimmed, expected", [(0.95, 43), (1.05, 22)])
 def test_control_runs_the_same_search_in_ngspice(tmp_path, untrimmed, expected):
     search = tmp_path / "search.inc"
-    search.write_text(trim.control(("vop", "von"), ("outp", "outn")))
+    search.write_text(trim.control(("vop", "von")))
     deck = tmp_path / "toy.sp"
     deck.write_text(TOY.replace("RATIO", repr(untrimmed)).replace("SEARCH", str(search)))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120)
     log = result.stdout + result.stderr
+    assert "Error" not in log, log[-2000:]
+    # G_N, the six trials, and the toy's own op: both codes here were measured as trials
+    assert log.count("Doing analysis") == 1 + trim.BITS + 1
     figures = dict(re.findall(r"^(trim_\w+) = (\S+)", log, re.M))
     assert int(float(figures["trim_code"])) == expected, log[-2000:]
     assert float(figures["trim_saturated"]) == 0
