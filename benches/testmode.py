@@ -181,7 +181,7 @@ wrdata testmode_ac.txt gain mim1 mim2
 """
     tran = """
 save %(test_en)s i(vforcep) i(vforcen)
-tran 10n %(stop).9g 0 10n
+tran 10n %(stop).9g 0 100n
 wrdata testmode_tran.txt v(%(test_en)s) i(vforcep) i(vforcen)
 """ % {"test_en": tester_run.TEST_EN, "stop": stop}
     title = "testmode: key frame and DC steps in test mode, cutoff in normal mode"
