@@ -19,7 +19,7 @@ vrst rst_src 0 0
 .control
 set num_threads=1
 save xdut.n1p xdut.n1n outp outn xdut.xcore.vcmo ip_src in_src
-tran 50n 250u 0 50n uic
+tran 50n 250u 0 200n uic
 let cm1 = (v(xdut.n1p) + v(xdut.n1n)) / 2
 let cm2 = (v(outp) + v(outn)) / 2
 let out = v(outp) - v(outn)
