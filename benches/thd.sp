@@ -32,7 +32,7 @@ rforcen tstn forcen 100
 .control
 save outp outn
 alter vcmin dc = 0.3
-tran 50n 300u 0 50n
+tran 50n 300u 0 200n
 let out = v(outp) - v(outn)
 wrdata thd.txt out
 .endc
