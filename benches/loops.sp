@@ -33,7 +33,7 @@ while index < 6
   alter vcm dc = $&common
   alter @vip[pwl] = [ 0 $&common 1u $&common 1.01u $&upper ]
   alter @vin[pwl] = [ 0 $&common 1u $&common 1.01u $&lower ]
-  tran 2n 20u 0 2n
+  tran 2n 20u 0 5n
   let current = (i(vop) - i(von)) / 2
   meas tran before find current at=0.95u
   meas tran peak max current from=1u to=20u
