@@ -1,4 +1,4 @@
-gm: small-signal gm of gm_r2r over the input common mode after the P trim search, 10 mV steps
+gm: small-signal gm of gm_r2r over the input common mode after the P trim search
 .include $ROOT/spice/gm_r2r.sp
 .include $ROOT/benches/gm_fixture.sp
 
@@ -17,22 +17,43 @@ ediff in_src cm_src ip_src cm_src -1
 save vdd vop#branch von#branch
 setplot const
 let supply = trim_corner_supply
-let step = 0.01
-let count = floor(supply / step)
+* 25 mV steps from 0 V to VDD, 5 mV steps over the handover reference +- 0.15 V, then mid-rail
+* and VDD
+let grid = 0.025
+let fine = 0.005
+let low = @vref[dc] - 0.15
+let high = @vref[dc] + 0.15
+let coarse = floor(supply / grid)
+let count = coarse + 1 + floor((high - low) / fine + 1e-6) + 1 + 2
+let points = vector(count) * 0
+let used = 0
 let index = 0
-let common = 0
+while index <= coarse
+  let common = index * grid
+  if common < low - 1e-9
+    let points[used] = common
+    let used = used + 1
+  end
+  if common > high + 1e-9
+    let points[used] = common
+    let used = used + 1
+  end
+  let index = index + 1
+end
+let index = 0
+while index <= floor((high - low) / fine + 1e-6)
+  let points[used] = low + index * fine
+  let used = used + 1
+  let index = index + 1
+end
+let points[used] = supply / 2
+let points[used + 1] = supply
+let used = used + 2
 echo "gmmid $&supply"
-while index <= count + 2
+let index = 0
+while index < used
   setplot const
-  if index <= count
-    let common = index * step
-  end
-  if index = count + 1
-    let common = supply / 2
-  end
-  if index = count + 2
-    let common = supply
-  end
+  let common = points[index]
   alter vcmin dc = $&common
   ac lin 1 1k 1k
   let gm_us = real(i(vop) - i(von)) / 2 * 1e6

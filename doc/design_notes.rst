@@ -109,7 +109,9 @@ and the code above the result is measured too, so the residual is half a step. A
 as ngspice commands, which the ac, thd and gm benches include before their own measurement.
 The benches' search takes each G as the small-signal slope at the step's common mode, the
 limit of the fit's linear term, because five DC steps cost five operating points of the whole
-filter each; its decisions and outputs are those of the tester's procedure.
+filter each; its decisions and outputs are those of the tester's procedure. The search reads the
+corner's supply, temperature and pad voltages from the sources and from .temp, and never
+measures a code twice, so it costs seven operating points (eight when the code comes out 0).
 Each of these benches therefore finds its own code in the same run and mismatch draw, then goes
 back to the corner's temperature and supply and measures. They print trim_code,
 trim_saturated, trim_untrimmed_ratio (the first step, at code 32) and trim_ratio; the gm bench

@@ -27,7 +27,7 @@ otherwise; ``signoff/pending`` lists everything still open.
      - high
      - cmbias fitted to the cells' own gm(I) curves: limits and P scale from the curves, a
        handover lift from the smaller generator current, dead zones, 0.8 uA per N device.
-     - gm bench (10 mV steps over the whole range), ac bench (25 mV grid)
+     - gm bench (10 mV steps over the whole range, now 25 mV with 5 mV over the handover), ac bench (25 mV grid)
      - open: gm spread 4.1 % at tt, gain flatness 0.38 dB at tt, 6.7 dB at ss_cold (no handover window there)
    * - R2
      - The generator's subthreshold tail leaves a few % of bias in the integrators' P cells,
