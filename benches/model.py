@@ -168,8 +168,10 @@ def integrator_cells(point, drive=""):
 def cells_deck(corner, point):
     """G against frequency and output noise of gm_in at mid-rail, gm_fw, its copy and gm_fb."""
     parts = references(point) + [input_cell("mid", corner.vdd / 2, point)] + integrator_cells(point)
-    # Noise first: a save list keeps the noise vectors out of later analyses.
+    # Noise first: a save list keeps the noise vectors out of later analyses. KLU, which the
+    # header and plain_deck select, stops .noise, so this run goes back to Sparse.
     control = """
+option sparse
 noise v(sop_mid, son_mid) vd_mid dec 20 %(low)g %(high)g
 setplot previous
 wrdata model_noise_in.txt onoise_spectrum

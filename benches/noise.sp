@@ -15,6 +15,8 @@ vrst rst_src 0 0
 
 .control
 set num_threads=1
+* The configuration selects KLU, which stops .noise, so this run goes back to Sparse.
+option sparse
 noise v(outp,outn) vsig dec 20 100 1meg
 setplot noise2
 let in_uvrms = inoise_total * 1e6
