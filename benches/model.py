@@ -17,7 +17,7 @@ import model  # noqa: E402
 import measure  # noqa: E402
 import tester_run  # noqa: E402
 import testmode  # noqa: E402
-from tester import frame  # noqa: E402
+from tester import frame, trim  # noqa: E402
 
 RAIL_MARGIN_V = 0.3
 THD_AMPLITUDE_VPP = 0.4
@@ -43,6 +43,7 @@ FILTER_FILES = ("spice/gm_r2r.sp", "spice/diverserailfilter.sp")
 SINGULAR = re.compile(r"(?i)^warning: singular matrix")
 CURRENT = "@m.xa.xmp%s.msky130_fd_pr__pfet_01v8_lvt[id]"
 CORNER_FILE = "model_corner.txt"
+TRIM_SEARCH = ROOT / "build" / "benches" / "trim_cell.inc"
 
 
 def common_modes(vdd):
@@ -223,6 +224,47 @@ end
                       CELL_FILES, "\n".join(parts), control)
 
 
+def trim_deck(corner, point, search):
+    """G of gm_in at 10 kHz over the input common mode after the tester's P trim search.
+
+    The search drives the tester's names (vcmin, vdiff, vptrim0 to vptrim5, the pads vop and
+    von) and hands the corner back with its code applied.
+    """
+    trims = ["vptrim%d ptrim%d 0 0" % (bit, bit) for bit in range(5)] + ["vptrim5 ptrim5 0 {vdd}"]
+    parts = references(point) + ["""
+vcmin cm 0 {vdd/2}
+vdiff inp cm dc 0 ac 0.5
+ediff inn cm inp cm -1
+iib 0 ib %(ib).6g
+vop outp 0 %(node).6g
+von outn 0 %(node).6g
+btemp trim_temp 0 v=temper
+xin inp inn outp outn cm vref_in ib ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 sn1 sn2 sp1 sp2 vdd 0
++ gm_r2r
+""" % {"ib": point["ib_in"], "node": point["node1"]}] + trims + [search]
+    grid = " ".join("%.6g" % value for value in gain_sweep_grid(corner.vdd))
+    control = """
+save i(vop) i(von)
+setplot const
+compose commons values %(grid)s
+let index = 0
+let common = 0
+while index < length(commons)
+  setplot const
+  let common = commons[index]
+  alter vcmin dc = $&common
+  ac lin 1 %(hz)g %(hz)g
+  let g_real = real(i(vop) - i(von)) / 2
+  echo "modeltrim $&const.common $&g_real"
+  setplot const
+  destroy all
+  let index = index + 1
+end
+""" % {"grid": grid, "hz": GAIN_SWEEP_HZ}
+    return plain_deck("model_trim: G of gm_in over the input common mode after the P trim search", corner,
+                      CELL_FILES, "\n".join(parts), control)
+
+
 def curves_deck(corner, point):
     """Large-signal curves of gm_in at three common modes and of gm_fb, by a slow ramp."""
     parts = references(point)
@@ -273,8 +315,8 @@ wrdata model_filter.txt gain
     return tester_run.deck("model_filter: whole filter in normal mode, AC at mid-rail", corner, body, control)
 
 
-def run_common_mode(corner, text):
-    """Run the common-mode sweep, letting singular-matrix warnings through and nothing else.
+def run_common_mode(corner, text, name="model_common_mode"):
+    """Run a common-mode sweep, letting singular-matrix warnings through and nothing else.
 
     Where the N cell's bias is zero (low common mode at ss_cold) its diode vcn carries nothing,
     and the operating point passes a singular matrix before gmin stepping converges. A point
@@ -282,18 +324,38 @@ def run_common_mode(corner, text):
     checks that every point of the grid came back.
     """
     try:
-        return tester_run.run(corner, "model_common_mode", text)
+        return tester_run.run(corner, name, text)
     except tester_run.BenchError:
-        log = (corner.folder / "model_common_mode.log").read_text()
+        log = (corner.folder / (name + ".log")).read_text()
         failures = [match.group(0).strip() for match in tester_run.FAILURES.finditer(log)]
         if not failures or not all(SINGULAR.match(line) for line in failures) or "Simulation executed" not in log:
             raise
-        print("model bench: %d singular-matrix warnings in the common-mode sweep, every point converged"
-              % len(failures), file=sys.stderr)
+        print("model bench: %d singular-matrix warnings in %s, every point converged"
+              % (len(failures), name), file=sys.stderr)
         return log
 
 
 # Fit
+def common_mode_table(log, tag, vdd, name):
+    """G_in against the input common mode from a sweep's TAG lines, which must span 0 V to VDD."""
+    sweep = np.array(measure.read_points(log, tag))
+    if sweep.ndim != 2 or sweep.shape[1] != 2:
+        raise measure.MeasureError("garbled %s sweep" % tag)
+    count = len(gain_sweep_grid(vdd))
+    if sweep.shape[0] != count or abs(sweep[0, 0]) > 1e-9 or abs(sweep[-1, 0] - vdd) > 1e-6:
+        raise measure.MeasureError("the %s sweep does not run from 0 V to VDD in %d points" % (tag, count))
+    return model.Table(sweep[:, 0], sweep[:, 1], name)
+
+
+def trim_result(log):
+    """The code that the trim search printed, which must be a whole number from 0 to 63."""
+    found = measure.figures(log)
+    code = found.get("trim_code")
+    if code is None or not math.isfinite(code) or code != round(code) or not 0 <= code <= trim.TOP:
+        raise measure.MeasureError("the trim search gave no code (trim_code = %r)" % code)
+    return int(code)
+
+
 def curve_segments(inputs, currents):
     """The falling ramp (+peak to -peak) as a rising curve, and its misfit against the rising start."""
     top, bottom = int(np.argmax(inputs)), int(np.argmin(inputs))
@@ -360,14 +422,11 @@ def fit(folder):
     biquad = model.Biquad(cells["gm_in"], cells["gm_fw"], cells["gm_fb"], cells["damping"], c1, c2,
                           SOURCE_RESISTANCE_OHM, temperature)
 
-    log = (folder / "model_common_mode.log").read_text()
-    sweep = np.array(measure.read_points(log, "modelcm"))
-    if sweep.ndim != 2 or sweep.shape[1] != 2:
-        raise measure.MeasureError("garbled common-mode sweep")
-    if sweep.shape[0] != len(gain_sweep_grid(vdd)) or abs(sweep[0, 0]) > 1e-9 or abs(sweep[-1, 0] - vdd) > 1e-6:
-        raise measure.MeasureError("the common-mode sweep does not run from 0 V to VDD in %d points"
-                                   % len(gain_sweep_grid(vdd)))
-    common_mode_gain = model.Table(sweep[:, 0], sweep[:, 1], "G_in over common mode")
+    common_mode_gain = common_mode_table((folder / "model_common_mode.log").read_text(), "modelcm", vdd,
+                                         "G_in over common mode")
+    trim_log = (folder / "model_trim.log").read_text()
+    trimmed_gain = common_mode_table(trim_log, "modeltrim", vdd, "G_in over common mode after the trim")
+    trim_code = trim_result(trim_log)
 
     columns = measure.read_columns(folder / "model_curves.txt", 9)
     curves, quality = {}, {}
@@ -378,8 +437,8 @@ def fit(folder):
         if hysteresis > HYSTERESIS_LIMIT or quality[name][1] > FIT_RESIDUAL_LIMIT:
             raise measure.MeasureError("the %s curve is not static or not fitted: hysteresis %.3g, misfit %.3g"
                                        % (name, hysteresis, quality[name][1]))
-    return {"vdd": vdd, "biquad": biquad, "common_mode_gain": common_mode_gain, "curves": curves,
-            "quality": quality, "mims": mims}
+    return {"vdd": vdd, "biquad": biquad, "common_mode_gain": common_mode_gain, "trimmed_gain": trimmed_gain,
+            "trim_code": trim_code, "curves": curves, "quality": quality, "mims": mims}
 
 
 def model_figures(fitted):
@@ -390,6 +449,8 @@ def model_figures(fitted):
     figures = [
         ("fc_model_khz", biquad.cutoff(REFERENCE_HZ) / 1e3),
         ("model_gain_dev_db", model.gain_deviation_db(fitted["common_mode_gain"], vdd / 2)),
+        ("model_gain_dev_trimmed_db", model.gain_deviation_db(fitted["trimmed_gain"], vdd / 2)),
+        ("model_trim_code", fitted["trim_code"]),
         ("model_noise_uvrms", noise * 1e6),
         ("model_thd_low_db", model.filter_thd_db(curves["low"], curves["fb"], THD_AMPLITUDE_VPP)),
         ("model_thd_high_db", model.filter_thd_db(curves["high"], curves["fb"], THD_AMPLITUDE_VPP)),
@@ -427,6 +488,7 @@ def main():
         point = operating_point(log)
         tester_run.run(corner, "model_cells", cells_deck(corner, point))
         run_common_mode(corner, common_mode_deck(corner, point))
+        run_common_mode(corner, trim_deck(corner, point, TRIM_SEARCH.read_text()), "model_trim")
         tester_run.run(corner, "model_curves", curves_deck(corner, point))
         tester_run.run(corner, "model_filter", filter_deck(corner))
 

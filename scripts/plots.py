@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Plot the gain and gm sweeps of a sign-off run into doc/ (needs matplotlib).
+"""Plot the gain and gm sweeps of a sign-off run, or the model's THD records, into doc/ (needs matplotlib).
 
 usage: scripts/plots.py build/signoff/diverserailfilter
+       scripts/plots.py --model-thd build/model_sweeps/thd.csv
 """
+import argparse
 import os
 import sys
 
@@ -15,6 +17,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import ac_post  # noqa: E402
 import measure  # noqa: E402
+import model_sweeps  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf", "fs"]
 
@@ -53,11 +56,41 @@ def plot(run, bench, tag, label, scale, name, points=sweep):
     figure.savefig(os.path.join("doc", name))
 
 
-def main(run):
-    plot(run, "ac", "acpoint", "gain - mid-rail gain at 10 kHz (dB)",
-         lambda value, middle: 20 * np.log10(value / middle), "gain_vs_common_mode.png", ac_sweep)
-    plot(run, "gm", "gmpoint", "gm of gm_r2r (uS)", lambda value, middle: value, "gm_vs_common_mode.png")
+def plot_model_thd(path, name="model_thd_vs_amplitude.png", limit_db=-40):
+    records = model_sweeps.read_csv(path)
+    corners = [corner for corner in CORNERS if corner in records] + sorted(set(records) - set(CORNERS))
+    figure, panels = plt.subplots(1, len(corners), figsize=(3.2 * len(corners), 3.2), dpi=100, sharey=True,
+                                  squeeze=False)
+    for axes, corner in zip(panels[0], corners):
+        for (drive, common, volts), (amplitudes, values) in sorted(records[corner].items()):
+            style = "-" if drive == "differential" else "--"
+            axes.plot(1e3 * np.array(amplitudes), values, style,
+                      label="%.2f V %s" % (volts, "diff." if drive == "differential" else "s.e."))
+        axes.axhline(limit_db, color="grey", linewidth=0.8)
+        axes.set_title("model, %s" % corner, fontsize=9)
+        axes.set_xlabel("input amplitude (mVpp)")
+        axes.grid(True, alpha=0.3)
+    panels[0][0].set_ylabel("THD (dB)")
+    panels[0][0].legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(os.path.join("doc", name))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="plots for doc/")
+    parser.add_argument("run", nargs="?", help="a sign-off run folder, for the gain and gm sweeps")
+    parser.add_argument("--model-thd", help="the model's THD records (CSV of benches/model_sweeps.py)")
+    arguments = parser.parse_args(argv)
+    if not arguments.run and not arguments.model_thd:
+        parser.error("name a run folder or --model-thd")
+    if arguments.run:
+        plot(arguments.run, "ac", "acpoint", "gain - mid-rail gain at 10 kHz (dB)",
+             lambda value, middle: 20 * np.log10(value / middle), "gain_vs_common_mode.png", ac_sweep)
+        plot(arguments.run, "gm", "gmpoint", "gm of gm_r2r (uS)", lambda value, middle: value,
+             "gm_vs_common_mode.png")
+    if arguments.model_thd:
+        plot_model_thd(arguments.model_thd)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main()

@@ -261,6 +261,9 @@ def write_run(folder, vdd=1.8, noise=1e-24, cubic=1.0, mims=(5.5e-12, 11.0e-12))
     common = bench.gain_sweep_grid(vdd)
     (folder / "model_common_mode.log").write_text(
         "".join("modelcm %g %g\n" % (value, G * (1 + 0.01 * (value - vdd / 2))) for value in common))
+    (folder / "model_trim.log").write_text(
+        "trim_code = 19\n" + "".join("modeltrim %g %g\n" % (value, G * (1 - 0.002 * (value - vdd / 2)))
+                                      for value in common))
 
     time = np.linspace(0, 4, 801)
     drive = np.interp(time, [0, 1, 3, 4], [0, 0.45, -0.45, 0])
@@ -285,6 +288,39 @@ def test_fit_of_a_known_run(tmp_path):
     assert figures["model_noise_uvrms"] == pytest.approx(1e6 * math.sqrt(density * (1e6 - 100)), rel=1e-4)
     assert figures["model_thd_low_db"] == pytest.approx(20 * math.log10(0.002 / 0.206), abs=0.01)
     assert figures["model_gain_dev_db"] == pytest.approx(-20 * math.log10(1 - 0.009), rel=1e-3)
+    # the trimmed sweep falls to 0.9982 G at VDD and rises to 1.0018 G at 0 V
+    assert figures["model_gain_dev_trimmed_db"] == pytest.approx(-20 * math.log10(1 - 0.0018), rel=1e-3)
+    assert figures["model_trim_code"] == 19
+
+
+@pytest.mark.parametrize("text, match", [
+    ("trim_saturated = 0\n", "no code"),
+    ("trim_code = 19.5\n", "no code"),
+    ("trim_code = 64\n", "no code"),
+    ("trim_code = nan\n", "no code"),
+])
+def test_fit_without_a_trim_code_fails(tmp_path, text, match):
+    write_run(tmp_path)
+    path = tmp_path / "model_trim.log"
+    path.write_text(text + "".join(line for line in path.read_text().splitlines(keepends=True)
+                                   if line.startswith("modeltrim")))
+    with pytest.raises(measure.MeasureError, match=match):
+        bench.fit(tmp_path)
+
+
+def test_fit_without_trimmed_points_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "model_trim.log").write_text("trim_code = 19\n")
+    with pytest.raises(measure.MeasureError, match="modeltrim"):
+        bench.fit(tmp_path)
+
+
+def test_trimmed_sweep_that_stops_short_fails(tmp_path):
+    write_run(tmp_path)
+    path = tmp_path / "model_trim.log"
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:-3]))
+    with pytest.raises(measure.MeasureError, match="VDD"):
+        bench.fit(tmp_path)
 
 
 def test_fit_of_a_run_without_noise_files_fails(tmp_path):
@@ -358,6 +394,9 @@ def test_decks_drive_each_cell_at_the_filter_point():
     assert cells.count("noise v(") == 4
     curves = bench.curves_deck(Corner, point)
     assert "vcm_low cm_low 0 0.3" in curves and "vcm_high cm_high 0 1.5" in curves
+    trimmed = bench.trim_deck(Corner, point, "* the search")
+    assert "vop outp 0 1.07708" in trimmed and "vptrim5 ptrim5 0 {vdd}" in trimmed
+    assert trimmed.index("* the search") < trimmed.index(".control")
 
 
 def test_bench_without_its_environment_fails(tmp_path):
