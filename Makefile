@@ -8,8 +8,16 @@ DRAWN_CELLS := sqn sqp cmbias
 LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN_CELLS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TYPICAL_BENCHES := func ac idd
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_RUN := build/signoff/diverserailfilter.sim.model/spec/model
+OFFSET_SAMPLES := 10
+OFFSET_RUN := build/signoff/offset
+# simulations at once in the long runs below
+SIM_JOBS ?= 2
+comma := ,
+space := $(subst ,, )
 
-.PHONY: all build cells layout layout-png logic searches crossings table test pytest signoff review overload model-sweeps flow clean
+.PHONY: all build cells layout layout-png logic searches crossings table test pytest signoff review overload model-sweeps offset flow clean
 
 all: build table
 
@@ -92,10 +100,24 @@ overload: build
 	    signoff sim signoff/diverserailfilter.toml overload --corner $$corner --samples 0 || exit 1; \
 	done
 
-# the model's long records (THD against amplitude, SNR) from one fit at typical
+# The model's long records (THD against amplitude, SNR, dynamic range) at typical, slow and
+# fast. A corner whose bench fails still gets its line in the records, and the target fails.
 model-sweeps: build
-	signoff sim signoff/diverserailfilter.toml model --corner tt --samples 0
-	$(PYTHON) benches/model_sweeps.py build/signoff/diverserailfilter.sim.model/spec/model/tt
+	@mkdir -p build/model_sweeps
+	signoff sim -j $(SIM_JOBS) signoff/diverserailfilter.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) \
+	    --samples 0 > build/model_sweeps/sim.log 2>&1; status=$$?; cat build/model_sweeps/sim.log; \
+	$(PYTHON) benches/model_sweeps.py --run "make model-sweeps" --rst doc/model_records.rst \
+	    --trim-rst doc/model_trim.rst \
+	    --csv build/model_sweeps/thd.csv $(patsubst %,$(MODEL_RUN)/%,$(MODEL_CORNERS)) \
+	    > build/model_sweeps/records.txt || status=1; cat build/model_sweeps/records.txt; exit $$status
+
+# Untrimmed input-referred offset at mid-rail at typical. A bench with no row runs either the
+# plain corner or the samples, so the nominal run and the samples go to folders of their own.
+offset: build
+	signoff sim signoff/diverserailfilter.toml offset --corner tt --samples 0 --out $(OFFSET_RUN)/nominal
+	signoff sim -j $(SIM_JOBS) signoff/diverserailfilter.toml offset --corner tt --samples $(OFFSET_SAMPLES) \
+	    --out $(OFFSET_RUN)/samples
+	$(PYTHON) scripts/offset_table.py $(OFFSET_RUN) --samples $(OFFSET_SAMPLES) --run "make offset"
 
 # the controller through the stock OpenROAD flow on sky130hd, checked at its slow and fast corners
 flow:
