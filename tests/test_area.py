@@ -47,6 +47,8 @@ def test_footprints_of_a_known_netlist():
     assert area.totals(cells, "drawn") == pytest.approx((37.5, 0.0))
     # resistor (0.35 + 1.1) (10 + 4), two 4 um fingers of (4.5) (2), and a 10 by 5 MIM plate
     assert area.totals(cells, "plain") == pytest.approx((20.3 + 18.0, 50.0))
+    # xschem's quoted junction expressions hold spaces and names
+    assert area.totals(cells, "quoted") == pytest.approx((12.5, 0.0))
 
 
 def test_instances_add_their_cells():
@@ -77,9 +79,10 @@ def test_missing_subcircuit_fails():
 # the table
 def test_table_scales_undrawn_blocks_by_the_drawn_cells():
     cells = area.parse_netlist(FILTER)
-    rows, factor = area.table(cells, DRAWN, (612.0, 0.24))
-    # drawn 550 um2 against 87.5 um2 of footprint
+    rows, (factor, low, high) = area.table(cells, DRAWN, (612.0, 0.24))
+    # drawn 550 um2 against 87.5 um2 of footprint; sqp 200 over 25 and cmbias 250 over 50
     assert factor == pytest.approx(550 / 87.5)
+    assert (low, high) == pytest.approx((5.0, 8.0))
     found = {row[0]: row for row in rows}
     assert found["sqn (in gm_in, gm_fw, gm_fb)"][1:] == (3, "extracted layout", 300.0)
     assert found["cmbias (in gm_in, gm_fw, gm_fb)"][3] == 750.0
