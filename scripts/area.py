@@ -2,7 +2,7 @@
 """Write doc/datasheet_area.rst, the filter's area by block: drawn cells from the core's sign-off
 report, the rest estimated from their devices, and the controller from the flow's report.
 
-usage: scripts/area.py build/signoff/diverserailfilter_core/report.json build/flow/reports/sky130hd/test_ctrl/base/6_finish.rpt
+usage: scripts/area.py build/signoff/diverserailfilter_core/report.json build/flow/logs/sky130hd/test_ctrl/base/6_report.log
 """
 import argparse
 import json
@@ -148,13 +148,19 @@ def drawn_areas(report):
     return areas
 
 
-def controller_area(text):
-    """The last 'Design area A u^2 U% utilization' line of the flow's report: (area, utilization)."""
-    found = re.findall(r"Design area (\S+) u\^2 (\S+)% utilization", text)
+def controller_area(text, config):
+    """(die area, cell area, utilization) from the flow's DIE_AREA and its report's last design area."""
+    found = re.findall(r"Design area (\S+) um\^2 (\S+)% utilization", text)
     if not found:
         raise AreaError("the flow's report gives no design area")
     area, utilization = found[-1]
-    return _number(area, "design area"), _number(utilization, "utilization") / 100
+    die = re.findall(r"(?m)^\s*export\s+DIE_AREA\s*=\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", config)
+    if len(die) != 1:
+        raise AreaError("the flow's configuration sets DIE_AREA %d times" % len(die))
+    left, bottom, right, top = (float(value) for value in die[0])
+    if not (right > left and top > bottom):
+        raise AreaError("the flow's die is empty")
+    return (right - left) * (top - bottom), _number(area, "design area"), _number(utilization, "utilization") / 100
 
 
 def top_blocks(cell):
@@ -196,7 +202,7 @@ def table(subcircuits, drawn, controller):
     for name, (footprint, mim) in top_blocks(core).items():
         rows.append((name, 1, "estimate from the netlist", factor * footprint + mim))
     if controller is not None:
-        rows.append(("test_ctrl (standard cells)", 1, "flow report", controller[0]))
+        rows.append(("test_ctrl", 1, "flow (die)", controller[0]))
     return rows, (factor, spread[0], spread[-1])
 
 
@@ -223,8 +229,8 @@ def write(path, rows, factors, controller, sources):
               % ((MOS_EXTRA_L_UM, MOS_EXTRA_W_UM, RESISTOR_EXTRA_L_UM, RESISTOR_EXTRA_W_UM) + factors
                  + (MIM_FF_PER_UM2,)), ""]
     if controller is not None:
-        lines += ["The controller's figure is the standard-cell area from the flow's report, at %.0f %% "
-                  "utilization of its core area." % (100 * controller[1]), ""]
+        lines += ["The controller's figure is the die that the flow places it in. Its standard cells take "
+                  "%.0f um2 of that, %.0f %% of the core area, by the flow's report." % controller[1:], ""]
     Path(path).write_text("\n".join(lines))
     return total
 
@@ -243,7 +249,8 @@ def main(argv=None):
         controller = None
         sources = ["the core's sign-off report", "the netlists"]
         if arguments.flow_report:
-            controller = controller_area(Path(arguments.flow_report).read_text(errors="replace"))
+            controller = controller_area(Path(arguments.flow_report).read_text(errors="replace"),
+                                         (ROOT / "flow" / "config.mk").read_text())
             sources.append("the flow's report")
         rows, factors = table(subcircuits, drawn, controller)
         total = write(arguments.out, rows, factors, controller, sources)

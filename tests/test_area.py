@@ -79,7 +79,7 @@ def test_missing_subcircuit_fails():
 # the table
 def test_table_scales_undrawn_blocks_by_the_drawn_cells():
     cells = area.parse_netlist(FILTER)
-    rows, (factor, low, high) = area.table(cells, DRAWN, (612.0, 0.24))
+    rows, (factor, low, high) = area.table(cells, DRAWN, (3600.0, 612.0, 0.24))
     # drawn 550 um2 against 87.5 um2 of footprint; sqp 200 over 25 and cmbias 250 over 50
     assert factor == pytest.approx(550 / 87.5)
     assert (low, high) == pytest.approx((5.0, 8.0))
@@ -89,7 +89,7 @@ def test_table_scales_undrawn_blocks_by_the_drawn_cells():
     assert found["cmfb"][3] == pytest.approx(2 * (factor * 12.5 + 100))
     assert found["integrating capacitors C1, C2"][3] == pytest.approx(400)
     assert found["reference ladder and tap filters"][3] == pytest.approx(factor * 1.45 * 14.55)
-    assert found["test_ctrl (standard cells)"][3] == 612.0
+    assert found["test_ctrl"][3] == 3600.0
 
 
 def test_top_level_device_in_no_block_fails():
@@ -116,13 +116,23 @@ def test_report_without_every_drawn_area_fails(report):
         area.drawn_areas(report)
 
 
+CONFIG = "export DIE_AREA = 0 0 60 50\nexport CORE_AREA = 5 5 55 45\n"
+
+
 def test_controller_area_from_the_flow_report():
-    assert area.controller_area((CASES / "flow_finish_area.rpt").read_text()) == (612.0, 0.24)
+    assert area.controller_area((CASES / "flow_report_area.log").read_text(), CONFIG) == (3000.0, 612.0, 0.24)
 
 
 def test_flow_report_without_an_area_fails():
     with pytest.raises(area.AreaError, match="no design area"):
-        area.controller_area((CASES / "flow_finish_no_area.rpt").read_text())
+        area.controller_area((CASES / "flow_report_no_area.log").read_text(), CONFIG)
+
+
+@pytest.mark.parametrize("config", ["", "export DIE_AREA = 0 0 60\n", "export DIE_AREA = 0 0 60 0\n",
+                                    CONFIG + CONFIG])
+def test_flow_configuration_without_one_die_fails(config):
+    with pytest.raises(area.AreaError, match="DIE_AREA|empty"):
+        area.controller_area((CASES / "flow_report_area.log").read_text(), config)
 
 
 def test_script_without_its_report_fails(tmp_path):
