@@ -230,7 +230,7 @@ def write(path, rows, factors, controller, sources):
                  + (MIM_FF_PER_UM2,)), ""]
     if controller is not None:
         lines += ["The controller's figure is the die that the flow places it in. Its standard cells take "
-                  "%.0f um2 of that, %.0f %% of the core area, by the flow's report." % controller[1:], ""]
+                  "%.0f um2 of that, %.0f %% of the core area, by the flow's report." % (controller[1], 100 * controller[2]), ""]
     Path(path).write_text("\n".join(lines))
     return total
 
@@ -251,7 +251,7 @@ def main(argv=None):
         if arguments.flow_report:
             controller = controller_area(Path(arguments.flow_report).read_text(errors="replace"),
                                          (ROOT / "flow" / "config.mk").read_text())
-            sources.append("the flow's report")
+            sources.append("the flow's report and configuration")
         rows, factors = table(subcircuits, drawn, controller)
         total = write(arguments.out, rows, factors, controller, sources)
     except (AreaError, OSError, json.JSONDecodeError) as problem:
