@@ -68,8 +68,10 @@ sign-off's ngspice settings (``ngbehavior=hsa``), fits the model and prints its 
    * - model_cells: gm_r2r at that operating point (gm_in at mid-rail, gm_fw with its outcopy,
        gm_fb), outputs held at the node common modes
      - complex G from 100 Hz to 10 MHz, and ``.noise`` of each output current
-   * - model_common_mode: gm_in alone
-     - G_in at 10 kHz from 0 V to VDD in 25 mV steps
+   * - model_common_mode: gm_in alone, P trim at code 32
+     - G_in at 10 kHz from 0 V to VDD in 25 mV steps, before the trim
+   * - model_trim: gm_in alone, the tester's P trim search (27 C, 1.8 V), then the corner
+     - the code, and G_in at 10 kHz over the same grid after the trim
    * - model_curves: gm_in at 0.3 V, VDD/2 and VDD - 0.3 V, and gm_fb, one slow ramp of
        +-0.45 V differential
      - the large-signal curves
@@ -83,9 +85,17 @@ bench fails if a run fails, a ramp is not quasi-static (falling and rising ramps
 than 1 % of full scale), a curve fits worse than 1 % rms, or any figure is missing or not
 finite.
 
-``benches/model_sweeps.py FOLDER`` refits the model from the files that the bench left in a run
-folder and prints THD against amplitude (50 to 800 mVpp, differential and single-ended, at
-0.3 V, VDD/2 and VDD - 0.3 V) and the SNR of 100, 400 and 800 mVpp.
+The trim run uses the search that tester/trim.py writes for the cell benches, on the tester's
+source names. vref_in is held at the corner's operating point while the search moves the supply
+to 1.8 V, so away from tt the code can differ by a step from the one the whole filter finds.
+
+``benches/model_sweeps.py FOLDER ...`` refits the model from the files that the bench left in
+each run folder and gives THD against amplitude (50 to 800 mVpp, differential and single-ended,
+at 0.3 V, VDD/2 and VDD - 0.3 V), the input-referred noise, the SNR of 100, 400 and 800 mVpp and
+the dynamic range. Single-ended drive moves the input common mode by half the signal, along
+G_in over common mode after the trim. The dynamic range is the largest amplitude of the grid up
+to which THD stays at or under the -40 dB of the THD rows, over the noise. A dash in the THD
+tables, where the fitted curves end or gm_fb can't balance gm_in, counts as a miss.
 
 Agreement
 ---------
@@ -147,6 +157,78 @@ difference. The transistor filter at 20 kHz also has output-swing effects (node 
 fixed, so its -89 dB is far below the thd bench's figure and must not be quoted as THD. The low
 common-mode THD, where the P input cell and the N feedback cell bend apart, is the figure the
 model carries.
+
+Long records
+------------
+
+``make model-sweeps`` runs the model bench at tt, ss_cold and ff_hot (``signoff sim
+signoff/diverserailfilter.toml model --corner tt,ss_cold,ff_hot --samples 0``), with sqn, sqp
+and cmbias simulated as extracted from their layout and outcopy as its schematic. It then runs
+``benches/model_sweeps.py`` on the three run folders, which writes the records below and
+build/model_sweeps/thd.csv. Every figure in this section comes from the model fitted to those
+runs of the extracted core, not from a transistor transient. A corner whose bench or fit fails
+is listed at the end of the records with its reason.
+
+.. include:: model_records.rst
+
+.. image:: model_thd_vs_amplitude.png
+
+The plot is drawn by ``scripts/plots.py --model-thd build/model_sweeps/thd.csv`` (solid:
+differential, dashed: single-ended, grey: the -40 dB of the THD rows).
+
+The model bench's own figures in the same run are below (the transistor cutoff is the whole
+filter's AC run at the corner, the rest is the model's).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - fc_transistor_khz
+     - 270.0
+     - 241.2
+     - 301.0
+   * - fc_model_khz
+     - 272.1
+     - 243.2
+     - 303.2
+   * - fc_error_pct
+     - 0.77
+     - 0.84
+     - 0.72
+   * - model_gain_dev_db (code 32)
+     - 0.63
+     - 1.10
+     - 3.24
+   * - model_trim_code
+     - 19
+     - 9
+     - 29
+   * - model_gain_dev_trimmed_db
+     - 0.33
+     - 0.45
+     - 3.41
+   * - model_noise_uvrms
+     - 265.7
+     - 269.2
+     - 274.2
+   * - model_thd_low_db (400 mVpp)
+     - -42.7
+     - -48.1
+     - -39.9
+
+No corner failed, and every fit passed its hysteresis and misfit limits. Two points at tt and
+two at ss_cold have no THD (800 mVpp at 0.3 V, both drives), where gm_fb's fitted curve can't
+balance gm_in's current. The THD rows' -40 dB is missed in these records at 0.3 V from 400 mVpp
+at ff_hot (the thd bench's transistor figure there is -40.5 dB at 400 mVpp), at VDD/2 from 500
+mVpp at ss_cold (-40.1 dB already at 300 mVpp), where mid-rail (0.855 V) lies near the
+handover, and single-ended at VDD/2 from 400 mVpp at ff_hot and from 550 mVpp at tt, where the
+signal carries the common mode into the handover. The columns at VDD - 0.3 V, and the dynamic ranges taken from them, are not THD
+figures of the filter: there gm_in and gm_fb are both N cells, whose curves cancel in the
+quasi-static model (see Agreement). The noise is the model's lower bound, so the SNR and
+dynamic range are upper bounds by the same margin.
 
 Cost
 ----

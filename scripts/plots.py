@@ -20,6 +20,7 @@ import measure  # noqa: E402
 import model_sweeps  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf", "fs"]
+COMMON_MODES = {"low": "0.3 V", "mid": "VDD/2", "high": "VDD - 0.3 V"}
 
 
 def sweep(run, bench, tag, corner):
@@ -59,13 +60,13 @@ def plot(run, bench, tag, label, scale, name, points=sweep):
 def plot_model_thd(path, name="model_thd_vs_amplitude.png", limit_db=-40):
     records = model_sweeps.read_csv(path)
     corners = [corner for corner in CORNERS if corner in records] + sorted(set(records) - set(CORNERS))
-    figure, panels = plt.subplots(1, len(corners), figsize=(3.2 * len(corners), 3.2), dpi=100, sharey=True,
+    figure, panels = plt.subplots(1, len(corners), figsize=(3.2 * len(corners), 3.2), dpi=90, sharey=True,
                                   squeeze=False)
     for axes, corner in zip(panels[0], corners):
         for (drive, common, volts), (amplitudes, values) in sorted(records[corner].items()):
             style = "-" if drive == "differential" else "--"
             axes.plot(1e3 * np.array(amplitudes), values, style,
-                      label="%.2f V %s" % (volts, "diff." if drive == "differential" else "s.e."))
+                      label="%s, %s" % (COMMON_MODES.get(common, common), "diff." if drive == "differential" else "s.e."))
         axes.axhline(limit_db, color="grey", linewidth=0.8)
         axes.set_title("model, %s" % corner, fontsize=9)
         axes.set_xlabel("input amplitude (mVpp)")
