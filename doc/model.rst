@@ -163,9 +163,9 @@ Long records
 
 ``make model-sweeps`` runs the model bench at tt, ss_cold and ff_hot (``signoff sim
 signoff/diverserailfilter.toml model --corner tt,ss_cold,ff_hot --samples 0``), with sqn, sqp
-and cmbias simulated as extracted from their layout and outcopy as its schematic. It then runs
-``benches/model_sweeps.py`` on the three run folders, which writes the records below and
-build/model_sweeps/thd.csv. Every figure in this section comes from the model fitted to those
+and cmbias simulated as extracted from their layout and outcopy, cmfb and tgate as
+schematics. It then runs ``benches/model_sweeps.py`` on the three run folders, which writes
+the records below, the trim table of the datasheet and build/model_sweeps/thd.csv. Every figure in this section comes from the model fitted to those
 runs of the extracted core, not from a transistor transient. A corner whose bench or fit fails
 is listed at the end of the records with its reason.
 
