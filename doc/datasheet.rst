@@ -6,9 +6,8 @@ cutoff and unity gain, for SKY130. Its input accepts a common mode from 0 V to V
 or differential. The gain over the input common mode is trimmed once in production (gm_in's P
 scale, a 6-bit code at 27 C and 1.8 V) and the offset is untrimmed. Each figure names its run and
 says whether it came from the model, the schematic (xschem cell netlists with estimated wire
-loads and junction areas) or the extracted layout of sqn, sqp and cmbias. The drawn core's
-area is 14 289 um2 (sqn), 11 477 um2 (sqp) and 116 722 um2 (cmbias), from the extracted layout
-(``signoff run signoff/diverserailfilter_core.toml``).
+loads and junction areas) or the extracted layout of sqn, sqp and cmbias. The whole filter
+comes to about 0.56 mm2, of which the three drawn cmbias cells take 0.35 mm2 (see Area).
 
 Operating conditions
 --------------------
@@ -98,9 +97,9 @@ ss_cold (0.84 %), 303.2 against 301.0 kHz at ff_hot (0.72 %), 271.2 against 269.
 (0.82 %) and 273.3 against 271.3 kHz at fs (0.74 %), in
 ``signoff sim signoff/diverserailfilter.toml model``. The model's own gain deviation over the
 input common mode there is 0.63, 1.10, 3.24, 0.86 and 0.48 dB, and its THD at 0.3 V is -42.7,
--48.1, -39.9, -48.6 and -40.4 dB. The model's THD against amplitude and its SNR come from
-``make model-sweeps`` and are described in doc/model.rst; they have not been rerun on the
-extracted core.
+-48.1, -39.9, -48.6 and -40.4 dB. The model's THD against amplitude, noise, SNR and dynamic
+range at tt, ss_cold and ff_hot come from ``make model-sweeps`` on the extracted core and are
+recorded in doc/model.rst. They are the model's figures, not transistor transients.
 
 Recorded runs outside the rows: ``make review`` (schematic, tt) and ``make
 overload`` (extracted core, tt, ss_cold and ff_hot). In the overload run inp is held at 0 V and
@@ -207,18 +206,48 @@ VDD - 0.3 V at 27 C and 1.8 V, before the trim (code 32) and after it. No run sa
      - 1.078
      - 0.998
 
-The gain over common mode after the trim is the gain_flatness row above. The untrimmed gain
-over common mode is not simulated again in CI.
+The gain over common mode after the trim is the gain_flatness row above. The whole filter's
+gain over common mode is not simulated at code 32 again.
+
+The model gives the gain error over common mode before the trim beside the one after it. Its
+figures come from gm_in alone on the extracted core at each corner, in the model bench's runs
+of ``make model-sweeps`` (doc/model.rst), where the model's own copy of the tester's search set
+the code.
+
+.. include:: model_trim.rst
+
+The model's search found the codes of the ac bench at tt and ss_cold, and 29 against 30 at
+ff_hot. Its common-mode grid is 25 mV, so it steps over the notch 20 to 60 mV under vref_in
+that the ac bench's 5 mV steps find in the whole filter: after the trim at tt the model gives
+0.33 dB where gain_flatness gives 1.09 dB. The trimmed figure to quote is therefore
+gain_flatness, and the model's is there to set beside the untrimmed one. At ff_hot the trim
+does not help, because the worst point is the handover at 0.8 V, where G_in falls by 3.2 dB
+before the trim and 3.4 dB after it.
+
+Offset
+------
+
+The offset is not trimmed. The offset bench (``benches/offset.sp``, ``make offset``) takes the
+whole filter core in normal mode with both inputs at mid-rail through the fixture's 10 kohm,
+reads the differential output at the operating point and divides it by the DC gain of the same
+run (a 1 Hz AC point). The nominal circuit is symmetric, so its offset is zero and the figure
+that matters is the spread over mismatch. The DC gain moves over the same samples too (0.89 to
+1.13), because gm_in and gm_fb mismatch and the P trim is left at code 32 here.
+
+.. include:: datasheet_offset.rst
 
 Area
 ----
 
-The drawn core, from its sign-off run on the extracted layout, is 14,289 um2 (sqn), 11,477 um2
-(sqp) and 116,722 um2 (cmbias), one of each per transconductor. cmbias is large because its P
-output mirror and trim legs are 216 units of 0.42 um by 20 um. The passives alone, from the
-netlists, are 10,530 um2 of MIM (C1 and C2 2,738 and 5,408 um2, the CMFB compensation 784 um2,
-the reference filters 1,600 um2) and 1,500 um2 of res_high_po body, before spacing. The rest of
-the filter is not drawn yet.
+The area by block is below, written by ``scripts/area.py``. sqn, sqp and cmbias are drawn, and
+their areas come from their sign-off run on the extracted layout (``signoff run
+signoff/diverserailfilter_core.toml``, SIGNOFF PASS). The rest of the filter is not drawn yet,
+so its blocks are estimated from their devices in the schematic and top-level netlists. The
+controller's die comes from the flow bench's run (``make flow``). cmbias is large because its
+P output mirror and trim legs are 216 units of 0.42 um by 20 um. The blocks are added side by
+side, with no MIM placed over other circuits, and the top-level routing and pads are left out.
+
+.. include:: datasheet_area.rst
 
 Plots
 -----
@@ -230,3 +259,8 @@ clean-clone sign-off run (``scripts/plots.py``). The core's layout is in doc/lay
 .. image:: gain_vs_common_mode.png
 
 .. image:: gm_vs_common_mode.png
+
+THD against input amplitude from the model at tt, ss_cold and ff_hot, from the records of
+``make model-sweeps`` (doc/model.rst), drawn by ``scripts/plots.py --model-thd``.
+
+.. image:: model_thd_vs_amplitude.png

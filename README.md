@@ -67,6 +67,15 @@ every row that is not met, with its reason.
 The model's figures are those of the model bench's own runs (the model against the
 transistors at the same corner).
 
+Each figure in the docs comes from one of four sources, and says which:
+
+| source | what it covers | figures |
+|---|---|---|
+| extracted layout | sqn, sqp and cmbias as extracted from their layout, with outcopy, cmfb and tgate as schematics | every row of the table above but the model's and the controller's, the trim codes, the untrimmed offset (`make offset`), the overload runs (`make overload`), the gain and gm plots, and the transistor cutoff that model_agreement compares with |
+| model | the Python model, fitted to runs of the extracted core at the same corner | model_agreement's model cutoff, the gain error over common mode before and after the P trim, THD against amplitude, noise, SNR and dynamic range (`make model-sweeps`) |
+| schematic | the xschem cell netlists, with estimated wire loads | the review figures that the datasheet marks as schematic (`make review`), and the area estimates of the blocks that are not drawn |
+| flow | test_ctrl through the stock OpenROAD flow on sky130hd | flow_routing, the two slack rows and the controller's area (`make flow`) |
+
 ## Planted faults
 
 Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the
@@ -88,7 +97,11 @@ project's own Python, then `signoff run` on every configuration in signoff/, aft
 signoff/pending. `make crossings` runs each block's shortest bench at the crossings of process,
 supply and temperature that the locked corners leave out (doc/crossings.rst), and `make
 layout-png` redraws doc/core_layout.png. `make overload` runs the overload bench (each input held at a
-rail for 100 us, then released) at tt, ss_cold and ff_hot, outside the locked rows.
+rail for 100 us, then released) at tt, ss_cold and ff_hot, outside the locked rows. `make
+model-sweeps` gives the model's long records at tt, ss_cold and ff_hot (doc/model.rst), and `make
+offset` the untrimmed input-referred offset at tt, nominal and over 10 mismatch samples. Both run
+at most two simulations at once (`SIM_JOBS`). `scripts/area.py` writes the datasheet's area table
+from the core's sign-off report, the netlists and the flow's report.
 
 `make flow` runs the flow bench, which takes test_ctrl through the stock OpenROAD-flow-scripts
 flow for sky130hd in build/flow/ (flow/config.mk, with sclk at 10 MHz in flow/test_ctrl.sdc) and
