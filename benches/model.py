@@ -238,7 +238,6 @@ ediff inn cm inp cm -1
 iib 0 ib %(ib).6g
 vop outp 0 %(node).6g
 von outn 0 %(node).6g
-btemp trim_temp 0 v=temper
 xin inp inn outp outn cm vref_in ib ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 sn1 sn2 sp1 sp2 vdd 0
 + gm_r2r
 """ % {"ib": point["ib_in"], "node": point["node1"]}] + trims + [search]
