@@ -40,3 +40,66 @@ kHz AC analysis at the same point (within 0.05 dB).
 Still open: the idle P path holds its nodes by leakage only, and an off state in which a device
 holds every node of sqp and of the P trim would let operating points converge by Newton
 iteration.
+
+Second round
+------------
+
+The clean-clone run after the first round took 57 minutes on 8 cores shared with other runs,
+393 core-minutes for the filter's configuration. On a machine with two cores that does not fit
+the 30 minute aim, so each bench was timed alone at tt (``signoff sim ... --corner tt
+--samples 0``, extracted core, other runs sharing the machine) and cut where the figures stay
+the same:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - before, s
+     - after, s
+     - change
+     - figures at tt
+   * - ac
+     - 232
+     - 149
+     - KLU; the trim search without its corner op and without measuring a code twice
+     - the same to every printed digit
+   * - thd
+     - 171 (with KLU)
+     - 109 (before the search change)
+     - steps of at most 200 ns instead of 50 ns
+     - -43.04 and -56.47 dB against -43.05 and -56.48 dB
+   * - testmode
+     - 214
+     - 108
+     - steps of at most 100 ns instead of 10 ns on the DC holds
+     - the same (7.003 %)
+   * - func
+     - 268
+     - 176
+     - steps of at most 50 ns instead of 10 ns, 20 a period of the 1 MHz tone
+     - 0.1255 dB and 22.78 dB against 0.1256 dB and 22.73 dB
+   * - loops
+     - 172
+     - 77
+     - steps of at most 5 ns instead of 2 ns
+     - 19.36 % against 19.29 % (20 ns steps gave 20.84 %, so they were not taken)
+   * - startup
+     - 120
+     - 61
+     - steps of at most 200 ns instead of 50 ns
+     - the same
+   * - gm
+     - 172
+     - 121
+     - 25 mV steps with 5 mV over the handover instead of 10 mV steps
+     - 7.85 % against 4.41 %: the 5 mV steps find a dip that the 10 mV steps stepped over
+
+KLU is ngspice's other linear solver. It solved the ac run's analyses a third faster than
+Sparse 1.3 with every printed figure the same, and is set in both configurations. ngspice has no
+noise analysis with KLU, so the noise bench and the model's cell deck go back to Sparse 1.3
+before their noise analyses.
+
+Two cuts were tried and not taken. A shorter settling time in the ac bench (15 us and 5 us
+moves instead of 30 us and 20 us) moved gain_flatness at tt from 1.0886 to 1.1048 dB, so the
+points had not settled. Reading the trim table in one DC sweep was slower (see "Trim search as
+one DC sweep").
