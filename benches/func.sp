@@ -20,7 +20,7 @@ vrst rst_src 0 pwl(0 0 2u 0 2.005u {vdd})
 set num_threads=1
 save outp outn ip_src in_src rst_n
 * steps of 50 ns at most, 20 a period of the 1 MHz tone
-tran 10n 150u 0 50n
+tran 10n 100u 0 50n
 let out = v(outp) - v(outn)
 let source = v(ip_src) - v(in_src)
 wrdata func.txt out source

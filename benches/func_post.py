@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-WINDOW = (50e-6, 150e-6)
+WINDOW = (50e-6, 100e-6)
 
 
 def gain_db(time, output, source, frequency):

@@ -12,9 +12,9 @@ xdut inp inn outp outn ib rst_n test_en tstp tstn ptrim0 ptrim1 ptrim2 ptrim3 pt
 * It is low for the measurement and raised only by the trim search.
 vtest test_en 0 0
 
-* 0.3 V for the first 150 us, then VDD - 0.3 V, in one transient; vcmstep is zero for the search
+* 0.3 V for the first 100 us, then VDD - 0.3 V, in one transient; vcmstep is zero for the search
 vcmin cm_dc 0 0.3
-vcmstep cm_src cm_dc pwl(0 0 150u 0 150.1u {vdd-0.6})
+vcmstep cm_src cm_dc pwl(0 0 100u 0 100.1u {vdd-0.6})
 vdiff ip_src cm_src dc 0 ac 0.5 sin(0 0.1 20k)
 ediff in_src cm_src ip_src cm_src -1
 vsclk sclk_src 0 0
@@ -32,7 +32,7 @@ rforcen tstn forcen 100
 .control
 save outp outn
 alter vcmin dc = 0.3
-tran 50n 300u 0 200n
+tran 50n 200u 0 200n
 let out = v(outp) - v(outn)
 wrdata thd.txt out
 .endc

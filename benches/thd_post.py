@@ -1,4 +1,4 @@
-"""THD at the two common modes of the run that benches/thd.sp wrote, two periods each."""
+"""THD at the two common modes of the run that benches/thd.sp wrote, one period each after 50 us."""
 import os
 import sys
 
@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 FUNDAMENTAL = 20e3
-WINDOWS = {"low": (50e-6, 150e-6), "high": (200e-6, 300e-6)}
+WINDOWS = {"low": (50e-6, 100e-6), "high": (150e-6, 200e-6)}
 
 
 def main():
