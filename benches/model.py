@@ -198,12 +198,11 @@ wrdata model_conductance.txt real(g_in) imag(g_in) real(g_fw) imag(g_fw) real(g_
                       CELL_FILES, "\n".join(parts), control)
 
 
-def common_mode_deck(corner, point):
-    """G of gm_in at 10 kHz over the input common mode, from 0 V to VDD."""
-    parts = references(point) + [input_cell("mid", corner.vdd / 2, point)]
+def common_mode_sweep(corner, source, pads, label):
+    """Control text: G at 10 kHz on every point of the common-mode grid, printed as LABEL lines."""
     grid = " ".join("%.6g" % value for value in gain_sweep_grid(corner.vdd))
-    control = """
-save i(vop_mid) i(von_mid)
+    return """
+save i(%(p)s) i(%(n)s)
 setplot const
 compose commons values %(grid)s
 let index = 0
@@ -211,15 +210,21 @@ let common = 0
 while index < length(commons)
   setplot const
   let common = commons[index]
-  alter vcm_mid dc = $&common
+  alter %(source)s dc = $&common
   ac lin 1 %(hz)g %(hz)g
-  let g_real = real(i(vop_mid) - i(von_mid)) / 2
-  echo "modelcm $&const.common $&g_real"
+  let g_real = real(i(%(p)s) - i(%(n)s)) / 2
+  echo "%(label)s $&const.common $&g_real"
   setplot const
   destroy all
   let index = index + 1
 end
-""" % {"grid": grid, "hz": GAIN_SWEEP_HZ}
+""" % {"grid": grid, "hz": GAIN_SWEEP_HZ, "source": source, "p": pads[0], "n": pads[1], "label": label}
+
+
+def common_mode_deck(corner, point):
+    """G of gm_in at 10 kHz over the input common mode, from 0 V to VDD."""
+    parts = references(point) + [input_cell("mid", corner.vdd / 2, point)]
+    control = common_mode_sweep(corner, "vcm_mid", ("vop_mid", "von_mid"), "modelcm")
     return plain_deck("model_common_mode: G of gm_in over the input common mode", corner,
                       CELL_FILES, "\n".join(parts), control)
 
@@ -241,25 +246,7 @@ von outn 0 %(node).6g
 xin inp inn outp outn cm vref_in ib ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 sn1 sn2 sp1 sp2 vdd 0
 + gm_r2r
 """ % {"ib": point["ib_in"], "node": point["node1"]}] + trims + [search]
-    grid = " ".join("%.6g" % value for value in gain_sweep_grid(corner.vdd))
-    control = """
-save i(vop) i(von)
-setplot const
-compose commons values %(grid)s
-let index = 0
-let common = 0
-while index < length(commons)
-  setplot const
-  let common = commons[index]
-  alter vcmin dc = $&common
-  ac lin 1 %(hz)g %(hz)g
-  let g_real = real(i(vop) - i(von)) / 2
-  echo "modeltrim $&const.common $&g_real"
-  setplot const
-  destroy all
-  let index = index + 1
-end
-""" % {"grid": grid, "hz": GAIN_SWEEP_HZ}
+    control = common_mode_sweep(corner, "vcmin", ("vop", "von"), "modeltrim")
     return plain_deck("model_trim: G of gm_in over the input common mode after the P trim search", corner,
                       CELL_FILES, "\n".join(parts), control)
 
