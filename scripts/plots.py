@@ -29,7 +29,7 @@ def sweep(run, bench, tag, corner):
         return None
     points = measure.read_points(open(log).read(), tag)
     # the deck runs the grid, then mid-rail, then VDD; the grid alone makes the curve
-    grid = points[:-2]
+    grid = sorted(points[:-2])
     return np.array([point[0] for point in grid]), np.array([point[1] for point in grid]), points[-2][1]
 
 
