@@ -99,6 +99,16 @@ Sparse 1.3 with every printed figure the same, and is set in both configurations
 noise analysis with KLU, so the noise bench and the model's cell deck go back to Sparse 1.3
 before their noise analyses.
 
+thd and func then measure over one period of 20 kHz a window instead of two, after the same
+50 us of settling: at tt thd gives -43.04 and -56.43 dB against -43.04 and -56.47 dB, and func
+0.1257 dB and 22.78 dB against 0.1255 dB and 22.78 dB.
+
+The clean-clone run of .ci/run after these cuts passed in 1,825 s (30 minutes) on 8 cores, with
+one other designer's simulations sharing them, against 3,410 s before. The filter's
+configuration took 188 core-minutes, summed from its run folders under that load (ac 39 %, thd
+14 %, model 12 %, testmode 11 %, func 6 %, gm 5 %, the rest 13 %), against 393 before. Every
+figure of that run is the same as before to the printed digits, apart from those listed above.
+
 Two cuts were tried and not taken. A shorter settling time in the ac bench (15 us and 5 us
 moves instead of 30 us and 20 us) moved gain_flatness at tt from 1.0886 to 1.1048 dB, so the
 points had not settled. Reading the trim table in one DC sweep was slower (see "Trim search as
