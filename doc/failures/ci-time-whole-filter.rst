@@ -106,8 +106,10 @@ thd and func then measure over one period of 20 kHz a window instead of two, aft
 The clean-clone run of .ci/run after these cuts passed in 1,825 s (30 minutes) on 8 cores, with
 one other designer's simulations sharing them, against 3,410 s before. The filter's
 configuration took 188 core-minutes, summed from its run folders under that load (ac 39 %, thd
-14 %, model 12 %, testmode 11 %, func 6 %, gm 5 %, the rest 13 %), against 393 before. Every
-figure of that run is the same as before to the printed digits, apart from those listed above.
+14 %, model 12 %, testmode 11 %, func 6 %, gm 5 %, the rest 13 %), against 393 before. Against
+the run before, its figures moved by at most 0.05 dB in thd and func, 0.07 % in loops, 0.02 us
+in startup and 0.003 dB in gain_flatness (fs), and gm_flatness at tt by its finer steps as
+above.
 
 Two cuts were tried and not taken. A shorter settling time in the ac bench (15 us and 5 us
 moves instead of 30 us and 20 us) moved gain_flatness at tt from 1.0886 to 1.1048 dB, so the
