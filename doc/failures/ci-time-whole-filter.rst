@@ -113,5 +113,8 @@ above.
 
 Two cuts were tried and not taken. A shorter settling time in the ac bench (15 us and 5 us
 moves instead of 30 us and 20 us) moved gain_flatness at tt from 1.0886 to 1.1048 dB, so the
-points had not settled. Reading the trim table in one DC sweep was slower (see "Trim search as
+points had not settled. Faster moves alone (5 us, with the 30 us of settling kept) gave
+1.1024 dB and took longer, so the worst points near the handover still carry a few hundredths
+of a dB from the way the common mode is moved; a longer settling time than 30 us has not been
+tried. Reading the trim table in one DC sweep was slower (see "Trim search as
 one DC sweep").
