@@ -129,6 +129,56 @@ from an AC analysis at 10 kHz by more than 0.05 dB. We went this way because eve
 point of the whole filter from scratch needs gmin stepping (doc/failures has the note), while a
 time step settles from the last one in two or three iterations.
 
+Note that the transient lags the static curve where the gain changes fastest, at the edges of
+the notch under vref_in. At tt (extracted core, code 19) operating points with a 10 kHz AC
+analysis at single common modes give the gain against mid-rail as below, beside the bench's
+transient with 30 us and 120 us of settling. Every other point of the sweep agrees to 0.0001 dB
+between the two settling times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - common mode (V)
+     - operating point and AC (dB)
+     - transient, 30 us (dB)
+     - transient, 120 us (dB)
+   * - 0.683
+     - -0.474
+     - -0.446
+     - -0.446
+   * - 0.688
+     - -0.802
+     - -0.769
+     - -0.769
+   * - 0.690
+     - -0.941
+     - not a point
+     - not a point
+   * - 0.693
+     - -0.345
+     - -1.089
+     - -0.991
+   * - 0.698
+     - -0.310
+     - -0.306
+     - -0.306
+   * - 0.808
+     - +0.194
+     - +0.200
+     - +0.200
+   * - 0.813
+     - -0.017
+     - +0.029
+     - -0.025
+
+So the bench's 1.09 dB at tt comes from one point, 0.693 V, that has not reached its static
+gain after 120 us. With the static gain at the points above and the transient's elsewhere, the
+figure on the bench's own grid would be about 0.80 dB (0.688 V), and the static notch reaches at
+least 0.94 dB between the grid points. The row misses either way. Confirming the
+worst points with an operating point and an AC analysis after the transient is the next change
+to the bench, and it has not been made. (Operating points and transients: scratch decks built
+from the bench's own run at tt, not kept.)
+
 Drawn core
 ----------
 
