@@ -90,9 +90,14 @@ let level = common
 let schedule[0] = 0
 let schedule[1] = level
 let pairs = 1
+let window_common = vector(count + 2)
+let window_start = vector(count + 2)
+let windows = 1
 * mid-rail, measured from the start
 let now = t_settle + t_period
 echo "acpoint $&level $&t_settle $&now"
+let window_common[0] = level
+let window_start[0] = t_settle
 let next = 0
 let step = 0
 let index = 0
@@ -132,6 +137,9 @@ while stage < 4
   let t_start = now + step + t_settle
   let now = t_start + t_period
   echo "acpoint $&level $&t_start $&now"
+  let window_common[windows] = level
+  let window_start[windows] = t_start
+  let windows = windows + 1
   let index = index + 1
   if stage = 3
     let stage = 4
@@ -144,8 +152,48 @@ while k < 2 * pairs
   let k = k + 1
 end
 alter @vcmin[pwl] = used
+let window_gain = vector(windows)
+let deviation = vector(windows)
+let first = 0
+let best = 0
+let pick = 0
 echo "acpoints $&pairs $&now"
 tran 4u $&now 0 4u
 wrdata ac_tran.txt v(ip_src) - v(in_src) v(outp) - v(outn)
+
+* The transient lags the static gain where the gain changes fastest, at the edges of the
+* handover notch, so the windows that deviate most from mid-rail are measured again by an
+* operating point and an AC analysis. They are ranked here on the transient resampled every
+* 4 us, one period being 25 samples; the post script measures every window exactly.
+linearize v(ip_src) v(in_src) v(outp) v(outn)
+let index = 0
+while index < windows
+  let first = floor(window_start[index] / 4e-6)
+  let phase = 2 * pi * 10e3 * time[first, first + 24]
+  let source = v(ip_src)[first, first + 24] - v(in_src)[first, first + 24]
+  let response = v(outp)[first, first + 24] - v(outn)[first, first + 24]
+  let window_gain[index] = sqrt(mean(response * sin(phase))^2 + mean(response * cos(phase))^2) / sqrt(mean(source * sin(phase))^2 + mean(source * cos(phase))^2)
+  let index = index + 1
+end
+let deviation = abs(db(window_gain / window_gain[0]))
+let deviation[0] = -1
+while pick < 4
+  let best = 0
+  let index = 1
+  while index < windows
+    if deviation[index] > deviation[best]
+      let best = index
+    end
+    let index = index + 1
+  end
+  let common = window_common[best]
+  alter vcmin dc = $&common
+  ac lin 1 10k 10k
+  let gain = mag(v(outp) - v(outn))
+  echo "acstatic $&const.common $&gain"
+  destroy $curplot
+  let deviation[best] = -1
+  let pick = pick + 1
+end
 .endc
 .end

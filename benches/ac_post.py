@@ -3,7 +3,10 @@
 The deck holds the input common mode at each point for a settling time and one period of a
 10 kHz differential tone, and prints 'acpoint COMMON START STOP' for each measuring window.
 The gain at a point is the tone's amplitude at the output over its amplitude at the input, over
-that window. The first point is mid-rail, the reference.
+that window. The first point is mid-rail, the reference. The deck then measures the points that
+deviate most again by an operating point and an AC analysis ('acstatic COMMON GAIN'), because the
+transient lags the static gain where it changes fastest; those points count with their static
+gain against the mid-rail AC gain.
 """
 import os
 import sys
@@ -18,6 +21,7 @@ GRID_V = 0.025
 FINE_V = 0.005
 FINE_SPAN_V = 0.15
 AGREE_DB = 0.05
+STATIC_POINTS = 4
 
 
 def point_gains(time, differential_in, differential_out, windows):
@@ -43,8 +47,26 @@ def window_gains(folder, log):
     return np.array([window[0] for window in windows]), point_gains(time, differential_in, differential_out, windows)
 
 
+def static_deviations(log, commons, reference):
+    """{index of a point: its static deviation in dB} from the acstatic lines."""
+    found = measure.read_points(log, "acstatic")
+    if len(found) != STATIC_POINTS or any(len(point) != 2 for point in found):
+        raise measure.MeasureError("expected %d acstatic lines of a common mode and a gain, found %d"
+                                   % (STATIC_POINTS, len(found)))
+    deviations = {}
+    for common, gain in found:
+        matches = np.flatnonzero(np.abs(commons - common) < 1e-9)
+        if matches.size == 0:
+            raise measure.MeasureError("acstatic at %.6g V is not a point of the sweep" % common)
+        if not gain > 0:
+            raise measure.MeasureError("acstatic at %.6g V gives a gain of %r" % (common, gain))
+        deviations[int(matches[-1])] = abs(20 * np.log10(gain / reference))
+    return deviations
+
+
 def flatness(folder, log):
-    """(worst |gain - mid-rail gain| in dB, vref_in, |transient - AC| at mid-rail in dB)."""
+    """(worst |gain - mid-rail gain| in dB, vref_in, |transient - AC| at mid-rail in dB,
+    worst of the transient alone in dB)."""
     supply = measure.read_points(log, "acmid")[-1][0]
     vref = measure.figures(log).get("vref_in_v")
     if vref is None:
@@ -62,22 +84,27 @@ def flatness(folder, log):
     low, high = max(0.0, vref - FINE_SPAN_V), min(supply, vref + FINE_SPAN_V)
     if measure.largest_gap(commons, low, high) > FINE_V + 1e-6:
         raise measure.MeasureError("the handover points leave a gap wider than 5 mV")
-    worst = measure.worst_gain_deviation_db(gains[1:], reference)
+    transient = measure.worst_gain_deviation_db(gains[1:], reference)
 
     # the transient's mid-rail gain against the AC analysis at the same point and frequency
     ac_gain = measure.read_points(log, "ac10kmid")[-1][1]
     disagreement = abs(20 * np.log10(reference / ac_gain))
     if disagreement > AGREE_DB:
         raise measure.MeasureError("transient and AC gains at mid-rail differ by %.3f dB" % disagreement)
-    return worst, vref, disagreement
+
+    deviations = np.abs(20 * np.log10(gains[1:] / reference))
+    for index, deviation in static_deviations(log, commons, ac_gain).items():
+        deviations[index] = deviation
+    return float(np.max(deviations)), vref, disagreement, transient
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     with open(os.path.join(folder, "run.log")) as handle:
         log = handle.read()
-    worst, _, disagreement = flatness(folder, log)
+    worst, _, disagreement, transient = flatness(folder, log)
     print("gain_dev_10k_check_db = %.4f" % disagreement)
+    print("gain_dev_transient_db = %.4f" % transient)
     print("gain_dev_db = %.4f" % worst)
 
 

@@ -72,7 +72,9 @@ where the trim search sets codes 30, and shallower at sf and ss_cold, where it s
 Operating points with an AC analysis at single common modes at tt show that the transient's
 worst point (0.693 V) lags the static curve, which is back at -0.34 dB there, while the static
 notch reaches -0.94 dB at 0.690 V ("Design notes", section on the ac bench). The row misses at
-tt either way.
+tt either way. Since then the bench measures its four worst points again statically, which
+gives 0.77 dB at tt (transient alone 1.09 dB), in ``signoff sim signoff/diverserailfilter.toml
+ac --corner tt``.
 
 gain_flatness_mismatch
 ----------------------

@@ -171,13 +171,18 @@ between the two settling times.
      - +0.029
      - -0.025
 
-So the bench's 1.09 dB at tt comes from one point, 0.693 V, that has not reached its static
-gain after 120 us. With the static gain at the points above and the transient's elsewhere, the
-figure on the bench's own grid would be about 0.80 dB (0.688 V), and the static notch reaches at
-least 0.94 dB between the grid points. The row misses either way. Confirming the
-worst points with an operating point and an AC analysis after the transient is the next change
-to the bench, and it has not been made. (Operating points and transients: scratch decks built
-from the bench's own run at tt, not kept.)
+So the transient's 1.09 dB at tt comes from one point, 0.693 V, that has not reached its static
+gain after 120 us. The bench therefore measures the four points that deviate most in the
+transient again, each by an operating point and an AC analysis at 10 kHz, and the post script
+takes their static gain against the mid-rail AC gain in place of the transient's. It ranks the
+points in ngspice on the transient resampled every 4 us, and prints the transient's own figure
+as gain_dev_transient_db beside gain_dev_db. At tt this gives 0.77 dB at 0.688 V against the
+transient's 1.09 dB (``signoff sim signoff/diverserailfilter.toml ac --corner tt``), and the four
+operating points add about 30 s to a run. The static notch between the grid points reaches at
+least 0.94 dB (0.690 V above), so the row misses at tt whichever way it is sampled. The points
+next to a confirmed one keep their transient gain, which can sit up to about 0.03 dB short of
+the static one at the notch's falling edge. (Operating points and transients in the table:
+scratch decks built from the bench's own run at tt, not kept.)
 
 Drawn core
 ----------

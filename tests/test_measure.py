@@ -193,8 +193,12 @@ def ac_schedule(supply=1.8, vref=0.74, grid=0.025, fine=0.005, span=0.15):
     return [supply / 2] + points
 
 
-def write_ac_run(folder, commons, gain_at, supply=1.8, vref=0.74, ac_gain=None, garble=False):
-    """run.log and ac_tran.txt of a run whose differential gain is gain_at(common mode)."""
+def write_ac_run(folder, commons, gain_at, supply=1.8, vref=0.74, ac_gain=None, garble=False, static=None):
+    """run.log and ac_tran.txt of a run whose differential gain is gain_at(common mode).
+
+    The deck's static points are the four that deviate most, at their transient gain unless
+    `static` gives them (a list of (common mode, gain) lines, written as they are).
+    """
     lines = ["acmid %g" % supply, "vref_in_v = %g" % vref]
     starts = AC_SETTLE + np.arange(len(commons)) * (AC_SETTLE + AC_PERIOD)
     for common, start in zip(commons, starts):
@@ -209,6 +213,11 @@ def write_ac_run(folder, commons, gain_at, supply=1.8, vref=0.74, ac_gain=None, 
     out = gain * into + 0.02 * level
     reference = gain_at(commons[0]) if ac_gain is None else ac_gain
     lines.append("ac10kmid %g %.9g" % (supply / 2, reference))
+    if static is None:
+        middle = gain_at(commons[0])
+        ranked = sorted(commons[1:], key=lambda common: -abs(math.log(gain_at(common) / middle)))
+        static = [(common, gain_at(common)) for common in ranked[:ac_post.STATIC_POINTS]]
+    lines += ["acstatic " + " ".join("%.9g" % value for value in line) for line in static]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
     rows = ["%.9e %.9e %.9e %.9e" % row for row in zip(time, into, time, out)]
     if garble:
@@ -228,7 +237,7 @@ def notch(depth, where, bump=1.0, bump_at=1.5):
 
 
 def test_ac_flatness_finds_a_notch_on_a_handover_step(tmp_path):
-    worst, vref, disagreement = ac_post.flatness(*write_ac_run(tmp_path, ac_schedule(), notch(0.95, 0.735)))
+    worst, vref, disagreement, _ = ac_post.flatness(*write_ac_run(tmp_path, ac_schedule(), notch(0.95, 0.735)))
     assert vref == pytest.approx(0.74)
     assert worst == pytest.approx(-20 * math.log10(0.95), rel=1e-3)
     assert disagreement < 1e-3
@@ -236,15 +245,44 @@ def test_ac_flatness_finds_a_notch_on_a_handover_step(tmp_path):
 
 @pytest.mark.parametrize("low, high", [(0.95, 1.07), (1.07, 0.95)])
 def test_ac_flatness_takes_the_larger_deviation_in_either_place(tmp_path, low, high):
-    worst, _, _ = ac_post.flatness(*write_ac_run(tmp_path, ac_schedule(), notch(low, 0.735, high, 1.5)))
+    worst, _, _, _ = ac_post.flatness(*write_ac_run(tmp_path, ac_schedule(), notch(low, 0.735, high, 1.5)))
     assert worst == pytest.approx(20 * math.log10(1.07), rel=1e-3)
 
 
 def test_ac_flatness_is_relative_to_mid_rail(tmp_path):
     def gain(common):
         return 2.0 if abs(common - 0.9) < 1e-6 else 1.0
-    worst, _, _ = ac_post.flatness(*write_ac_run(tmp_path, ac_schedule(), gain, ac_gain=2.0))
+    worst, _, _, _ = ac_post.flatness(*write_ac_run(tmp_path, ac_schedule(), gain, ac_gain=2.0))
     assert worst == pytest.approx(20 * math.log10(2.0), rel=1e-3)
+
+
+def test_ac_flatness_takes_the_static_gain_where_the_transient_lags(tmp_path):
+    # the transient still shows a notch of 0.90 at 0.735 V that the operating point does not
+    gain = notch(0.90, 0.735, 1.07, 1.5)
+    static = [(0.735, 0.99), (1.5, 1.07), (0.0, 1.0), (0.025, 1.0)]
+    worst, _, _, transient = ac_post.flatness(*write_ac_run(tmp_path, ac_schedule(), gain, static=static))
+    assert transient == pytest.approx(-20 * math.log10(0.90), rel=1e-3)
+    assert worst == pytest.approx(20 * math.log10(1.07), rel=1e-3)
+
+
+def test_ac_flatness_takes_a_static_notch_deeper_than_the_transient(tmp_path):
+    gain = notch(0.95, 0.735)
+    static = [(0.735, 0.85), (0.0, 1.0), (0.025, 1.0), (0.05, 1.0)]
+    worst, _, _, transient = ac_post.flatness(*write_ac_run(tmp_path, ac_schedule(), gain, static=static))
+    assert transient == pytest.approx(-20 * math.log10(0.95), rel=1e-3)
+    assert worst == pytest.approx(-20 * math.log10(0.85), rel=1e-3)
+
+
+@pytest.mark.parametrize("static", [
+    [],
+    [(0.735, 0.99), (0.0, 1.0), (0.025, 1.0)],
+    [(0.736, 0.99), (0.0, 1.0), (0.025, 1.0), (0.05, 1.0)],
+    [(0.735, 0.0), (0.0, 1.0), (0.025, 1.0), (0.05, 1.0)],
+    [(0.735, 0.99, 3.0), (0.0, 1.0), (0.025, 1.0), (0.05, 1.0)],
+])
+def test_ac_flatness_fails_missing_or_garbled_static_points(tmp_path, static):
+    with pytest.raises(measure.MeasureError):
+        ac_post.flatness(*write_ac_run(tmp_path, ac_schedule(), notch(0.95, 0.735), static=static))
 
 
 def test_ac_flatness_fails_a_coarse_grid(tmp_path):
