@@ -49,7 +49,7 @@ echo "vref_in_v = $&vref"
 
 * mid-rail: the cutoff, and the gain at 10 kHz by AC as a check on the transient below
 let common = supply / 2
-ac dec 200 1k 3meg
+ac dec 50 1k 3meg
 let response = db(v(outp) - v(outn))
 let passband = response[0]
 let relative = response - passband
