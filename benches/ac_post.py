@@ -47,21 +47,23 @@ def window_gains(folder, log):
     return np.array([window[0] for window in windows]), point_gains(time, differential_in, differential_out, windows)
 
 
-def static_deviations(log, commons, reference):
-    """{index of a point: its static deviation in dB} from the acstatic lines."""
+def with_static_gains(log, commons, gains):
+    """The gains with those of the acstatic lines in place, scaled from the mid-rail AC gain to
+    the transient's, so that each static point keeps its gain against mid-rail."""
     found = measure.read_points(log, "acstatic")
     if len(found) != STATIC_POINTS or any(len(point) != 2 for point in found):
         raise measure.MeasureError("expected %d acstatic lines of a common mode and a gain, found %d"
                                    % (STATIC_POINTS, len(found)))
-    deviations = {}
+    ac_gain = measure.read_points(log, "ac10kmid")[-1][1]
+    gains = np.array(gains, dtype=float)
     for common, gain in found:
         matches = np.flatnonzero(np.abs(commons - common) < 1e-9)
-        if matches.size == 0:
+        if matches.size == 0 or matches[-1] == 0:
             raise measure.MeasureError("acstatic at %.6g V is not a point of the sweep" % common)
         if not gain > 0:
             raise measure.MeasureError("acstatic at %.6g V gives a gain of %r" % (common, gain))
-        deviations[int(matches[-1])] = abs(20 * np.log10(gain / reference))
-    return deviations
+        gains[matches[-1]] = gain * gains[0] / ac_gain
+    return gains
 
 
 def flatness(folder, log):
@@ -76,6 +78,7 @@ def flatness(folder, log):
     if abs(commons[0] - supply / 2) > 1e-6:
         raise measure.MeasureError("the first point is not at mid-rail")
     reference = gains[0]
+    static = with_static_gains(log, commons, gains)
     commons = commons[1:]
     if np.any(commons < -1e-9) or np.any(commons > supply + 1e-9):
         raise measure.MeasureError("a point lies outside 0 V to VDD")
@@ -92,10 +95,7 @@ def flatness(folder, log):
     if disagreement > AGREE_DB:
         raise measure.MeasureError("transient and AC gains at mid-rail differ by %.3f dB" % disagreement)
 
-    deviations = np.abs(20 * np.log10(gains[1:] / reference))
-    for index, deviation in static_deviations(log, commons, ac_gain).items():
-        deviations[index] = deviation
-    return float(np.max(deviations)), vref, disagreement, transient
+    return measure.worst_gain_deviation_db(static[1:], reference), vref, disagreement, transient
 
 
 def main():

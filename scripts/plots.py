@@ -34,11 +34,13 @@ def sweep(run, bench, tag, corner):
 
 
 def ac_sweep(run, bench, tag, corner):
-    """The ac bench's points from its transient: mid-rail first, then the sweep."""
+    """The ac bench's points from its transient, with its static points in place."""
     folder = os.path.join(run, "spec", bench, corner)
     if not os.path.exists(os.path.join(folder, "ac_tran.txt")):
         return None
-    commons, gains = ac_post.window_gains(folder, open(os.path.join(folder, "run.log")).read())
+    log = open(os.path.join(folder, "run.log")).read()
+    commons, gains = ac_post.window_gains(folder, log)
+    gains = ac_post.with_static_gains(log, commons, gains)
     return commons[1:], gains[1:], gains[0]
 
 
