@@ -69,12 +69,6 @@ With the core extracted the row is missed at every corner. At tt the curve is fl
 0.06 dB away from the handover and drops to -1.09 dB in a 20 mV wide notch at 0.69 V, 60 mV
 under vref_in, followed by a bump of +0.21 dB at 0.80 V. The notch is deeper at ff_hot and fs,
 where the trim search sets codes 30, and shallower at sf and ss_cold, where it sets 9 to 13.
-Operating points with an AC analysis at single common modes at tt show that the transient's
-worst point (0.693 V) lags the static curve, which is back at -0.34 dB there, while the static
-notch reaches -0.94 dB at 0.690 V ("Design notes", section on the ac bench). The row misses at
-tt either way. Since then the bench measures its four worst points again statically, which
-gives 0.77 dB at tt (transient alone 1.09 dB), in ``signoff sim signoff/diverserailfilter.toml
-ac --corner tt``.
 
 gain_flatness_mismatch
 ----------------------
@@ -88,9 +82,14 @@ thd_low_cm_mismatch
 
 Met by the first cut of this round's cells on the schematic (-42.54 dB worst of 5). With the
 core extracted, one of the 5 samples at tt gives -37.49 dB and the others -40.88 dB to
--42.08 dB (clean-clone run of .ci/run). No attempt has been made on the extracted core yet;
-resizing sqn's sensors and copies for gain, which test_mode_prediction_mismatch also needs, is
-the next one.
+-42.08 dB (clean-clone run of .ci/run).
+
+Attempt 1 lowered the gm/I of sqn's sensors and copies, and is described under
+test_mode_prediction_mismatch below (attempt 4 there), where it was run. The thd bench was not
+run on it, at the nominal corner or over the 5 samples: with gm_fw's damping copies unmatched
+the filter is not the one the row describes (see "Resized sqn sensors leave the damping copies
+unmatched"), and with them matched the change broke test_mode_prediction at the nominal corner,
+so it was not adopted. The row stays at -37.49 dB.
 
 test_mode_prediction_mismatch
 -----------------------------
@@ -122,8 +121,126 @@ test_mode_prediction_mismatch
      - the same cells drawn and extracted (clean-clone run of .ci/run)
      - 7.0 %
      - 12.69 %
+   * - 4, extracted
+     - sqn's sensors and copies 3 um by 2 um, copy cascodes on their own bias vcq, follower
+       current doubled; outcopy unchanged
+     - 405.5 % (damping copies unmatched)
+     - not run
+   * - 4, extracted, outcopy matched
+     - as 4, with outcopy's N sensor copies 3 um by 2 um too
+     - 10.15 %
+     - not run
 
 The delvto sensitivity of gm_r2r ("Square-law cells", section Mismatch) puts 4.2 % of the
 4.4 % sigma of G per transconductor in sqn's sensors and their copies. The error of the
-prediction goes as G_in / sqrt(G_fw G_fb), so the fix is to give the sensors and copies gain
-rather than area, which has not been tried yet.
+prediction goes as G_in / sqrt(G_fw G_fb), so the fix is to give the sensors and copies a
+lower gm/I rather than more area.
+
+Attempt 4 did that. The hand analysis goes as sigma(dI/I) = sigma(Vt) gm/I with sigma(Vt) =
+10.89 mV um / sqrt(W L). The 6 um by 1 um sensor runs at 0.90 uA with a gm/I of 15.1 /V, which
+gives 4.45 mV and 6.7 % per device. At 3 um by 2 um (the same 6 um2, W/L of 1.5) the gm/I
+falls to 9.8 /V and the error to 4.4 % per device. Wider or longer devices cost more of the
+sensor node's phase, so the area was kept. The lower W/L raises Vsd(sat) at the 2.8 uA peak
+from 0.14 V to 0.26 V, which puts the copies at their knee once their cascodes take more Vsg,
+so the four copy cascodes moved to their own bias vcq, 0.13 V under vcp (a 0.42 um by 10 um
+diode MCQ on a sink MNCQ from nb, decoupled by MK5).
+
+The first drawn state also made the followers MF1 and MF2 2 um long, to hold d1 and d2 up at
+ff. It missed core_loop_stability on the extracted core (see "Low-gm/I sensors make the
+extracted N cell ring"). The second state doubles the follower current (M13 and M14 2 um wide,
+two twenty-firsts of I_N), widens the compensation MK1 and MK2 to 6 um and takes the followers
+back to 1 um, because the larger follower current now holds d1 up by itself.
+
+A design-time scratch deck (not kept; sqn alone at 0.8 uA, outputs held at 0.6 VDD, schematic)
+gave these figures at an input common mode of VDD - 0.3 V, with ff_hot and ss_cold standing for
+the process, supply and temperature of those corners:
+
+.. list-table:: sqn with its old and new sensors (scratch deck, schematic)
+   :header-rows: 1
+
+   * - figure
+     - 6 um by 1 um
+     - first state
+     - second state
+   * - sigma of G from the sensors and copies (one sigma of threshold on each, root sum of
+       squares over the six), tt
+     - 4.80 %
+     - 2.53 %
+     - 2.47 %
+   * - G, tt
+     - 13.22 uS
+     - 14.03 uS
+     - 13.98 uS
+   * - deviation at 0.2 V differential, tt / ff_hot
+     - -1.88 / -2.83 %
+     - -0.77 / -1.34 %
+     - -1.00 / -1.76 %
+   * - phase lag at 250 kHz, tt
+     - 2.72 deg
+     - 3.39 deg
+     - 3.44 deg
+   * - sensor Vsd against Vsd(sat) at the 2.8 uA peak, tt
+     - 0.38 / 0.14 V
+     - 0.33 / 0.26 V
+     - 0.34 / 0.26 V
+   * - G at VDD against VDD - 0.3 V, tt / ff_hot
+     - -1.2 / -1.6 %
+     - -0.6 / -2.1 %
+     - -0.6 / -2.7 %
+   * - M1 margin Vt - Vgd at a VDD input, tt / ff_hot / ss_cold
+     - 62 / 76 / 120 mV
+     - 114 / 44 / 167 mV
+     - 106 / 34 / 169 mV
+   * - input noise 100 Hz to 1 MHz, ff_hot
+     - 114.3 uVrms
+     - 108.7 uVrms
+     - 110.6 uVrms
+
+These runs were made on the extracted core. The column before holds the figures of the core's
+sign-off run ("Drawn core", sections Results and Loop stability) and, for the testmode bench,
+of the clean-clone run of .ci/run.
+
+.. list-table:: Attempt 4, extracted core
+   :header-rows: 1
+
+   * - run
+     - before
+     - first state
+     - second state
+   * - core_loop_stability, tt / ss_cold / ff_hot
+       (``signoff run -j 1 signoff/diverserailfilter_core.toml``)
+     - 19.29 / 17.11 / 13.70 %
+     - 35.83 / 32.02 / 33.83 %
+     - 12.64 / 12.28 / 13.19 %
+   * - DRC, LVS, extraction (same run)
+     - pass
+     - pass
+     - pass, sqn 20589 um2 against 14289 um2
+   * - gm_mid_us and gm_dev_pct (stretch) at tt
+       (``signoff sim signoff/diverserailfilter.toml gm --corner tt --samples 0``)
+     - 12.95 uS
+     - 13.74 uS, 7.99 %
+     - 13.62 uS, 8.27 %
+   * - fc_error_pct at tt
+       (``signoff sim signoff/diverserailfilter.toml testmode --corner tt --samples 0``)
+     - 7.0 %
+     - 406.6 %
+     - 405.5 %
+
+The second state meets core_loop_stability at every corner, with more margin than before. It
+still breaks test_mode_prediction, a row that is met today, because outcopy's copies of gm_fw's
+sensors are still 6 um by 1 um and now carry about 3.7 times the sensor's current, which
+quadruples the filter's damping (see "Resized sqn sensors leave the damping copies
+unmatched"). The thd bench (nominal and 5 samples), the testmode bench over 5 samples, the ac
+bench and the noise bench at ff_hot were not run, because their filter holds the unmatched
+damping copies.
+
+With outcopy's four N sensor copies at 3 um by 2 um as well (its cascode bias vcpn
+unchanged), the testmode bench at tt gave 10.15 % (264.1 kHz predicted, 293.9 kHz simulated)
+against 7.0 % before, in ``signoff sim signoff/diverserailfilter.toml testmode --corner tt
+--samples 0``. G at mid-rail rose 5 % (13.69 uS in test mode) but the simulated cutoff rose 9 %,
+which fits the sensors' larger phase lag at 250 kHz (3.44 against 2.72 degrees in the scratch
+deck). The attempt breaks test_mode_prediction at the nominal corner, so it was not adopted,
+and sqn and outcopy stay as they were; the samples were not run. A lower gm/I from degeneration
+rather than from a longer channel would leave the sensor node's capacitance where it is, and
+has not been tried.
