@@ -318,8 +318,10 @@ threshold error goes straight into the ratio of copy to sensor, at the gm/I of a
 moderate inversion. The test-mode prediction goes as G_in / sqrt(G_fw G_fb), so this is about
 5.4 % sigma of the prediction. The testmode bench over its five fixed-seed samples at tt gives
 0.44 % to 11.18 %, two samples over the specification's 8 % (first cut 10.83 %), and gm_in's
-mid-rail G spreads with a sigma of 0.82 uS (6.2 %). The sensors and copies have not been resized
-in this round. The plan's way out is to lower their gm/I by degeneration or a higher Vsd(sat)
+mid-rail G spreads with a sigma of 0.82 uS (6.2 %). A higher Vsd(sat) at the same area (3 um by
+2 um, with outcopy's copies to match) halved the sensors' share of sigma(G) in a scratch deck
+but raised the sensor lag enough to take the test-mode prediction to 10.15 % at tt, so it was
+not adopted ("Attempts on missed rows", attempt 4). The plan's way out is to lower their gm/I by degeneration or a higher Vsd(sat)
 rather than by area, because sixteen times the sensor area would cost the phase that the
 test-mode prediction needs (see "Wide sensors moved the cutoff away from its test-mode
 prediction"), and the headroom for a higher Vsd(sat) has to come from the rail-end margins
