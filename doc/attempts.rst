@@ -55,6 +55,15 @@ below is the ac bench (schematic); "not run" means the attempt was not run at th
      - 4.20 dB
      - 0.62 dB
      - 2.13 dB
+   * - 5, extracted, static points
+     - the same cells; the ac bench measures its four worst points again by an operating point
+       and an AC analysis, because the transient lags at the edges of the notch (clean-clone run
+       of .ci/run)
+     - 0.77 dB
+     - 0.51 dB
+     - 4.20 dB
+     - 0.34 dB
+     - 2.06 dB
 
 Analysis so far. At tt and sf the row is met or close, and at ss_cold the handover in the
 gap works (the N share at VDD/2 is 100 %). At ff_hot and fs the gain falls by up to 3.9 dB
@@ -75,7 +84,7 @@ gain_flatness_mismatch
 
 It cannot hold while the corners miss. The first cut gave 0.79 dB, worst of 10 samples, and
 the extracted core gives 0.65 to 1.58 dB over its 10 samples at tt (clean-clone run of
-.ci/run).
+.ci/run), and 0.50 to 1.41 dB once the bench measures its worst points statically.
 
 thd_low_cm_mismatch
 -------------------

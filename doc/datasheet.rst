@@ -219,7 +219,7 @@ the code.
 The model's search found the codes of the ac bench at tt and ss_cold, and 29 against 30 at
 ff_hot. Its common-mode grid is 25 mV, so it steps over the notch 20 to 60 mV under vref_in
 that the ac bench's 5 mV steps find in the whole filter: after the trim at tt the model gives
-0.33 dB where gain_flatness gives 1.09 dB. The trimmed figure to quote is therefore
+0.33 dB where gain_flatness gives 0.77 dB. The trimmed figure to quote is therefore
 gain_flatness, and the model's is there to set beside the untrimmed one. At ff_hot the trim
 does not help, because the worst point is the handover at 0.8 V, where G_in falls by 3.2 dB
 before the trim and 3.4 dB after it.

@@ -37,7 +37,7 @@ the review's findings with the run that covers each.
 ## Results
 
 The figures below come from one `signoff run signoff/diverserailfilter.toml` of this tree in a
-clean clone (a run of `.ci/run`, 30 minutes on 8 cores shared with other runs), with sqn, sqp and cmbias
+clean clone (a run of `.ci/run`, 29 minutes on 8 cores shared with other runs), with sqn, sqp and cmbias
 simulated as extracted from their layout in gm_in, gm_fw and gm_fb, and outcopy, cmfb and tgate
 as schematics. They are given at tt and at the corner where each is worst of tt, ss_cold,
 ff_hot, sf and fs. doc/datasheet.rst has every row at every corner, and signoff/pending lists
@@ -49,8 +49,8 @@ every row that is not met, with its reason.
 | function_stopband (1 MHz) | >= 15 dB | 22.8 dB | 21.1 dB (ff_hot) | met |
 | system_typical (single-ended, test-mode round trip) | <= 1 dB | 0.11 dB | tt only | met |
 | cutoff | 170 to 350 kHz | 270 kHz | 241 to 301 kHz | met |
-| gain_flatness (10 kHz, after the trim search) | <= 0.5 dB | 1.09 dB | 4.20 dB (ff_hot) | open |
-| gain_flatness_mismatch | <= 0.5 dB | | 1.58 dB (worst of 10) | open |
+| gain_flatness (10 kHz, after the trim search) | <= 0.5 dB | 0.77 dB | 4.20 dB (ff_hot) | open |
+| gain_flatness_mismatch | <= 0.5 dB | | 1.41 dB (worst of 10) | open |
 | thd_low_cm (0.3 V) | <= -40 dB | -43.0 dB | -40.5 dB (ff_hot) | met; -37.5 dB over mismatch, open |
 | thd_high_cm (VDD - 0.3 V) | <= -40 dB | -56.4 dB | -54.9 dB (ff_hot) | met; -40.7 dB over mismatch, met |
 | input_noise | <= 300 uVrms | 283 uVrms | 294 uVrms (ss_cold) | met |
