@@ -78,6 +78,13 @@ With the core extracted the row is missed at every corner. At tt the curve is fl
 0.06 dB away from the handover and drops to -1.09 dB in a 20 mV wide notch at 0.69 V, 60 mV
 under vref_in, followed by a bump of +0.21 dB at 0.80 V. The notch is deeper at ff_hot and fs,
 where the trim search sets codes 30, and shallower at sf and ss_cold, where it sets 9 to 13.
+Operating points with an AC analysis at single common modes at tt show that the transient's
+worst point (0.693 V) lags the static curve, which is back at -0.34 dB there, while the static
+notch reaches -0.94 dB at 0.690 V ("Design notes", section on the ac bench). The row misses at
+tt either way. Since then the bench measures its four worst points again statically, which
+gives 0.77 dB at tt (transient alone 1.09 dB), in ``signoff sim signoff/diverserailfilter.toml
+ac --corner tt``. In the clean-clone run that followed, the row is met at sf (0.34 dB) and
+missed at the other four corners (table above).
 
 gain_flatness_mismatch
 ----------------------
