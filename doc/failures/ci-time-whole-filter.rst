@@ -111,6 +111,10 @@ the run before, its figures moved by at most 0.05 dB in thd and func, 0.07 % in 
 in startup and 0.003 dB in gain_flatness (fs), and gm_flatness at tt by its finer steps as
 above.
 
+The run after that, which adds four operating points to every ac run (the static points of
+the ac bench, "Design notes") and takes the cutoff from 50 points a decade instead of 200,
+passed in 1,710 s (29 minutes) with less else on the machine.
+
 Two cuts were tried and not taken. A shorter settling time in the ac bench (15 us and 5 us
 moves instead of 30 us and 20 us) moved gain_flatness at tt from 1.0886 to 1.1048 dB, so the
 points had not settled. Faster moves alone (5 us, with the 30 us of settling kept) gave
