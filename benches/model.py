@@ -199,9 +199,14 @@ wrdata model_conductance.txt real(g_in) imag(g_in) real(g_fw) imag(g_fw) real(g_
 
 
 def common_mode_sweep(corner, source, pads, label):
-    """Control text: G at 10 kHz on every point of the common-mode grid, printed as LABEL lines."""
+    """Control text: G at 10 kHz on every point of the common-mode grid, printed as LABEL lines.
+
+    Every operating point starts from gmin stepping, because plain Newton iteration fails at
+    the common modes where one cell's bias is zero and its failed try only costs time.
+    """
     grid = " ".join("%.6g" % value for value in gain_sweep_grid(corner.vdd))
     return """
+option noopiter
 save i(%(p)s) i(%(n)s)
 setplot const
 compose commons values %(grid)s
