@@ -315,14 +315,6 @@ def test_fit_without_trimmed_points_fails(tmp_path):
         bench.fit(tmp_path)
 
 
-def test_trimmed_sweep_that_stops_short_fails(tmp_path):
-    write_run(tmp_path)
-    path = tmp_path / "model_trim.log"
-    path.write_text("".join(path.read_text().splitlines(keepends=True)[:-3]))
-    with pytest.raises(measure.MeasureError, match="VDD"):
-        bench.fit(tmp_path)
-
-
 def test_fit_of_a_run_without_noise_files_fails(tmp_path):
     write_run(tmp_path)
     (tmp_path / "model_noise_fb.txt").unlink()
@@ -345,10 +337,11 @@ def test_fit_without_common_mode_points_fails(tmp_path):
         bench.fit(tmp_path)
 
 
-def test_fit_of_a_sweep_that_misses_a_rail_fails(tmp_path):
+@pytest.mark.parametrize("log, cut", [("model_common_mode.log", 1), ("model_trim.log", 3)])
+def test_fit_of_a_sweep_that_misses_a_rail_fails(tmp_path, log, cut):
     write_run(tmp_path)
-    path = tmp_path / "model_common_mode.log"
-    path.write_text("".join(path.read_text().splitlines(keepends=True)[:-1]))
+    path = tmp_path / log
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:-cut]))
     with pytest.raises(measure.MeasureError, match="VDD"):
         bench.fit(tmp_path)
 

@@ -60,10 +60,16 @@ def test_thd_bound_without_its_row_fails(tmp_path):
 
 
 # records of a known run
-def test_records_of_a_known_run(tmp_path):
-    folder = tmp_path / "tt"
+def run_folder(tmp_path, corner):
+    """A model bench run at `corner`, written by test_model's known case."""
+    folder = tmp_path / corner
     folder.mkdir()
     test_model.write_run(folder)
+    return folder
+
+
+def test_records_of_a_known_run(tmp_path):
+    folder = run_folder(tmp_path, "tt")
     found = model_sweeps.record(folder, test_model.bench, -40)
     assert found["corner"] == "tt"
     # the low curve is G (v + v^3): HD3 of a peak A is A^2 / (4 + 3 A^2) against the fundamental
@@ -78,9 +84,7 @@ def test_records_of_a_known_run(tmp_path):
 
 
 def test_record_files(tmp_path):
-    folder = tmp_path / "ss_cold"
-    folder.mkdir()
-    test_model.write_run(folder)
+    folder = run_folder(tmp_path, "ss_cold")
     found = model_sweeps.record(folder, test_model.bench, -40)
     model_sweeps.write_csv(tmp_path / "records.csv", [found])
     with open(tmp_path / "records.csv") as handle:
@@ -94,9 +98,7 @@ def test_record_files(tmp_path):
 
 
 def test_folder_that_can_not_be_fitted_fails(tmp_path, capsys):
-    folder = tmp_path / "tt"
-    folder.mkdir()
-    test_model.write_run(folder)
+    folder = run_folder(tmp_path, "tt")
     (folder / "model_trim.log").unlink()
     assert model_sweeps.main([str(folder), "--rst", str(tmp_path / "records.rst")]) == 1
     assert "model_trim.log" in (tmp_path / "records.rst").read_text()
@@ -104,9 +106,7 @@ def test_folder_that_can_not_be_fitted_fails(tmp_path, capsys):
 
 # the CSV that scripts/plots.py reads
 def test_csv_reads_back_what_was_written(tmp_path):
-    folder = tmp_path / "ff_hot"
-    folder.mkdir()
-    test_model.write_run(folder)
+    folder = run_folder(tmp_path, "ff_hot")
     found = model_sweeps.record(folder, test_model.bench, -40)
     model_sweeps.write_csv(tmp_path / "thd.csv", [found])
     records = model_sweeps.read_csv(tmp_path / "thd.csv")
@@ -132,9 +132,7 @@ def test_garbled_csv_fails(tmp_path, text):
 
 # gain error before and after the trim
 def test_trim_records_of_a_known_run(tmp_path):
-    folder = tmp_path / "tt"
-    folder.mkdir()
-    test_model.write_run(folder)
+    folder = run_folder(tmp_path, "tt")
     trim = model_sweeps.record(folder, test_model.bench, -40)["trim"]
     assert trim["code"] == 19
     # before: G (1 + 0.01 (v - 0.9)) is lowest at 0 V; after: G (1 - 0.002 (v - 0.9)) at 1.8 V
