@@ -66,20 +66,49 @@ Ports
 Test mode
 ---------
 
-After rst_n rises, the tester sends the key 16'hA5C6 MSB first, one bit per rising sclk edge,
-changing sdi only while sclk is low, and raises sdi during the high phase of the 16th clock
-(the stop). Test mode then opens S1 and connects gm_in's outputs to tstp and tstn. The tester
-forces DC differential steps of 0, +-25 mV and +-50 mV at the input common modes it needs, and
-takes G as the linear term of a cubic fit of I_tstp - I_tstn against the step voltage, divided
-by 2. The cutoff follows as the half-power frequency of the biquad with that G and the node
-capacitances of the corner. rst_n low returns to normal mode at once. Any other frame locks the
-controller out until the next reset.
+The test mode lets the tester measure gm_in's G at the pads and from it predict the cutoff, and
+it sets the P trim code. The procedure is below. The testmode bench runs it at every corner with
+DC steps of 8 us (14 us for the first step at each common mode).
 
-The tester's procedure for the P trim code: G at an input common mode of VDD - 0.3 V (the N
-cell alone) and at 0.3 V (the P cell alone), both at 27 C and 1.8 V, then a successive
-approximation over ptrim5 to ptrim0 on G_P/G_N from code 32, and the code above the result
-measured too, so the residual is half a step. A result of 0 or 63 is flagged as saturated. The
-code is held by the chip's fuse or register block on ptrim0 to ptrim5.
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - what the tester does
+     - values
+   * - reset
+     - holds rst_n low, then raises it; the filter is in normal mode
+     -
+   * - key
+     - sends the key on sdi MSB first, one bit per rising sclk edge, changing sdi only while
+       sclk is low
+     - 16'hA5C6
+   * - frame end
+     - raises sdi during the high phase of the 16th clock (the stop); any other frame locks the
+       controller out until the next reset
+     -
+   * - entry
+     - S1 opens and gm_in's outputs are connected to tstp and tstn, which the tester holds
+     - tstp and tstn at VDD/2
+   * - steps
+     - forces DC differential steps at the input and reads I_tstp - I_tstn
+     - 0, +-25 mV and +-50 mV
+   * - G
+     - the linear term of a cubic fit of I_tstp - I_tstn against the step, divided by 2
+     - offset and the cubic bend drop out
+   * - prediction
+     - the half-power frequency of the biquad with the mid-rail G and the node capacitances of
+       the corner
+     - input common mode VDD/2
+   * - trim code
+     - G_P/G_N from G at 0.3 V (P cell alone) and VDD - 0.3 V (N cell alone), successive
+       approximation over ptrim5 to ptrim0 from code 32, the code above the result measured too;
+       0 or 63 is flagged as saturated, and the code is held on ptrim0 to ptrim5 by the chip's
+       fuse or register block
+     - 27 C and 1.8 V, once
+   * - exit
+     - pulls rst_n low, which returns the filter to normal mode at once
+     -
 
 Figures
 -------
@@ -89,6 +118,22 @@ silent in a transient. The rows still open are listed, with their reasons, in
 ``signoff/pending``.
 
 .. include:: datasheet_figures.rst
+
+Supply current over the input common mode, from the idd bench at tt (extracted core, the average
+over 20 us at each common mode, clean-clone run of .ci/run). supply_current is the largest of
+the three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input common mode
+     - supply current
+   * - 0 V
+     - 62.8 uA
+   * - VDD/2
+     - 51.0 uA
+   * - VDD
+     - 50.9 uA
 
 The model bench (``benches/model.py``) fits the Python model to runs of gm_r2r (extracted core)
 and of the filter's nodes at each corner, and compares its cutoff with an AC run of the whole
