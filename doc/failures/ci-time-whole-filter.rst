@@ -113,7 +113,10 @@ above.
 
 The run after that, which adds four operating points to every ac run (the static points of
 the ac bench, "Design notes") and takes the cutoff from 50 points a decade instead of 200,
-passed in 1,710 s (29 minutes) with less else on the machine.
+passed in 1,710 s (29 minutes) with less else on the machine. The last run, with nothing else
+on the machine, passed in 1,533 s (26 minutes), of which the filter's rows took 1,185 s and its
+planted faults 160 s. That is within the 30 minute aim on 8 cores; on a machine with two cores
+the same work would take about three times as long, so the aim is not met there.
 
 Two cuts were tried and not taken. A shorter settling time in the ac bench (15 us and 5 us
 moves instead of 30 us and 20 us) moved gain_flatness at tt from 1.0886 to 1.1048 dB, so the
