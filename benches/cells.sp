@@ -73,9 +73,10 @@ ibp4 bpd4 0 {ip_bias}
 xbp inp_p inn_p obpp obpn bpd3 bpd4 vdd 0 bare_p
 
 * off state: at 20 us the bias goes and one input moves to the rail that starves the cell
+* No bleed resistor on the N bias: one to ground would leave about 13 nA, where the cell still
+* works and the clamp rightly stays open.
 vddno vddno 0 {vdd}
 inoff nof_src 0 pwl(0 {in_bias} 20u {in_bias} 21u 0)
-rnoff nof_src 0 100meg
 vnoff bias_noff nof_src 0
 vinoff inp_noff 0 pwl(0 {vdd / 2} 20u {vdd / 2} 21u 0)
 vinnoff inn_noff 0 {vdd / 2}
@@ -153,8 +154,8 @@ let pp = 180 / pi * cph(out_p)
 echo "cellphase $&pn $&pp"
 destroy all
 
-* off state, 40 us after the bias has gone
-tran 0.1u 60u
+* off state, 40 us and 1 ms after the bias has gone
+tran 0.1u 1.02m 0 1u
 let idd_n = -i(vddno)
 let idd_p = -i(vddpo)
 let iout_n = (i(vnoffp) - i(vnoffn)) / 2
@@ -165,7 +166,9 @@ meas tran off_n find idd_n at=60u
 meas tran off_p find idd_p at=60u
 meas tran out_n find iout_n at=60u
 meas tran out_p find iout_p at=60u
-echo "offstate $&on_n $&on_p $&off_n $&off_p $&out_n $&out_p"
+meas tran late_n find idd_n at=1.02m
+meas tran late_p find idd_p at=1.02m
+echo "offstate $&on_n $&on_p $&off_n $&off_p $&out_n $&out_p $&late_n $&late_p"
 echo "cellsupply $&supply"
 .endc
 .end

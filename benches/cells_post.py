@@ -98,15 +98,17 @@ def main():
     print("sqp_shifter_ua = %.4f" % (shift[1] * 1e6))
 
     (state,) = measure.read_points(log, "offstate")[-1:]
-    if len(state) != 6:
-        raise measure.MeasureError("offstate needs 6 values, got %d" % len(state))
-    on_n, on_p, off_n, off_p, out_n, out_p = state
+    if len(state) != 8:
+        raise measure.MeasureError("offstate needs 8 values, got %d" % len(state))
+    on_n, on_p, off_n, off_p, out_n, out_p, late_n, late_p = state
     print("sqn_on_supply_ua = %.3f" % (on_n * 1e6))
     print("sqp_on_supply_ua = %.3f" % (on_p * 1e6))
     print("sqn_off_supply_na = %.3f" % (off_n * 1e9))
     print("sqp_off_supply_na = %.3f" % (off_p * 1e9))
     print("sqn_off_output_na = %.3f" % (abs(out_n) * 1e9))
     print("sqp_off_output_na = %.3f" % (abs(out_p) * 1e9))
+    print("sqn_off_supply_1ms_na = %.3f" % (late_n * 1e9))
+    print("sqp_off_supply_1ms_na = %.3f" % (late_p * 1e9))
 
 
 if __name__ == "__main__":

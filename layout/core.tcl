@@ -50,8 +50,11 @@ set devices {
     sqn XMD2   nfet     1     8   1  x2 nm2 vss vss
     sqn XMN2   nfet     1     8   1  y2 nm2 vss vss
     sqn XMNC2  nfet_lvt 2     1   1  outp vcn y2 vss
-    sqn XMSD   pfet     0.42  8   1  k nb vcp vdd
-    sqn XMSW   nfet     1     16  1  k nb vss vss
+    sqn XMSD   pfet     0.42  10  1  kmid nb vcp vdd
+    sqn XMSD2  pfet     0.42  10  1  k nb kmid vdd
+    sqn XMSW   nfet     16    0.5 4  k nk vss vss
+    sqn XMBK   pfet_lvt 1     8   1  nk bias_n vdd vdd
+    sqn XMNK   nfet     0.42  1   1  nk nk vss vss
     sqn XMKL1  nfet     0.42  0.5 1  g9 k vss vss
     sqn XMKL2  nfet     0.42  0.5 1  g10 k vss vss
     sqn XMCL   pfet_lvt 2.5   10  1  vcl vcl vdd vdd
@@ -222,12 +225,12 @@ set ports {
 # terminal to its well's body, or to vss or vdd in a well of its own.
 set floorplan {
     sqn {
-        {{XMPC1} {XMQC1} {XMK1 XMK3} {XMSD} {XMK4 XMK2} {XMQC2} {XMPC2}}
+        {{XMPC1} {XMQC1} {XMK1 XMK3} {XMSD XMSD2} {XMK4 XMK2} {XMQC2} {XMPC2}}
         {{XM11 XM13 XMNC XMNB XMNCL XM14 XM12}}
-        {{XMQ1 XMP1 XMS1} {XMF1} {XM7} {XM5 XMC XMB XMBN XMBC XMCL XM6} {XM8} {XMF2} {XMS2 XMP2 XMQ2}}
+        {{XMQ1 XMP1 XMS1} {XMF1} {XM7} {XM5 XMC XMB XMBN XMBC XMBK XMCL XM6} {XM8} {XMF2} {XMS2 XMP2 XMQ2}}
         {{dummy} {XM1.1 XM3.1} {XM4.1 XM2.1} {XM2.2 XM4.2} {XM3.2 XM1.2} {dummy}}
         {{XMKL1 XMDC1 XMD1 XMN1 XMNC1 XM9 XM10 XMNC2 XMN2 XMD2 XMDC2 XMKL2}}
-        {{XMCN XMCN2 XMSW}}
+        {{XMCN XMCN2 XMNK XMSW.1 XMSW.2 XMSW.3 XMSW.4}}
     }
     sqp {
         {{XMKL1} {XMSU1 XMDC1 XMD1 XMN1 XMNC1 XM9 XMCP XM10 XMNC2 XMN2 XMD2 XMDC2 XMSU2} {XMKL2}}

@@ -384,25 +384,51 @@ C {lab_pin.sym} 320 1820 0 0 {name=l174 lab=vcn}
 C {lab_pin.sym} 360 1850 0 1 {name=l175 lab=y2}
 C {lab_pin.sym} 360 1820 0 1 {name=l176 lab=vss}
 T {off-state clamp} 0 2000 0 0 0.25 0.25 {}
-T {With no current into bias_n every loop current is zero, so g9 and g10 keep their charge and M9 and M10 stay on. nb then falls to vss and vcp rises towards vdd, so MSD charges k from vcp and MKL pulls both gates to vss. With bias, MSD stays well below its threshold and MSW holds k at vss.} 0 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2140 0 0 {name=MSD L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {With no current into bias_n every loop current is zero, so g9 and g10 keep their charge and M9 and M10 stay on. nb then falls to vss and vcp rises towards vdd, so MSD and MSD2 charge k from vcp and MKL pulls both gates to vss. MSW is a strong copy of a quarter of the bias, so k stays at vss down to about 3 nA of bias at ff, 70 C (0.2 nA at ss, 0 C). A weaker MSW kept the cell off up to 166 nA at ff, 70 C and cut a notch into the gain over common mode.} 0 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2140 0 0 {name=MSD L=10 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 2170 0 1 {name=l177 lab=k}
+C {lab_pin.sym} 20 2170 0 1 {name=l177 lab=kmid}
 C {lab_pin.sym} -20 2140 0 0 {name=l178 lab=nb}
 C {lab_pin.sym} 20 2110 0 1 {name=l179 lab=vcp}
 C {lab_pin.sym} 20 2140 0 1 {name=l180 lab=vdd}
 T {bias detector, regular Vt, body on vdd for margin} 40 2180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 2140 0 0 {name=MSW L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1020 2140 0 0 {name=MSD2 L=10 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1040 2170 0 1 {name=lsd2a lab=k}
+C {lab_pin.sym} 1000 2140 0 0 {name=lsd2b lab=nb}
+C {lab_pin.sym} 1040 2110 0 1 {name=lsd2c lab=kmid}
+C {lab_pin.sym} 1040 2140 0 1 {name=lsd2d lab=vdd}
+T {in series with MSD, for a weaker pull-up} 1060 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2140 0 0 {name=MSW L=0.5 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 360 2110 0 1 {name=l181 lab=k}
-C {lab_pin.sym} 320 2140 0 0 {name=l182 lab=nb}
+C {lab_pin.sym} 320 2140 0 0 {name=l182 lab=nk}
 C {lab_pin.sym} 360 2170 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 360 2140 0 1 {name=l184 lab=vss}
-T {weak pull-down from nb} 380 2180 0 0 0.2 0.2 {}
+T {strong pull-down, copy of nk} 380 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2260 0 0 {name=MBK L=8 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2230 0 1 {name=lbk1 lab=vdd}
+C {lab_pin.sym} -20 2260 0 0 {name=lbk2 lab=bias_n}
+C {lab_pin.sym} 20 2290 0 1 {name=lbk3 lab=nk}
+C {lab_pin.sym} 20 2260 0 1 {name=lbk4 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2260 0 0 {name=MNK L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 360 2230 0 1 {name=lnk1 lab=nk}
+C {lab_pin.sym} 320 2260 0 0 {name=lnk2 lab=nk}
+C {lab_pin.sym} 360 2290 0 1 {name=lnk3 lab=vss}
+C {lab_pin.sym} 360 2260 0 1 {name=lnk4 lab=vss}
+T {small diode straight off bias_n: nb's large gates would hold the detector on for milliseconds after the bias goes} 380 2300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MKL1 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

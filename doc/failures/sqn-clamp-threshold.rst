@@ -1,0 +1,40 @@
+sqn's off-state clamp held the N cell off up to 166 nA of bias
+===============================================================
+
+The notch that gain_flatness showed just under vref_in, 4.2 dB deep at ff_hot and 2.1 dB at
+fs, was sqn's own off-state clamp. Its detector compared MSD, a regular-Vt PMOS from vcp with
+its gate on nb, against MSW, a weak copy of nb (a twenty-fourth of the bias). MSD's current
+hardly falls as the bias rises, because vcp and nb move together, while MSW's falls with the
+bias. A DC sweep of the bias on the extracted sqn (a design-time scratch deck, not kept;
+inputs at 0.77 V, outputs held at 0.6 VDD) showed the clamp gate k at 1.33 V up to 160 nA at
+ff, 70 C and 1.89 V, and the cell giving no G at all until k fell at 166 nA, where G jumped
+to 40 % of its full value. At tt the clamp let go near 25 nA and at ss, 0 C near 3 nA. In the
+handover cmbias ramps the N bias up from zero, so the N cell switched on late and all at once.
+The old note on the clamp put its threshold at 0.02 uA at ff_hot, which this sweep does not
+confirm.
+
+The detector is now weighted the other way. MSD is two devices of W 0.42 um and L 10 um in
+series, and MSW is W 16 um, L 0.5 um, a copy of a small diode MNK (W 0.42 um, L 1 um) that
+MBK feeds with a quarter of the bias straight from bias_n. The same sweep puts the threshold
+at 3.2 nA at ff, 70 C, 2.0 nA at fs, 70 C and 1.71 V, 0.8 nA at tt and 0.2 nA at ss, 0 C,
+where the cell gives about 1 % of its full G. MSW as a copy of nb gave the same thresholds,
+but nb carries about 2.4 pF of long mirror gates and discharges through a diode, so without
+bias the clamp needed well over a millisecond to fire at ss. MNK's node is small and bias_n
+discharges about twenty times faster for its current.
+
+Off state, inputs as in the cells bench (inp to 0 V, bias removed at 20 us), supply current
+of the extracted sqn (scratch deck):
+
+========= ================== ============= ===============
+corner    detector           at 200 us     at 1 ms
+========= ================== ============= ===============
+sf        before             0.7 nA        below 1 nA
+sf        now                5.4 nA        below 1 nA
+ss, 0 C   before             2.14 uA       1.0 nA
+ss, 0 C   now                2.15 uA       1.3 nA
+========= ================== ============= ===============
+
+The cells bench's off test had a 100 Mohm resistor from the N bias node to ground, which left
+about 13 nA of bias after the current source stopped. At ss_cold and sf that is above the
+clamp's threshold, so the cell rightly stayed on and the bench read 3.60 uA and 5.04 uA. The
+resistor is gone, and the bench now also reads the supply current 1 ms after the bias goes.
