@@ -106,6 +106,8 @@ def test_main_prints_every_figure(tmp_path, capsys, monkeypatch):
     assert figures["sqp_shifter_ua"] == pytest.approx(1.69)
     assert figures["sqn_off_supply_na"] == pytest.approx(4.2)
     assert figures["sqp_off_output_na"] == pytest.approx(0.6)
+    assert figures["sqn_off_supply_1ms_na"] == pytest.approx(1.3)
+    assert figures["sqp_off_supply_1ms_na"] == pytest.approx(0.35)
 
 
 def test_garbled_log_fails(tmp_path, capsys, monkeypatch):
@@ -116,3 +118,11 @@ def test_garbled_log_fails(tmp_path, capsys, monkeypatch):
 def test_log_without_off_state_fails(tmp_path, capsys, monkeypatch):
     with pytest.raises(measure.MeasureError):
         run_post(tmp_path, "cells_run_log_no_offstate.txt", capsys, monkeypatch)
+
+
+def test_off_state_without_late_readings_fails(tmp_path, capsys, monkeypatch):
+    lines = open(os.path.join(CASES, "cells_run_log.txt")).read().splitlines()
+    short = [" ".join(line.split()[:7]) if line.startswith("offstate") else line for line in lines]
+    (tmp_path / "short.txt").write_text("\n".join(short) + "\n")
+    with pytest.raises(measure.MeasureError):
+        run_post(tmp_path, str(tmp_path / "short.txt"), capsys, monkeypatch)
