@@ -107,8 +107,8 @@ set devices {
     sqp XMNC2  pfet_lvt 4     1   1  outp vcp y2 vdd
     sqp XMSD1  nfet     0.42  1   1  k1 d3 vss vss
     sqp XMSD2  nfet     0.42  1   1  k2 d4 vss vss
-    sqp XMSU1  pfet_lvt 0.42  4   1  k1 pb vdd vdd
-    sqp XMSU2  pfet_lvt 0.42  4   1  k2 pb vdd vdd
+    sqp XMSU1  pfet_lvt 2     1   1  k1 pb vdd vdd
+    sqp XMSU2  pfet_lvt 2     1   1  k2 pb vdd vdd
     sqp XMKL1  pfet     0.42  0.5 1  g9 k1 vdd vdd
     sqp XMKL2  pfet     0.42  0.5 1  g10 k2 vdd vdd
     sqp XMCL   nfet     2     16  1  vcl vcl vss vss

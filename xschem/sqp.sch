@@ -402,7 +402,7 @@ C {lab_pin.sym} 360 2070 0 1 {name=l181 lab=k2}
 C {lab_pin.sym} 320 2100 0 0 {name=l182 lab=d4}
 C {lab_pin.sym} 360 2130 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 360 2100 0 1 {name=l184 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 2100 0 0 {name=MSU1 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 2100 0 0 {name=MSU1 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -410,8 +410,8 @@ C {lab_pin.sym} 740 2070 0 1 {name=l185 lab=vdd}
 C {lab_pin.sym} 700 2100 0 0 {name=l186 lab=pb}
 C {lab_pin.sym} 740 2130 0 1 {name=l187 lab=k1}
 C {lab_pin.sym} 740 2100 0 1 {name=l188 lab=vdd}
-T {weak pull-up from pb, about a tenth of M11} 760 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 2100 0 0 {name=MSU2 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {pull-up from pb, twice the W/L of M11: any weaker and the bias detectors clamp the cell below 30 to 50 nA at ff, 70 C, which steps the gain at the top of the handover; any stronger and its leakage holds k1 up without bias at ff, 70 C} 760 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 2100 0 0 {name=MSU2 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -478,7 +478,7 @@ C {lab_pin.sym} 360 2930 0 1 {name=la2 lab=k2}
 C {lab_pin.sym} 320 2960 0 0 {name=lb2 lab=vcp}
 C {lab_pin.sym} 360 2990 0 1 {name=lc2 lab=kx}
 C {lab_pin.sym} 360 2960 0 1 {name=ld2 lab=vss}
-T {bias detectors: without bias vcp rises towards vdd and vcn falls, so MSD3 and MSD4 pull k1 and k2 low whatever the inputs do. The diode MSD5 adds a threshold, so they fire only under about 3 % of the bias} 40 2900 0 0 0.2 0.2 {}
+T {bias detectors: without bias vcp rises towards vdd and vcn falls, so MSD3 and MSD4 pull k1 and k2 low whatever the inputs do. The diode MSD5 adds a threshold, so they fire only under about 0.5 % of the bias (8 nA at ff, 70 C)} 40 2900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 2960 0 0 {name=MSD5 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
