@@ -160,8 +160,12 @@ set devices {
     cmbias XM16P   nfet_lvt 4      16    2   m2 xp yp vss
     cmbias XM18    nfet     3.75   4     5   zp m m2 vss
     cmbias XMDZP   pfet_lvt 4.75   18.7  5   zp pbias vdd vdd
-    cmbias XMDP    pfet_lvt 38.64  20    92  zp zp vdd vdd
-    cmbias XMOP    pfet_lvt 38.22  20    91  bias_p zp vdd vdd
+    cmbias XMDP    pfet_lvt 35.7   20    85  zp zp vdd vdd
+    cmbias XMDPH_1 pfet_lvt 0.42   20    1   mdph zp vdd vdd
+    cmbias XMDPH_2 pfet_lvt 0.42   20    1   zp zp mdph vdd
+    cmbias XMOP    pfet_lvt 35.28  20    84  bias_p zp vdd vdd
+    cmbias XMOPH_1 pfet_lvt 0.42   20    1   moph zp vdd vdd
+    cmbias XMOPH_2 pfet_lvt 0.42   20    1   bias_p zp moph vdd
     cmbias XMT0_1  pfet_lvt 0.42   20    1   t0m zp vdd vdd
     cmbias XMT0_2  pfet_lvt 0.42   20    1   t0 zp t0m vdd
     cmbias XMT1    pfet_lvt 0.42   20    1   t1 zp vdd vdd
@@ -326,7 +330,8 @@ proc slice {which count units} {
 
 # cmbias's P output mirror with its trim legs, all units of one size on zp
 proc p_mirror {} {
-    return [spread XMDP 92 XMOP 91 XMT5 16 XMT4 8 XMT3 4 XMT2 2 XMT1 1 XMT0_1 1 XMT0_2 1]
+    return [spread XMDP 85 XMOP 84 XMT5 16 XMT4 8 XMT3 4 XMT2 2 XMT1 1 XMT0_1 1 XMT0_2 1 \
+        XMDPH_1 1 XMDPH_2 1 XMOPH_1 1 XMOPH_2 1]
 }
 
 # Drawing rules of the scheme, in um
