@@ -8,7 +8,8 @@ on each output. This round changes four things: the reference vref_in sits midwa
 replicas of the two cells' full-bias edges, the ramps are steeper, the P output path keeps
 its headroom at the slow corners, and the P output passes through a 6-bit trim.
 
-Every figure below comes from the schematic. A run named by bench and corner is a
+Every figure below comes from the schematic, except in the P trim's section, whose figures
+come from the extracted layout. A run named by bench and corner is a
 ``signoff sim`` run of this tree. A run called a scratch deck was a design-time deck that
 is not kept, built on the kit's corner models and the cells' netlists as signoff hands
 them over.
@@ -113,7 +114,9 @@ one the trim has to cover.
 
 The untrimmed plateau (G_P/G_N at code 32, from the trim bench at each corner's own
 temperature and supply) now lies between 0.956 (ff_hot, fs) and 1.040 (ss_cold), centred on
-0.998 within the corner spread, so the trim's range is left for mismatch.
+0.998 within the corner spread, so the trim's range is left for mismatch. On the extracted
+core the same ratio lies between 0.979 (ff_hot) and 1.142 (ss_cold), as the trim table below
+shows.
 
 The P trim
 ----------
@@ -125,42 +128,101 @@ ss_cold, 0.65 at ff_hot from sqp alone), and -16 % to +18 % of G_P about code 32
 a current step of at least 1.03 % of the code-32 current, which is 0.92 % of G_P at code 0.
 
 Each leg of the trim is therefore steered, not switched off. A leg whose bit is 1 feeds
-bias_p, and a leg whose bit is 0 feeds the diode side of the same mirror. The output then
-goes as (182 + c) / (247 - c) in half units (91 fixed output units, 92 diode units), so the
-relative step is nearly the same at every code. The mirror is built from units of W 0.42 um,
-L 20 um, which sit in weak inversion and leave the P copies their headroom. Bit 0 is a
-string of two units, bits 1 to 5 are 1, 2, 4, 8 and 16 units in parallel, and each bit
-drives its two steering switches through its own inverter. A 1:1 mirror needs the full P
-current at its diode, so the P half's copy into the output diode is five times the sense
-diode (10 units), with a 22-unit limiter, five lift units and five dead-zone units.
+bias_p, and a leg whose bit is 0 feeds the diode side of the same mirror. With F fixed output
+units and D diode units the output goes as (2F + c) / (2D + 63 - c) in half units, so the
+relative step is nearly the same at every code. The mirror has 84.5 fixed output units and
+85.5 diode units, which gives (169 + c) / (234 - c). The mirror is built from units of
+W 0.42 um, L 20 um, which sit in weak inversion and leave the P copies their headroom. Bit 0
+is a string of two units, and so is the half unit on each fixed side. Bits 1 to 5 are 1, 2, 4,
+8 and 16 units in parallel, and each bit drives its two steering switches through its own
+inverter. A 1:1 mirror needs the full P current at its diode, so the P half's copy into the
+output diode is five times the sense diode (10 units), with a 22-unit limiter, five lift
+units and five dead-zone units.
 
-At code 32, 107 lvt units feed bias_p. At ff, 70 C their off current would leave 1.7 nA in
-an idle P cell, so a bleeder on bias_p takes it up: one nfet_01v8_lvt of W 0.42 um, L 20 um
-on the ib diode, drawing 10 nA at ss_cold to 15 nA at ff_hot (scratch deck). The integrators' P
-bias is then below 0.001 nA at ff_hot (see the checks below).
+At code 32, 102 lvt units feed bias_p. At ff, 70 C their off current would leave about
+1.7 nA in an idle P cell, so a bleeder on bias_p takes it up: one nfet_01v8_lvt of W 0.42 um,
+L 20 um on the ib diode, drawing 10 nA at ss_cold to 15 nA at ff_hot (scratch deck, with the
+first mirror's 107 units). The integrators' P bias is then below 0.001 nA at ff_hot (see the
+checks below).
 
-The trim bench prints G_P (gm_in at 0.3 V) at every code at 27 C and 1.8 V, and G_P/G_N at
-code 32 (G_N at VDD - 0.3 V) both there and at the corner's own temperature and supply
-(runs ``trim`` at each corner):
+Choosing the fixed units
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-======== ======== ========= ======== ======== =========== =========== ========== ==========
-corner   G_P(32)  I_P(32)   code 0   code 63  step, least step, most  P/N 27 C   P/N corner
-======== ======== ========= ======== ======== =========== =========== ========== ==========
-tt       13.02 uS 1.577 uA  -17.3 %  +19.9 %  0.567 %     0.625 %     1.005      1.005
-ss_cold  13.16 uS 1.591 uA  -16.4 %  +18.4 %  0.521 %     0.596 %     1.041      1.040
-ff_hot   12.67 uS 1.563 uA  -18.0 %  +21.1 %  0.598 %     0.646 %     0.956      0.957
-sf       13.22 uS 1.608 uA  -16.1 %  +17.8 %  0.508 %     0.578 %     1.023      1.023
-fs       12.41 uS 1.548 uA  -18.1 %  +21.4 %  0.599 %     0.659 %     0.956      0.956
-======== ======== ========= ======== ======== =========== =========== ========== ==========
+The first mirror had 92 diode units and 91 fixed output units, (182 + c) / (247 - c). On the
+extracted core it reached -15.8 % to +17.2 % of G_P at ss and -15.7 % to +16.9 % at sf, short
+of +18 %, while its largest step was 0.654 % at fs and 0.652 % at ff (trim bench at the
+crossings, 27 C and 1.8 V, in the previous round of the crossings document). Fewer fixed units
+on both sides widen the range and raise every step by about the same factor, so we worked the
+counts out by hand first.
 
-Every step is positive, so the trim is monotonic at every corner, and the largest step is
-0.66 % of G_P. The range misses +18 % by 0.2 % at sf, where G_P grows more slowly with the
-current; sf sits at P/N = 1.023 and needs the low codes, but the row holds at every corner
-and is not met there. A few fixed units fewer on both sides of the mirror widen the range in
-proportion and raise the step by as much (fs has 6 % of step margin left); that was not run.
+The relative current step at code c is 1/(2F + c) + 1/(2D + 63 - c), about 2/(2D + 31) in
+the middle of the code. Code 32 must keep the first mirror's ratio, 214/215 = 0.9955, or the P
+plateau moves, and for whole units that means F = D - 1. For 92 and 91 units the current then
+spans ln(I(0)/I(32)) = -0.301 and ln(I(63)/I(32)) = +0.291. The largest current step is
+0.99 % at code 1, because bit 0's string of two gives 0.96 of a half unit and every odd to
+even code step is about 4 % over the mean.
 
-The largest step sits at code 1 at four corners, where bit 0, a string of two units, gives
-way to bit 1, and at code 61 at fs.
+G_P follows the current as I^a. The first mirror's extracted figures give a = 0.568 at sf's
+low end and 0.538 at its high end (ln 1.169 / 0.291), and a = 0.654 / 0.99 = 0.66 for the
+largest step at fs. sf's +18 % needs ln 1.18 / 0.538 = 0.308 of current range, 1.059 times the
+first mirror's, and fs's 0.7 % step allows at most 0.7 / 0.654 = 1.070 times. The hand
+estimate for whole units, from these formulas and the first mirror's extracted figures:
+
+============== ============= ================== ================
+diode, output  code 32 ratio sf, code 0 and 63  fs, largest step
+============== ============= ================== ================
+92, 91         0.99553       -15.70 %, +16.91 % 0.654 %
+86, 85         0.99527       -16.57 %, +18.01 % 0.695 %
+85, 84         0.99522       -16.72 %, +18.21 % 0.702 %
+84, 83         0.99517       -16.88 %, +18.41 % 0.709 %
+============== ============= ================== ================
+
+One unit moves the factor by about 1.1 %, as much as the whole window, and only 86 and 85
+units land inside it, at +18.01 % with nothing to spare. We first ran 84 and 83 units on the
+extracted core to check the estimate where the range has room. It gave -16.90 % to +18.36 %
+at sf and a largest step of 0.710 % at fs, close to the estimate, so the step failed as
+predicted (see the failure notes). The second point showed the exponent a falling a little
+further at the high end, which moved 86 and 85 units to +17.97 %. Half units on both sides split the
+difference. The estimate from both points put 85.5 and 84.5 units at +18.07 % at sf and
+0.699 % at fs, and the runs below agree to 0.01 %.
+
+Both limits now hold, with little to spare: 0.07 % of G_P on the range at sf and 0.001 % on
+the step at ff and fs. The fixed units alone cannot give more, because range and step scale
+together. The largest step sits at code 1, where bit 0 gives way to bit 1, and bit 0's 4 %
+shortfall is what eats the margin. The kit's pfet_01v8_lvt has a model bin at L 20 um only for
+W 0.42 um, so bit 0 cannot be widened to make it up.
+
+The trim bench prints G_P (gm_in at 0.3 V) and the P output current I_P at every code at
+27 C and 1.8 V, and G_P/G_N at code 32 (G_N at VDD - 0.3 V) both there and at the corner's own
+temperature and supply. Every figure below comes from the extracted layout, from runs
+``trim`` at each corner of ``signoff/diverserailfilter.toml`` and, for the crossings, of
+``crossings/diverserailfilter_crossings.toml``:
+
+============ ======== ========= ========= ========= =========== =========== ========== ==========
+corner       G_P(32)  I_P(32)   code 0    code 63   step, least step, most  P/N 27 C   P/N corner
+============ ======== ========= ========= ========= =========== =========== ========== ==========
+tt           13.87 uS 1.576 uA  -18.14 %  +20.68 %  0.585 %     0.665 %     1.074      1.074
+ss_cold      13.78 uS 1.590 uA  -16.81 %  +18.40 %  0.516 %     0.620 %     1.131      1.142
+ff_hot       13.59 uS 1.563 uA  -19.14 %  +22.46 %  0.635 %     0.699 %     1.002      0.979
+sf           14.17 uS 1.607 uA  -16.67 %  +18.07 %  0.509 %     0.610 %     1.110      1.110
+fs           13.07 uS 1.547 uA  -19.03 %  +22.31 %  0.627 %     0.699 %     0.999      0.999
+ss_cold_high 13.78 uS 1.590 uA  -16.81 %  +18.40 %  0.516 %     0.620 %     1.131      1.126
+sf_cold_low  14.17 uS 1.607 uA  -16.67 %  +18.07 %  0.509 %     0.610 %     1.110      1.122
+============ ======== ========= ========= ========= =========== =========== ========== ==========
+
+The range and steps are taken at 27 C and 1.8 V, so they depend on the process alone, and the
+crossings repeat the locked corners of their process. Every step is positive, so the trim is
+monotonic at every corner. The largest steps are 0.6990 % at ff_hot and 0.6993 % at fs, and
+the narrowest range is -16.67 % to +18.07 % at sf. The largest step sits at code 1 everywhere.
+
+Code 32 keeps the P plateau. Against the first mirror on the extracted core, I_P(32) is
+1.5903 uA against 1.5910 uA at ss, 1.5626 uA against 1.5634 uA at ff, 1.6073 uA against
+1.6081 uA at sf and 1.5467 uA against 1.5475 uA at fs, 0.05 % lower, and G_P(32) is 0.03 %
+lower (13.784 uS against 13.788 uS at ss, 13.073 uS against 13.078 uS at fs). The first
+mirror's figures are the crossings' trim runs of the previous round and, at fs, a run of this
+tree before the change. tt was not run with the first mirror on the extracted core. The diode
+now carries its current in 6 % to 7 % fewer units, which by the weak-inversion slope lowers zp
+by about 3 mV and takes that much from the P copy's headroom (estimate, not run).
 
 Mismatch of the generator
 -------------------------
@@ -168,9 +230,10 @@ Mismatch of the generator
 A delvto sensitivity run of cmbias at tt moves each device by its own Pelgrom sigma
 (A_VT from the kit: 5.46 mV um nfet_01v8_lvt, 10.89 mV um pfet_01v8_lvt, 3.36 mV um
 nfet_01v8, 5.86 mV um pfet_01v8) and sums the squares (scratch deck, cmbias alone, diode
-loads, vref = 0.751 V). Identical units in identical places were moved once and counted by
-their number. The relative ramp position is the common mode at which the N output reaches
-half its full value less the one at which the P output falls to half its full value.
+loads, vref = 0.751 V, with the first P mirror of 92 and 91 units). Identical units in
+identical places were moved once and counted by their number. The relative ramp position is
+the common mode at which the N output reaches half its full value less the one at which the
+P output falls to half its full value.
 
 ==================================== ========= ============= ============= =============
 device group (units)                 sigma(Vt) full N output full P output relative ramp

@@ -38,11 +38,14 @@ one bench at a time. The benches without a trim search run gm_in at code 32.
 - start-up: met everywhere, settled in 26.9 us to 34.0 us. The tone's gain after start-up is
   0.90 dB from its expected value at fs, 70 C, 1.71 V, against a limit of 1 dB, where the other
   crossings give 0.05 dB to 0.13 dB.
-- cmbias and its P trim (trim bench, 27 C and 1.8 V, no locked row): steps of 0.48 % to 0.65 %
-  of G_P everywhere, and a range of -15.8 % to +17.2 % at ss, -15.7 % to +16.9 % at sf, -18.1 %
-  to +21.0 % at ff and -18.0 % to +20.8 % at fs. The untrimmed P/N ratio is 1.13 at ss and
-  1.11 at sf, which the range holds with about 4 % and 6 % to spare; ss and sf miss the range the
-  architecture asks for (-16 % to +18 %), which stands under trim_range in signoff/pending.
+- cmbias and its P trim (trim bench, 27 C and 1.8 V, no locked row): steps of 0.51 % to
+  0.6993 % of G_P everywhere, and a range of -16.81 % to +18.40 % at ss, -16.67 % to +18.07 %
+  at sf, -19.14 % to +22.46 % at ff and -19.03 % to +22.31 % at fs. That meets the architecture's
+  -16 % to +18 % in steps of 0.7 % or less at every crossing, with under 0.1 % to spare at sf
+  (range) and at ff and fs (step). The untrimmed P/N ratio is 1.13 at ss and 1.11 at sf, inside
+  the range. The trim bench was run again at all twelve crossings after the P mirror was cut to
+  85.5 and 84.5 fixed units (``scripts/crossings.py --only trim``). The other benches' figures
+  are from the first mirror, whose P output at code 32 was 0.05 % higher.
 - the filter with its controller and switches (func): met everywhere, gain error 0.06 dB to 0.15 dB and
   stopband 20.7 dB to 25.3 dB, except that at fs, 70 C, 1.71 V the gain error is 0.85 dB
   against 1 dB. That crossing is the one where start-up's tone gain is also near its limit,

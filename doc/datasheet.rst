@@ -159,12 +159,14 @@ P trim
 ptrim0 to ptrim5 scale gm_in's P output from cmbias in 64 steps, code 32 being the design
 value. The gain over the input common mode is trimmed once, at 27 C and 1.8 V, by the tester's
 procedure under "Test mode"; the offset is untrimmed. The trim bench on the extracted core
-(27 C, 1.8 V, at the crossings' processes, doc/crossings.rst) gives a range of -15.8 % to
-+17.2 % of G_P at ss, -15.7 % to +16.9 % at sf, -18.1 % to +21.0 % at ff and -18.0 % to +20.8 %
-at fs, in monotonic steps of 0.48 % to 0.65 %. It has not been run at tt on the extracted core.
+(27 C, 1.8 V, runs ``trim`` at the five corners and at the crossings, see "Bias generator")
+gives a range of -18.14 % to +20.68 % of G_P at tt, -16.81 % to +18.40 % at ss, -16.67 % to
++18.07 % at sf, -19.14 % to +22.46 % at ff and -19.03 % to +22.31 % at fs, in monotonic steps
+of 0.51 % to 0.70 %.
 
-The codes below are those the ac bench's own search found in the clean-clone sign-off run; the
-thd bench found the same codes and ratios in its runs. G_P/G_N is measured at 0.3 V and
+The codes below are those the ac bench's own search found in the clean-clone sign-off run,
+made before the P mirror was cut to 85.5 and 84.5 fixed units, which widened the code's steps
+by about 7 %. The thd bench found the same codes and ratios in its runs. G_P/G_N is measured at 0.3 V and
 VDD - 0.3 V at 27 C and 1.8 V, before the trim (code 32) and after it. No run saturated.
 
 .. list-table::
@@ -289,7 +291,7 @@ their areas come from their sign-off run on the extracted layout (``signoff run
 signoff/diverserailfilter_core.toml``, SIGNOFF PASS). The rest of the filter is not drawn yet,
 so its blocks are estimated from their devices in the schematic and top-level netlists. The
 controller's die comes from the flow bench's run (``make flow``). cmbias is large because its
-P output mirror and trim legs are 216 units of 0.42 um by 20 um. The blocks are added side by
+P output mirror and trim legs are 206 units of 0.42 um by 20 um. The blocks are added side by
 side, with no MIM placed over other circuits, and the top-level routing and pads are left out.
 
 .. include:: datasheet_area.rst

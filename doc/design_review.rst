@@ -312,8 +312,9 @@ otherwise; ``signoff/pending`` lists everything still open.
        successive approximation clamped at 0 and 63 with a saturation flag.
      - trim bench (range and steps per corner); trim_code and trim_saturated printed by ac, thd
        and gm in every run
-     - open: range -16.1 % to +17.8 % at sf, -16.4 % to +18.4 % or wider at the other corners,
-       steps 0.51 to 0.66 % of G_P, monotonic (trim bench); +18 % is missed at sf by 0.2 %
+     - met on the extracted core: range -16.67 % to +18.07 % at sf, -16.81 % to +18.40 % at ss
+       and wider at tt, ff and fs, steps 0.51 to 0.6993 % of G_P, monotonic (trim bench at the
+       five corners and at the ss and sf crossings); under 0.1 % to spare at sf and at ff and fs
    * - T2
      - The thd bench drove the top level with the co-simulated controller, which allows one
        analysis per run, so the search could not run there.

@@ -153,8 +153,8 @@ row is cut into rows of about equal length with ``slice``:
 =================================================  ==========================  ====
 units                                              ratio                       rows
 =================================================  ==========================  ====
-XMDP, XMOP, XMT5 to XMT0 (P output mirror, trim)   92 : 91 : 16 : 8 : 4 : 2 :  12
-                                                   1 : 1 : 1
+XMDP, XMOP, XMT5 to XMT0, XMDPH, XMOPH (P trim)    85 : 84 : 16 : 8 : 4 : 2 :  12
+                                                   1 : 1 : 1 : 2 : 2
 XM14P, XMIB (N mirror of ib)                       22 : 10                     2
 XMON, XMDN (N output mirror), XMBLP                14 : 8, 1                   1
 XM15P, XM13P, XM16P                                10 : 2 : 2                  1
@@ -164,33 +164,37 @@ XMDZP, XM18                                        5, 5                        1
 XM3P, XM1P (P input pair)                          2 : 2, common-centroid      1
 =================================================  ==========================  ====
 
-XMT0 is two units in series (half weight) and takes two slots of the P mirror. The series
-stacks XMNB, XMPB, XMCSP, XM5N and XM8P are placed in order, and the six trim switch pairs
-(XMSO, XMSD) and inverters (XMIP, XMIN) sit in rows of their own kind.
+XMT0, XMDPH and XMOPH are each two units in series (half weight) and take two slots of the P
+mirror. The series stacks XMNB, XMPB, XMCSP, XM5N and XM8P are placed in order, and the six
+trim switch pairs (XMSO, XMSD) and inverters (XMIP, XMIN) sit in rows of their own kind.
 
 Results
 -------
 
-The figures below come from ``signoff run -j 2 signoff/diverserailfilter_core.toml`` on the
-layouts of this tree (extracted, capacitance only, at the configuration's corners).
+The figures below come from ``signoff run -j 1 signoff/diverserailfilter_core.toml`` on the
+layouts of this tree (extracted, capacitance only, at the configuration's corners), with the P
+mirror at 85.5 and 84.5 fixed units.
 
 ========  ==========  ===========  ===========  =====
 cell      area (um2)  LVS          wiring (fF)  DRC
 ========  ==========  ===========  ===========  =====
 sqn       14289       52 devices   838          clean
 sqp       11477       56 devices   647          clean
-cmbias    116722      378 devices  7535         clean
+cmbias    117906      368 devices  7342         clean
 ========  ==========  ===========  ===========  =====
 
-The run signed off (14 minutes with ``-j 2``). On the gm bench, gm_r2r with the extracted
+The run signed off (9 minutes with ``-j 1``). On the gm bench, gm_r2r with the extracted
 cells gives a mid-rail gm of 12.95 uS (tt), 12.91 uS (ss_cold) and 12.76 uS (ff_hot), and
-gm_flatness, a stretch row, of 4.41 %, 53.95 % and 41.89 %. The handover of the new cmbias
-sets that row, not the wiring.
+gm_flatness, a stretch row, of 8.32 %, 53.93 % and 41.94 %. The handover of the new cmbias
+sets that row, not the wiring. With the first P mirror (92 and 91 units, 378 devices, 116722
+um2) the gm bench at tt gave 7.85 % (run ``gm`` at tt of this tree before the change). Its
+trim search lands on code 20 in both, and the wider steps of the new mirror take G_P/G_N
+there to 0.998 instead of 1.003.
 
 DRC is the kit's KLayout deck and Magic's full rules, with density and antenna rules not run.
 The wiring figure is all of the extracted capacitance, most of it between vdd and vss and on
 the bias nets. cmbias grew more than four times over with the P trim, whose 33 unit legs and
-the 183 units of the P output mirror are all 0.42/20 um.
+the 173 units of the P output mirror are all 0.42/20 um.
 
 Loop and matched nets
 ---------------------
