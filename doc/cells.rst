@@ -206,51 +206,65 @@ Off state
 ---------
 
 Both cells switch off when their bias goes, through clamps on the shunt-device gates. The
-cells bench moves one input of a second instance of each cell to the rail that starves it
-(inp to 0 V for sqn, to VDD for sqp) and removes the bias at 20 us.
+clamps are driven by bias detectors, which must let go at a few nA, because in the handover
+cmbias ramps each cell's bias up from zero and the cell has to follow it all the way (see
+"sqn's off-state clamp held the N cell off up to 166 nA of bias"). sqn's detector now lets go
+at 0.2 nA (ss, 0 C) to 3.2 nA (ff, 70 C), and sqp's at 5 to 10 nA at ff, 70 C (DC sweeps of
+the bias on the extracted cells, design-time scratch decks, not kept).
 
-.. list-table:: Off state 40 us after the bias has gone (cells bench, schematic)
+The cells bench moves one input of a second instance of each cell to the rail that starves it
+(inp to 0 V for sqn, to VDD for sqp), removes the bias at 20 us and reads the supply current
+40 us and 1 ms later.
+
+.. list-table:: Off state after the bias has gone (cells bench, schematic, ``signoff sim signoff/diverserailfilter.toml cells --schematic --samples 0``)
    :header-rows: 1
 
    * - corner
-     - sqn supply
-     - sqn output
-     - sqp supply
-     - sqp output
+     - sqn supply, 40 us
+     - sqn output, 40 us
+     - sqn supply, 1 ms
+     - sqp supply, 40 us
+     - sqp supply, 1 ms
    * - tt
-     - 66 nA
-     - 0.8 nA
-     - 6 nA
-     - 0.6 nA
+     - 3.97 uA
+     - 423 nA
+     - 0.58 nA
+     - 13.3 nA
+     - 0.42 nA
    * - ss_cold
-     - 3.60 uA
-     - 647 nA
-     - 17 nA
-     - 1.7 nA
+     - 2.75 uA
+     - 233 nA
+     - 0.74 nA
+     - 10.0 nA
+     - 0.29 nA
    * - ff_hot
-     - 90 nA
-     - 0.04 nA
-     - 11 nA
-     - 0.9 nA
+     - 26.0 nA
+     - 0.11 nA
+     - 11.7 nA
+     - 18.5 nA
+     - 14.3 nA
    * - sf
-     - 5.04 uA
-     - 723 nA
-     - 18 nA
-     - 0.6 nA
+     - 4.06 uA
+     - 260 nA
+     - 0.40 nA
+     - 3.6 nA
+     - 0.31 nA
    * - fs
-     - 72 nA
-     - 0.01 nA
-     - 12 nA
-     - 0.7 nA
+     - 4.25 uA
+     - 746 nA
+     - 5.5 nA
+     - 22.0 nA
+     - 5.9 nA
 
-sqp's clamp used to watch only its level-shifter drains and stayed on with inp at VDD (7.27 uA
-at tt). It now also watches its own bias, as sqn does (see "The level-shifter detector does not
-see a starved P cell at a rail input either"). sqn's clamp is still slow at the slow-N corners:
-nb and vcp drift by diode leakage only, and at ss_cold and sf they have not moved far enough
-40 us after the bias has gone. The first-cut sqn behaves the same way (3.1 uA at ss_cold in a
-design-time scratch deck, not kept, and 4.2 uA at tt in the cells bench). This is not mended
-yet. The bias detectors of sqp hold their clamp gates within 0.03 mV of vdd at full bias and
-fire below about 3 % of it (DC sweep of the bias, a design-time scratch deck, not kept).
+sqn now needs between 40 us and 1 ms to switch off at every corner but ff_hot. Without bias,
+bias_n discharges through its diode by leakage, and the detector waits until the current
+that is left falls under its low threshold. This is the price of a cell that works through the
+handover, and it matters only when the common mode falls through the handover faster than
+that. Before, the bench kept a 100 Mohm resistor on the N bias node, which left about 13 nA of
+bias, so its earlier figures at ss_cold and sf (3.60 uA and 5.04 uA) were of a cell still
+biased. sqp's clamp used to watch only its level-shifter drains and stayed on with inp at VDD
+(7.27 uA at tt). It now also watches its own bias, as sqn does (see "The level-shifter
+detector does not see a starved P cell at a rail input either").
 
 Operating points
 ----------------

@@ -155,14 +155,14 @@ set devices {
     cmbias XM19    nfet     0.53   5.08  1   lp m m2 vss
     cmbias XMLP    pfet_lvt 1      4     1   lp lp vdd vdd
     cmbias XMLN    pfet_lvt 1      4     1   zn lp vdd vdd
-    cmbias XMDZN   nfet_lvt 1.1    20    1   zn ib vss vss
+    cmbias XMDZN   nfet_lvt 0.95   20    1   zn ib vss vss
     cmbias XMDN    nfet_lvt 8      20    8   zn zn vss vss
     cmbias XMON    nfet_lvt 14     20    14  bias_n zn vss vss
     cmbias XM14P   nfet_lvt 44.44  16    22  yp ib vss vss
     cmbias XM15P   nfet_lvt 20     16    10  zp xp yp vss
     cmbias XM16P   nfet_lvt 4      16    2   m2 xp yp vss
     cmbias XM18    nfet     3.75   4     5   zp m m2 vss
-    cmbias XMDZP   pfet_lvt 4.75   18.7  5   zp pbias vdd vdd
+    cmbias XMDZP   pfet_lvt 5      18.7  5   zp pbias vdd vdd
     cmbias XMDP    pfet_lvt 35.7   20    85  zp zp vdd vdd
     cmbias XMDPH_1 pfet_lvt 0.42   20    1   mdph zp vdd vdd
     cmbias XMDPH_2 pfet_lvt 0.42   20    1   zp zp mdph vdd

@@ -38,3 +38,16 @@ The cells bench's off test had a 100 Mohm resistor from the N bias node to groun
 about 13 nA of bias after the current source stopped. At ss_cold and sf that is above the
 clamp's threshold, so the cell rightly stayed on and the bench read 3.60 uA and 5.04 uA. The
 resistor is gone, and the bench now also reads the supply current 1 ms after the bias goes.
+
+The same in sqp
+---------------
+
+With sqn mended, the gain at ff_hot rose to +0.6 dB near the top of the handover and then
+stepped down. sqp's bias detectors, MSD3 and MSD4 on a diode above vcn, fight the pull-ups
+MSU1 and MSU2, copies of pb. With MSU at W 0.42 um, L 4 um the extracted sqp gave no G below
+30 to 50 nA of bias at ff, 70 C and below 5 to 10 nA at tt (the same kind of DC sweep, inputs
+at 0.88 V and 0.80 V), so the P cell's tail ended in a step. MSU1 and MSU2 are now W 2 um,
+L 1 um, and the cell gives G down to 5 to 10 nA at ff, 70 C. W 4 um, L 0.5 um went further
+(0.5 nA), but then the pull-ups' own leakage held k1 and k2 up without bias at ff, 70 C and
+the off cell drew 105 nA 1 ms after the bias had gone, against 12 nA now. At ss, 0 C the off
+cell is down to 3 nA within 200 us either way.
