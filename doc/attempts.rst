@@ -64,8 +64,52 @@ below is the ac bench (schematic); "not run" means the attempt was not run at th
      - 4.20 dB
      - 0.34 dB
      - 2.06 dB
+   * - 6, extracted
+     - sqn's bias detector lets go at 0.2 to 3.2 nA instead of 3 to 166 nA (stronger MSW on its
+       own diode MNK, two MSD in series); ``signoff sim signoff/diverserailfilter.toml ac
+       --samples 0``, one corner a run
+     - 0.40 dB
+     - 0.51 dB
+     - 0.59 dB
+     - 0.24 dB
+     - 0.64 dB
+   * - 7, extracted
+     - as 6, with sqp's bias detectors letting go at 5 to 10 nA instead of 30 to 50 nA at ff,
+       70 C (MSU1 and MSU2 W 2 um, L 1 um) and cmbias's dead zones refitted on gm_r2r alone
+       (N W 1.1 to 0.95 um, P units W 0.95 to 1 um); the P trim mirror of 85.5 and 84.5 units;
+       ``signoff sim signoff/diverserailfilter.toml ac --samples 0 -j 5``
+     - 0.27 dB
+     - 0.47 dB
+     - 0.52 dB
+     - 0.34 dB
+     - 0.37 dB
 
-Analysis so far. At tt and sf the row is met or close, and at ss_cold the handover in the
+Attempts 6 and 7 follow from a DC sweep of the bias on the extracted sqn (a design-time
+scratch deck, not kept): the old detector held k high and the cell off up to 166 nA at ff,
+70 C, 25 nA at tt and 3 nA at ss, 0 C (see "sqn's off-state clamp held the N cell off up to
+166 nA of bias"). The notch under vref_in is gone at every corner. What is left at ff_hot is
+a bump of +0.52 dB at 0.90 V, where the N output reaches its limiter while the P output still
+has a tail of 30 to 60 nA, and at ss_cold a dip of -0.48 dB at 0.73 V where the P tail has
+ended before the N output reaches its limit. The P dead zone moves both the same way. The
+fit on gm_r2r alone with the trim search (scratch copies of the gm bench's deck at each
+corner with vref at the corner's vref_in, not kept) gave, for the worst deviation in dB:
+
+============================== ======= ======= ======= ======= =======
+dead zones, N / P width        tt      ss_cold ff_hot  sf      fs
+============================== ======= ======= ======= ======= =======
+1.1 / 0.95 um (before)         0.39    0.47    0.59    0.25    0.59
+0.9 / 1.05 um                  0.30    0.59    0.45    0.36    0.34
+0.9 / 1.02 um                  0.26    0.53    0.49    0.39    0.33
+0.95 / 1.0 um, lift 0.6 um     0.27    0.43    0.52    0.37    0.37
+0.9 / 1.15 um                  0.48    0.95    0.36    0.55    0.44
+============================== ======= ======= ======= ======= =======
+
+A wider lift (M19 W 0.53 to 0.6 um) changed no figure by more than 0.04 dB, so the lift stays at 0.53 um and the taken widths were run at 0.6 um only. No single P dead
+zone width holds both ff_hot and ss_cold, because where the P tail ends against the N
+limiter moves the other way between the two corners. The next attempt would make the P dead
+zone's current follow the N limiter's over the corners. The row is not shown out of reach.
+
+Analysis of attempts 0 to 5. At tt and sf the row is met or close, and at ss_cold the handover in the
 gap works (the N share at VDD/2 is 100 %). At ff_hot and fs the gain falls by up to 3.9 dB
 over 20 to 40 mV just under vref_in and then jumps back. gm_r2r alone shows the same thing as
 a fall of gm to what the P cell alone gives, while cmbias's outputs are smooth there, so the

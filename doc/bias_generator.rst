@@ -320,6 +320,12 @@ what the P cell alone gives at that bias, so the N cell appears to give no gm at
 until it snaps on. The notch then belongs to the N cell's low-bias state rather than to the
 ramps, and a faster start of the N ramp would only move it.
 
+The N cell's low-bias state was its off-state clamp, which held the cell off up to 166 nA at
+ff, 70 C (see "sqn's off-state clamp held the N cell off up to 166 nA of bias"). With the
+clamps of both cells mended, the dead zones were refitted on the extracted core: the N dead
+zone is now W 0.95 um (0.035 uA) and the P dead zone units W 1 um. The figures and the fit are
+in "Attempts on missed rows", section gain_flatness, attempts 6 and 7.
+
 Checks on the rest of the filter
 --------------------------------
 
