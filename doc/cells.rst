@@ -325,7 +325,10 @@ not adopted ("Attempts on missed rows", attempt 4). The plan's way out is to low
 rather than by area, because sixteen times the sensor area would cost the phase that the
 test-mode prediction needs (see "Wide sensors moved the cutoff away from its test-mode
 prediction"), and the headroom for a higher Vsd(sat) has to come from the rail-end margins
-above.
+above. Degeneration by a triode pfet of about 21 kohm in each source ("Attempts on missed
+rows", attempt 5) halves the share on the schematic and the sigma of the prediction error goes from 6.45 % to
+3.97 % over five samples, but the drawn sensor loop then needs twice the follower current, and with it the
+extracted prediction misses at the nominal corner, so it was not adopted either.
 
 The thd bench over the same five samples at tt gives thd_low_cm from -48.51 dB to -42.54 dB
 and thd_high_cm from -48.06 dB to -41.19 dB, every sample inside the specification's -40 dB
