@@ -136,6 +136,14 @@ gain_flatness_mismatch
 It cannot hold while the corners miss. The first cut gave 0.79 dB, worst of 10 samples, and
 the extracted core gives 0.65 to 1.58 dB over its 10 samples at tt (clean-clone run of
 .ci/run), and 0.50 to 1.41 dB once the bench measures its worst points statically.
+With the bias detectors and dead zones of attempt 7 on gain_flatness, the 10 samples at tt
+give 0.20 to 0.62 dB, three of them over 0.5 dB (``signoff sim signoff/diverserailfilter.toml
+ac --corner tt -j 5``, extracted core). The trim search sets codes 0 to 30, and the worst sample
+saturates at code 0 with an untrimmed ratio of 1.247. Over the samples the untrimmed ratio runs
+from 1.015 to 1.247 (sigma 7.6 %) around a nominal of 1.065, so the untrimmed P plateau sits
+about 6 % above the middle of the trim's range and a +3 sigma die runs out of codes. What is left in the worst samples is
+the handover fit of cmbias, whose relative ramp position has a sigma of 3.49 mV against the
+2 mV budget (pending item cmbias_ramp_offset).
 
 thd_low_cm_mismatch
 -------------------
