@@ -90,7 +90,12 @@ scratch deck, not kept): the old detector held k high and the cell off up to 166
 166 nA of bias"). The notch under vref_in is gone at every corner. What is left at ff_hot is
 a bump of +0.52 dB at 0.90 V, where the N output reaches its limiter while the P output still
 has a tail of 30 to 60 nA, and at ss_cold a dip of -0.48 dB at 0.73 V where the P tail has
-ended before the N output reaches its limit. The P dead zone moves both the same way. The
+ended before the N output reaches its limit. Operating points of gm_r2r alone at the two
+corners (scratch deck, not kept) show the difference. At ff_hot the N output is at 801 nA
+(96 % of full) and the P output at 38 nA at 0.895 V, the top of the bump. At ss_cold the P
+output is down to 1 nA at 0.725 V with the N output at 722 nA (92 %), and the N cell, 30 mV
+above its full-bias edge, reaches its full G only by 0.74 V, after its output has settled at
+0.735 V. The P dead zone moves both the same way. The
 fit on gm_r2r alone with the trim search (scratch copies of the gm bench's deck at each
 corner with vref at the corner's vref_in, not kept) gave, for the worst deviation in dB:
 
