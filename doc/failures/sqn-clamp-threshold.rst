@@ -51,3 +51,16 @@ L 1 um, and the cell gives G down to 5 to 10 nA at ff, 70 C. W 4 um, L 0.5 um we
 (0.5 nA), but then the pull-ups' own leakage held k1 and k2 up without bias at ff, 70 C and
 the off cell drew 105 nA 1 ms after the bias had gone, against 12 nA now. At ss, 0 C the off
 cell is down to 3 nA within 200 us either way.
+
+Where the new devices went
+--------------------------
+
+MSD2 first went next to MSD in the top row and MBK into the bias well of the sensor row. That
+widened the sensor row, moved MS1 and MS2 outwards and added 1.4 fF to d1 and d2. The loops
+bench at tt then read 20.06 % overshoot at VDD - 0.3 V (limit 20 %) and the testmode bench at
+sf 8.007 % (limit 8 %), against 19.36 % and 7.95 % before. A wider loop capacitor (MK1 and MK2
+at 5 um) brought the overshoot to 15.07 % but took the test-mode prediction at sf to 8.57 %,
+because the level-shifter loop then lags more at the cutoff. The detector's three PMOS now sit
+in a row of their own under the vcn row, d1, d2, sn1 and sn2 are back to their old wiring
+within 0.2 fF, and the same benches read 19.74 % (tt) and 7.96 % (sf), with 7.02 % at tt
+(``signoff sim signoff/diverserailfilter.toml loops --samples 0`` and ``testmode``, extracted).
