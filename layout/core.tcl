@@ -229,13 +229,13 @@ set ports {
 # terminal to its well's body, or to vss or vdd in a well of its own.
 set floorplan {
     sqn {
-        {{XMPC1} {XMQC1} {XMK1 XMK3} {XMK4 XMK2} {XMQC2} {XMPC2}}
+        {{XMPC1} {XMQC1} {XMK1 XMK3} {XMSD} {XMK4 XMK2} {XMQC2} {XMPC2}}
         {{XM11 XM13 XMNC XMNB XMNCL XM14 XM12}}
         {{XMQ1 XMP1 XMS1} {XMF1} {XM7} {XM5 XMC XMB XMBN XMBC XMCL XM6} {XM8} {XMF2} {XMS2 XMP2 XMQ2}}
         {{dummy} {XM1.1 XM3.1} {XM4.1 XM2.1} {XM2.2 XM4.2} {XM3.2 XM1.2} {dummy}}
         {{XMKL1 XMDC1 XMD1 XMN1 XMNC1 XM9 XM10 XMNC2 XMN2 XMD2 XMDC2 XMKL2}}
         {{XMCN XMCN2 XMNK XMSW.1 XMSW.2 XMSW.3 XMSW.4}}
-        {{XMSD XMSD2 XMBK}}
+        {{XMSD2 XMBK}}
     }
     sqp {
         {{XMKL1} {XMSU1 XMDC1 XMD1 XMN1 XMNC1 XM9 XMCP XM10 XMNC2 XMN2 XMD2 XMDC2 XMSU2} {XMKL2}}

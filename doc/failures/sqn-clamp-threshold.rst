@@ -60,7 +60,11 @@ widened the sensor row, moved MS1 and MS2 outwards and added 1.4 fF to d1 and d2
 bench at tt then read 20.06 % overshoot at VDD - 0.3 V (limit 20 %) and the testmode bench at
 sf 8.007 % (limit 8 %), against 19.36 % and 7.95 % before. A wider loop capacitor (MK1 and MK2
 at 5 um) brought the overshoot to 15.07 % but took the test-mode prediction at sf to 8.57 %,
-because the level-shifter loop then lags more at the cutoff. The detector's three PMOS now sit
-in a row of their own under the vcn row, d1, d2, sn1 and sn2 are back to their old wiring
-within 0.2 fF, and the same benches read 19.74 % (tt) and 7.96 % (sf), with 7.02 % at tt
-(``signoff sim signoff/diverserailfilter.toml loops --samples 0`` and ``testmode``, extracted).
+because the level-shifter loop then lags more at the cutoff. Moving all three PMOS of the
+detector into a row of their own brought d1 and d2 back but left MK1 and MK2 in a shorter top
+row, which added 1.2 fF to g9 and g10 (19.74 % at tt, and 20.07 % and 20.11 % at the ff, 0 C
+crossings). MSD now keeps its old place in the top row, MSD2 and MBK have a row of their own
+under the vcn row, and every loop node is within 1 fF of its old wiring. The loops bench
+then reads 13.61 % to 19.24 % over the five corners and the testmode bench 7.97 % at sf
+(``signoff sim signoff/diverserailfilter.toml loops --samples 0`` and ``testmode``,
+extracted).
