@@ -77,7 +77,9 @@ row    sqn, top to bottom
        and the bias diodes
 4      input quad (deep n-well)
 5      M9, M10 in the middle, the output mirrors, MKL
-6      vcn stack, MSW
+6      vcn stack, MNK, MSW
+7      MSD2 and MBK of the bias detector, in a row of their own so that the rows above keep
+       the loop nodes' wiring
 =====  =================================================================================
 
 =====  =================================================================================
