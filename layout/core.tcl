@@ -17,8 +17,8 @@ set devices {
     sqn XM10   nfet_lvt 4     2   1  s2 g10 vss vss
     sqn XM11   nfet     1     16  1  g9 nb vss vss
     sqn XM12   nfet     1     16  1  g10 nb vss vss
-    sqn XMK1   pfet_lvt 4     4   1  vdd g9 vdd vdd
-    sqn XMK2   pfet_lvt 4     4   1  vdd g10 vdd vdd
+    sqn XMK1   pfet_lvt 6     4   2  vdd g9 vdd vdd
+    sqn XMK2   pfet_lvt 6     4   2  vdd g10 vdd vdd
     sqn XMB    pfet_lvt 4     8   1  bias_n bias_n vdd vdd
     sqn XMBN   pfet_lvt 0.5   8   1  nb bias_n vdd vdd
     sqn XMNB   nfet     3     16  1  nb nb vss vss
@@ -28,23 +28,23 @@ set devices {
     sqn XMBC   pfet_lvt 1     8   1  vcn bias_n vdd vdd
     sqn XMCN   nfet     0.42  10  1  vcn vcn mcn_mid vss
     sqn XMCN2  nfet     0.42  10  1  mcn_mid vcn vss vss
-    sqn XMS1   pfet_lvt 6     1   1  d1 sn1 vdd vdd
-    sqn XMS2   pfet_lvt 6     1   1  d2 sn2 vdd vdd
+    sqn XMS1   pfet_lvt 6     1   1  d1 sn1 es1 vdd
+    sqn XMS2   pfet_lvt 6     1   1  d2 sn2 es2 vdd
     sqn XMF1   pfet_lvt 0.7   1   1  sn1 vcp d1 d1
     sqn XMF2   pfet_lvt 0.7   1   1  sn2 vcp d2 d2
     sqn XM13   nfet     1     16  1  sn1 nb vss vss
     sqn XM14   nfet     1     16  1  sn2 nb vss vss
-    sqn XMP1   pfet_lvt 6     1   1  cp1 sn1 vdd vdd
+    sqn XMP1   pfet_lvt 6     1   1  cp1 sn1 ep1 vdd
     sqn XMPC1  pfet_lvt 24    1   1  outp vcp cp1 cp1
-    sqn XMQ1   pfet_lvt 6     1   1  cq1 sn1 vdd vdd
+    sqn XMQ1   pfet_lvt 6     1   1  cq1 sn1 eq1 vdd
     sqn XMQC1  pfet_lvt 24    1   1  nm1 vcp cq1 cq1
     sqn XMDC1  nfet_lvt 2     1   1  nm1 vcn x1 vss
     sqn XMD1   nfet     1     8   1  x1 nm1 vss vss
     sqn XMN1   nfet     1     8   1  y1 nm1 vss vss
     sqn XMNC1  nfet_lvt 2     1   1  outn vcn y1 vss
-    sqn XMP2   pfet_lvt 6     1   1  cp2 sn2 vdd vdd
+    sqn XMP2   pfet_lvt 6     1   1  cp2 sn2 ep2 vdd
     sqn XMPC2  pfet_lvt 24    1   1  outn vcp cp2 cp2
-    sqn XMQ2   pfet_lvt 6     1   1  cq2 sn2 vdd vdd
+    sqn XMQ2   pfet_lvt 6     1   1  cq2 sn2 eq2 vdd
     sqn XMQC2  pfet_lvt 24    1   1  nm2 vcp cq2 cq2
     sqn XMDC2  nfet_lvt 2     1   1  nm2 vcn x2 vss
     sqn XMD2   nfet     1     8   1  x2 nm2 vss vss
@@ -60,6 +60,12 @@ set devices {
     sqn XMCL   pfet_lvt 2.5   10  1  vcl vcl vdd vdd
     sqn XMNCL  nfet     4.17  16  1  vcl nb vss vss
     sqn XMK4   pfet_lvt 4     4   1  vdd vcl vdd vdd
+    sqn XMRS1  pfet     1     1.2 1  es1 vss vdd vdd
+    sqn XMRS2  pfet     1     1.2 1  es2 vss vdd vdd
+    sqn XMRP1  pfet     1     1.2 1  ep1 vss vdd vdd
+    sqn XMRP2  pfet     1     1.2 1  ep2 vss vdd vdd
+    sqn XMRQ1  pfet     1     1.2 1  eq1 vss vdd vdd
+    sqn XMRQ2  pfet     1     1.2 1  eq2 vss vdd vdd
 
     sqp XM1    pfet_lvt 1.05  4.5 2  d1 inp s1 s1
     sqp XM2    pfet_lvt 1.05  4.5 2  d2 inn s2 s2
@@ -229,7 +235,8 @@ set ports {
 # terminal to its well's body, or to vss or vdd in a well of its own.
 set floorplan {
     sqn {
-        {{XMPC1} {XMQC1} {XMK1 XMK3} {XMSD XMSD2} {XMK4 XMK2} {XMQC2} {XMPC2}}
+        {{XMRQ1 XMRP1 XMRS1} {XMRS2 XMRP2 XMRQ2}}
+        {{XMPC1} {XMQC1} {XMK1.1 XMK1.2 XMK3} {XMSD XMSD2} {XMK4 XMK2.1 XMK2.2} {XMQC2} {XMPC2}}
         {{XM11 XM13 XMNC XMNB XMNCL XM14 XM12}}
         {{XMQ1 XMP1 XMS1} {XMF1} {XM7} {XM5 XMC XMB XMBN XMBC XMBK XMCL XM6} {XM8} {XMF2} {XMS2 XMP2 XMQ2}}
         {{dummy} {XM1.1 XM3.1} {XM4.1 XM2.1} {XM2.2 XM4.2} {XM3.2 XM1.2} {dummy}}
@@ -289,7 +296,7 @@ set flipped {
 # are drawn over one span mirrored about the cell's centre line, on either side of the
 # channel's middle, and the second trunk takes the mirror of the first one's slot.
 set matched {
-    sqn {d1 d2 d3 d4 s1 s2 sn1 sn2 g9 g10 cp1 cp2 cq1 cq2 outp outn nm1 nm2 x1 x2 y1 y2 inp inn}
+    sqn {d1 d2 d3 d4 s1 s2 sn1 sn2 g9 g10 cp1 cp2 cq1 cq2 outp outn nm1 nm2 x1 x2 y1 y2 inp inn es1 es2 ep1 ep2 eq1 eq2}
     sqp {d1 d2 d3 d4 s1 s2 sp1 sp2 g9 g10 cp1 cp2 cq1 cq2 outp outn pm1 pm2 x1 x2 y1 y2 k1 k2 inp inn}
     cmbias {}
 }

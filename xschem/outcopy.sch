@@ -122,7 +122,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1380 290 0 1 {name=l49 lab=ncp1}
 C {lab_pin.sym} 1340 260 0 0 {name=l50 lab=sn1}
-C {lab_pin.sym} 1380 230 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 1380 230 0 1 {name=l51 lab=enp1}
 C {lab_pin.sym} 1380 260 0 1 {name=l52 lab=vdd}
 T {N sensor copy} 1400 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 260 0 0 {name=MNPC1 L=1 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -139,7 +139,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2060 290 0 1 {name=l57 lab=ncq1}
 C {lab_pin.sym} 2020 260 0 0 {name=l58 lab=sn1}
-C {lab_pin.sym} 2060 230 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 2060 230 0 1 {name=l59 lab=enq1}
 C {lab_pin.sym} 2060 260 0 1 {name=l60 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 260 0 0 {name=MNQC1 L=1 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -254,7 +254,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1380 810 0 1 {name=l113 lab=ncp2}
 C {lab_pin.sym} 1340 780 0 0 {name=l114 lab=sn2}
-C {lab_pin.sym} 1380 750 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 1380 750 0 1 {name=l115 lab=enp2}
 C {lab_pin.sym} 1380 780 0 1 {name=l116 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=MNPC2 L=1 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -270,7 +270,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2060 810 0 1 {name=l121 lab=ncq2}
 C {lab_pin.sym} 2020 780 0 0 {name=l122 lab=sn2}
-C {lab_pin.sym} 2060 750 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 2060 750 0 1 {name=l123 lab=enq2}
 C {lab_pin.sym} 2060 780 0 1 {name=l124 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 780 0 0 {name=MNQC2 L=1 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -385,3 +385,36 @@ C {lab_pin.sym} 660 100 0 0 {name=lstackb lab=vcnn}
 C {lab_pin.sym} 700 130 0 1 {name=lstackc lab=vss}
 C {lab_pin.sym} 700 100 0 1 {name=lstackd lab=vss}
 T {two L = 10 um in series: the kit's model refuses W = 0.42 um at L = 20 um at ss} 720 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MRNP1 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1630 0 1 {name=l177 lab=enp1}
+C {lab_pin.sym} -20 1600 0 0 {name=l178 lab=vss}
+C {lab_pin.sym} 20 1570 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 20 1600 0 1 {name=l180 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1600 0 0 {name=MRNP2 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 360 1630 0 1 {name=l181 lab=enp2}
+C {lab_pin.sym} 320 1600 0 0 {name=l182 lab=vss}
+C {lab_pin.sym} 360 1570 0 1 {name=l183 lab=vdd}
+C {lab_pin.sym} 360 1600 0 1 {name=l184 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 680 1600 0 0 {name=MRNQ1 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 700 1630 0 1 {name=l185 lab=enq1}
+C {lab_pin.sym} 660 1600 0 0 {name=l186 lab=vss}
+C {lab_pin.sym} 700 1570 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 700 1600 0 1 {name=l188 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 1600 0 0 {name=MRNQ2 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1040 1630 0 1 {name=l189 lab=enq2}
+C {lab_pin.sym} 1000 1600 0 0 {name=l190 lab=vss}
+C {lab_pin.sym} 1040 1570 0 1 {name=l191 lab=vdd}
+C {lab_pin.sym} 1040 1600 0 1 {name=l192 lab=vdd}
+T {degeneration exactly as on sqn's sensors, or the damping copies lose their ratio} 40 1540 0 0 0.2 0.2 {}

@@ -115,7 +115,7 @@ C {lab_pin.sym} 1720 230 0 1 {name=l45 lab=g10}
 C {lab_pin.sym} 1680 260 0 0 {name=l46 lab=nb}
 C {lab_pin.sym} 1720 290 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1720 260 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MK1 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MK1 L=4 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -123,8 +123,8 @@ C {lab_pin.sym} 20 550 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l50 lab=g9}
 C {lab_pin.sym} 20 490 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 20 520 0 1 {name=l52 lab=vdd}
-T {loop compensation} 40 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 520 0 0 {name=MK2 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {loop compensation, widened with the degeneration, which slows the extracted sensor loop} 40 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 520 0 0 {name=MK2 L=4 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -206,7 +206,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1380 810 0 1 {name=l89 lab=d1}
 C {lab_pin.sym} 1340 780 0 0 {name=l90 lab=sn1}
-C {lab_pin.sym} 1380 750 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 1380 750 0 1 {name=l91 lab=es1}
 C {lab_pin.sym} 1380 780 0 1 {name=l92 lab=vdd}
 T {current sensor, W/L of 6 for a low Vsd(sat) at the peak current, short for a small sensor node} 1400 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=MS2 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -215,7 +215,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 810 0 1 {name=l93 lab=d2}
 C {lab_pin.sym} 1680 780 0 0 {name=l94 lab=sn2}
-C {lab_pin.sym} 1720 750 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} 1720 750 0 1 {name=l95 lab=es2}
 C {lab_pin.sym} 1720 780 0 1 {name=l96 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MF1 L=1 W=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -257,7 +257,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1380 1070 0 1 {name=l113 lab=cp1}
 C {lab_pin.sym} 1340 1040 0 0 {name=l114 lab=sn1}
-C {lab_pin.sym} 1380 1010 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 1380 1010 0 1 {name=l115 lab=ep1}
 C {lab_pin.sym} 1380 1040 0 1 {name=l116 lab=vdd}
 T {output copy} 1400 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1040 0 0 {name=MPC1 L=1 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -275,7 +275,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1330 0 1 {name=l121 lab=cq1}
 C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=sn1}
-C {lab_pin.sym} 20 1270 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 20 1270 0 1 {name=l123 lab=eq1}
 C {lab_pin.sym} 20 1300 0 1 {name=l124 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1300 0 0 {name=MQC1 L=1 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -325,7 +325,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1590 0 1 {name=l145 lab=cp2}
 C {lab_pin.sym} -20 1560 0 0 {name=l146 lab=sn2}
-C {lab_pin.sym} 20 1530 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 20 1530 0 1 {name=l147 lab=ep2}
 C {lab_pin.sym} 20 1560 0 1 {name=l148 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1560 0 0 {name=MPC2 L=1 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -341,7 +341,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 700 1590 0 1 {name=l153 lab=cq2}
 C {lab_pin.sym} 660 1560 0 0 {name=l154 lab=sn2}
-C {lab_pin.sym} 700 1530 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 700 1530 0 1 {name=l155 lab=eq2}
 C {lab_pin.sym} 700 1560 0 1 {name=l156 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1560 0 0 {name=MQC2 L=1 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -481,3 +481,52 @@ C {lab_pin.sym} 700 2730 0 1 {name=lc3 lab=vdd}
 C {lab_pin.sym} 700 2700 0 1 {name=ld3 lab=vdd}
 T {level-shifter cascode bias, wide for a low Vsg, so d3 and d4 sit near vdd at a VDD input} 40 2640 0 0 0.2 0.2 {}
 T {decoupling} 720 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MRS1 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 3030 0 1 {name=l193 lab=es1}
+C {lab_pin.sym} -20 3000 0 0 {name=l194 lab=vss}
+C {lab_pin.sym} 20 2970 0 1 {name=l195 lab=vdd}
+C {lab_pin.sym} 20 3000 0 1 {name=l196 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 340 3000 0 0 {name=MRS2 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 360 3030 0 1 {name=l197 lab=es2}
+C {lab_pin.sym} 320 3000 0 0 {name=l198 lab=vss}
+C {lab_pin.sym} 360 2970 0 1 {name=l199 lab=vdd}
+C {lab_pin.sym} 360 3000 0 1 {name=l200 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 680 3000 0 0 {name=MRP1 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 700 3030 0 1 {name=l201 lab=ep1}
+C {lab_pin.sym} 660 3000 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} 700 2970 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 700 3000 0 1 {name=l204 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 3000 0 0 {name=MRP2 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1040 3030 0 1 {name=l205 lab=ep2}
+C {lab_pin.sym} 1000 3000 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 1040 2970 0 1 {name=l207 lab=vdd}
+C {lab_pin.sym} 1040 3000 0 1 {name=l208 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 3000 0 0 {name=MRQ1 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1380 3030 0 1 {name=l209 lab=eq1}
+C {lab_pin.sym} 1340 3000 0 0 {name=l210 lab=vss}
+C {lab_pin.sym} 1380 2970 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 1380 3000 0 1 {name=l212 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 3000 0 0 {name=MRQ2 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1720 3030 0 1 {name=l213 lab=eq2}
+C {lab_pin.sym} 1680 3000 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 1720 2970 0 1 {name=l215 lab=vdd}
+C {lab_pin.sym} 1720 3000 0 1 {name=l216 lab=vdd}
+T {source degeneration of the sensors and copies, a triode pfet of about 21 kohm each: gm R near 0.3 at 0.9 uA halves their share of sigma(G) and costs 60 mV at the 2.8 uA peak} 40 2940 0 0 0.2 0.2 {}
