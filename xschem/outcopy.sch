@@ -388,7 +388,7 @@ T {two L = 10 um in series: the kit's model refuses W = 0.42 um at L = 20 um at 
 C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MRNP1 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1630 0 1 {name=l177 lab=enp1}
 C {lab_pin.sym} -20 1600 0 0 {name=l178 lab=vss}
 C {lab_pin.sym} 20 1570 0 1 {name=l179 lab=vdd}
@@ -396,7 +396,7 @@ C {lab_pin.sym} 20 1600 0 1 {name=l180 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 340 1600 0 0 {name=MRNP2 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 360 1630 0 1 {name=l181 lab=enp2}
 C {lab_pin.sym} 320 1600 0 0 {name=l182 lab=vss}
 C {lab_pin.sym} 360 1570 0 1 {name=l183 lab=vdd}
@@ -404,7 +404,7 @@ C {lab_pin.sym} 360 1600 0 1 {name=l184 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 680 1600 0 0 {name=MRNQ1 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 700 1630 0 1 {name=l185 lab=enq1}
 C {lab_pin.sym} 660 1600 0 0 {name=l186 lab=vss}
 C {lab_pin.sym} 700 1570 0 1 {name=l187 lab=vdd}
@@ -412,7 +412,7 @@ C {lab_pin.sym} 700 1600 0 1 {name=l188 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 1600 0 0 {name=MRNQ2 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1040 1630 0 1 {name=l189 lab=enq2}
 C {lab_pin.sym} 1000 1600 0 0 {name=l190 lab=vss}
 C {lab_pin.sym} 1040 1570 0 1 {name=l191 lab=vdd}

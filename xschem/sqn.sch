@@ -484,7 +484,7 @@ T {decoupling} 720 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MRS1 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 3030 0 1 {name=l193 lab=es1}
 C {lab_pin.sym} -20 3000 0 0 {name=l194 lab=vss}
 C {lab_pin.sym} 20 2970 0 1 {name=l195 lab=vdd}
@@ -492,7 +492,7 @@ C {lab_pin.sym} 20 3000 0 1 {name=l196 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 340 3000 0 0 {name=MRS2 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 360 3030 0 1 {name=l197 lab=es2}
 C {lab_pin.sym} 320 3000 0 0 {name=l198 lab=vss}
 C {lab_pin.sym} 360 2970 0 1 {name=l199 lab=vdd}
@@ -500,7 +500,7 @@ C {lab_pin.sym} 360 3000 0 1 {name=l200 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 680 3000 0 0 {name=MRP1 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 700 3030 0 1 {name=l201 lab=ep1}
 C {lab_pin.sym} 660 3000 0 0 {name=l202 lab=vss}
 C {lab_pin.sym} 700 2970 0 1 {name=l203 lab=vdd}
@@ -508,7 +508,7 @@ C {lab_pin.sym} 700 3000 0 1 {name=l204 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 3000 0 0 {name=MRP2 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1040 3030 0 1 {name=l205 lab=ep2}
 C {lab_pin.sym} 1000 3000 0 0 {name=l206 lab=vss}
 C {lab_pin.sym} 1040 2970 0 1 {name=l207 lab=vdd}
@@ -516,7 +516,7 @@ C {lab_pin.sym} 1040 3000 0 1 {name=l208 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 3000 0 0 {name=MRQ1 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1380 3030 0 1 {name=l209 lab=eq1}
 C {lab_pin.sym} 1340 3000 0 0 {name=l210 lab=vss}
 C {lab_pin.sym} 1380 2970 0 1 {name=l211 lab=vdd}
@@ -524,7 +524,7 @@ C {lab_pin.sym} 1380 3000 0 1 {name=l212 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 3000 0 0 {name=MRQ2 L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 3030 0 1 {name=l213 lab=eq2}
 C {lab_pin.sym} 1680 3000 0 0 {name=l214 lab=vss}
 C {lab_pin.sym} 1720 2970 0 1 {name=l215 lab=vdd}
