@@ -17,8 +17,8 @@ set devices {
     sqn XM10   nfet_lvt 4     2   1  s2 g10 vss vss
     sqn XM11   nfet     1     16  1  g9 nb vss vss
     sqn XM12   nfet     1     16  1  g10 nb vss vss
-    sqn XMK1   pfet_lvt 6     4   2  vdd g9 vdd vdd
-    sqn XMK2   pfet_lvt 6     4   2  vdd g10 vdd vdd
+    sqn XMK1   pfet_lvt 4     4   1  vdd g9 vdd vdd
+    sqn XMK2   pfet_lvt 4     4   1  vdd g10 vdd vdd
     sqn XMB    pfet_lvt 4     8   1  bias_n bias_n vdd vdd
     sqn XMBN   pfet_lvt 0.5   8   1  nb bias_n vdd vdd
     sqn XMNB   nfet     3     16  1  nb nb vss vss
@@ -32,8 +32,8 @@ set devices {
     sqn XMS2   pfet_lvt 6     1   1  d2 sn2 es2 vdd
     sqn XMF1   pfet_lvt 0.7   1   1  sn1 vcp d1 d1
     sqn XMF2   pfet_lvt 0.7   1   1  sn2 vcp d2 d2
-    sqn XM13   nfet     1     16  1  sn1 nb vss vss
-    sqn XM14   nfet     1     16  1  sn2 nb vss vss
+    sqn XM13   nfet     2     16  2  sn1 nb vss vss
+    sqn XM14   nfet     2     16  2  sn2 nb vss vss
     sqn XMP1   pfet_lvt 6     1   1  cp1 sn1 ep1 vdd
     sqn XMPC1  pfet_lvt 24    1   1  outp vcp cp1 cp1
     sqn XMQ1   pfet_lvt 6     1   1  cq1 sn1 eq1 vdd
@@ -236,8 +236,8 @@ set ports {
 set floorplan {
     sqn {
         {{XMRQ1 XMRP1 XMRS1} {XMRS2 XMRP2 XMRQ2}}
-        {{XMPC1} {XMQC1} {XMK1.1 XMK1.2 XMK3} {XMSD XMSD2} {XMK4 XMK2.1 XMK2.2} {XMQC2} {XMPC2}}
-        {{XM11 XM13 XMNC XMNB XMNCL XM14 XM12}}
+        {{XMPC1} {XMQC1} {XMK1 XMK3} {XMSD XMSD2} {XMK4 XMK2} {XMQC2} {XMPC2}}
+        {{XM11 XM13.1 XM13.2 XMNC XMNB XMNCL XM14.1 XM14.2 XM12}}
         {{XMQ1 XMP1 XMS1} {XMF1} {XM7} {XM5 XMC XMB XMBN XMBC XMBK XMCL XM6} {XM8} {XMF2} {XMS2 XMP2 XMQ2}}
         {{dummy} {XM1.1 XM3.1} {XM4.1 XM2.1} {XM2.2 XM4.2} {XM3.2 XM1.2} {dummy}}
         {{XMKL1 XMDC1 XMD1 XMN1 XMNC1 XM9 XM10 XMNC2 XMN2 XMD2 XMDC2 XMKL2}}

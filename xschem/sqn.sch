@@ -115,7 +115,7 @@ C {lab_pin.sym} 1720 230 0 1 {name=l45 lab=g10}
 C {lab_pin.sym} 1680 260 0 0 {name=l46 lab=nb}
 C {lab_pin.sym} 1720 290 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1720 260 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MK1 L=4 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MK1 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -123,8 +123,8 @@ C {lab_pin.sym} 20 550 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l50 lab=g9}
 C {lab_pin.sym} 20 490 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 20 520 0 1 {name=l52 lab=vdd}
-T {loop compensation, widened with the degeneration, which slows the extracted sensor loop} 40 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 520 0 0 {name=MK2 L=4 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {loop compensation} 40 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 520 0 0 {name=MK2 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 360 1070 0 1 {name=l101 lab=sn2}
 C {lab_pin.sym} 320 1040 0 0 {name=l102 lab=vcp}
 C {lab_pin.sym} 360 1010 0 1 {name=l103 lab=d2}
 C {lab_pin.sym} 360 1040 0 1 {name=l104 lab=d2}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1040 0 0 {name=M13 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 680 1040 0 0 {name=M13 L=16 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -242,8 +242,8 @@ C {lab_pin.sym} 700 1010 0 1 {name=l105 lab=sn1}
 C {lab_pin.sym} 660 1040 0 0 {name=l106 lab=nb}
 C {lab_pin.sym} 700 1070 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 700 1040 0 1 {name=l108 lab=vss}
-T {sensor bias, long and at a twenty-first of I_N for low noise} 720 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1040 0 0 {name=M14 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {sensor bias, long, at two twenty-firsts of I_N because the degenerated sensors slow the extracted loop} 720 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1040 0 0 {name=M14 L=16 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
