@@ -163,6 +163,13 @@ which meets the row. thd_high_cm gave -55.57 dB at tt and -50.22 dB at worst ove
 The attempt was not adopted all the same, because it breaks test_mode_prediction on the
 extracted core, and the row stays at -37.49 dB with main's cells.
 
+Attempt 3 is the same degeneration with the sensor loop and the netlists mended (attempt 6
+under test_mode_prediction_mismatch below), and it is adopted. On the extracted core
+``signoff sim signoff/diverserailfilter.toml thd --corner tt -j 2`` gave -42.53 dB at tt and
+-41.19, -42.00, -44.74, -42.21 and -40.34 dB over the 5 samples, so the row is met with
+-40.34 dB (sample 5). thd_high_cm gave -55.56 dB at tt and -44.51 dB at worst over the
+samples (sample 3). Every operating point of the run converged. The run was made at tt only.
+
 test_mode_prediction_mismatch
 -----------------------------
 
@@ -219,6 +226,15 @@ test_mode_prediction_mismatch
      - the second state drawn and extracted
      - 9.029 %
      - 8.049 %
+   * - 3, extracted, reference
+     - main's cells with sqn's present bias detector (reference for attempt 6)
+     - 7.06 %
+     - not run
+   * - 6, extracted
+     - as 5 on main's present cells, with the degeneration pfets' diffusion squares matched to
+       their extraction, two twenty-firsts of I_N in the followers and MK1 and MK2 at 4 um
+     - 6.933 %
+     - 8.205 %
 
 The delvto sensitivity of gm_r2r ("Square-law cells", section Mismatch) puts 4.2 % of the
 4.4 % sigma of G per transconductor in sqn's sensors and their copies. The error of the
@@ -463,3 +479,74 @@ analysis said on the drawn cells too, and what stops it is the nominal predictio
 testmode and thd benches ran at tt only, on the schematic and on the extracted core, and
 were not run at ss_cold, ff_hot, sf or fs, so the plain rows test_mode_prediction and
 thd_low_cm were not checked at those corners.
+
+Attempt 6 took the degeneration of attempt 5 onto main's present cells (sqn's reworked bias
+detector, sqp's MSU1 and MSU2, the refitted cmbias) and looked for the 2.6 points that the
+drawn second state had lost. Most of them were not in the drawn cell at all. The testmode
+bench simulates outcopy from its schematic, where the degeneration pfets carried nrd and nrs
+of 0.29 / W like every other device, while the extraction of sqn gives them the kit's default
+of 0.14 / W. At about 1850 ohm per square on a 1 um pfet that made outcopy's degeneration
+2.6 % stronger than sqn's, so gm_fw's damping copies fell 0.6 % short of its sensors and Q
+rose (see "Schematic diffusion squares left outcopy's damping copies short"). The
+ten degeneration pfets now carry 0.14 / W in the schematics.
+
+The loop was then held in two ways. Runs on the extracted core at tt, ``signoff sim
+signoff/diverserailfilter_core.toml loops --corner tt`` for the overshoot and ``signoff sim
+signoff/diverserailfilter.toml testmode --corner tt --samples 0`` for the prediction (sqn, sqp
+and cmbias extracted, outcopy from its schematic):
+
+.. list-table:: Attempt 6, extracted core at tt
+   :header-rows: 1
+
+   * - state
+     - core_loop_stability
+     - fc_error_pct
+   * - main's cells
+     - not run
+     - 7.06 % (252.9 kHz predicted, 272.1 kHz simulated)
+   * - degenerated, follower current a twenty-first of I_N, MK 4 um, old squares
+     - 23.64 % (attempt 5)
+     - 8.501 %
+   * - as above, MK 6 um
+     - 15.75 % (ss_cold 14.82 %, ff_hot 11.46 %)
+     - 9.418 %
+   * - as above, degeneration pfets 0.6 um long
+     - not run
+     - 9.497 %
+   * - MK 6 um, squares matched
+     - 15.75 %
+     - 8.345 %
+   * - MK 5.5 um, squares matched
+     - 17.89 %
+     - not run
+   * - MK 5 um, squares matched
+     - 20.11 %
+     - not run
+   * - MK 4 um, two twenty-firsts of I_N, squares matched (adopted)
+     - 14.31 % (ss_cold 12.45 %)
+     - 6.933 % (257.0 kHz predicted, 276.1 kHz simulated)
+
+A wider MK1 and MK2 holds the loop alone, but it raises the simulated cutoff by about 0.45
+point of prediction per micron, most likely through a slower level-shifter loop and more lag
+of G at 250 kHz (we did not measure the lag), and at 5 um the loop is already back at
+the limit (see "Wider loop compensation in sqn moves the cutoff from its prediction"). The
+larger follower current speeds the sensor loop instead, and on the extracted core it lowers
+the prediction error where the schematic of attempt 5 had it raise it. With it the nominal
+prediction is 6.933 %, under main's 7.06 %.
+
+Over 5 samples at tt (``signoff sim signoff/diverserailfilter.toml testmode --corner tt -j
+2``) the extracted core gave 4.084, 8.205, 1.250, 3.699 and 7.287 % (sigma 2.83 %,
+gm_test_mid_us from 12.94 to 13.64 uS, sigma 0.30 uS), against 2.93 to 12.69 % for main's
+drawn cells. Sample 2 misses the row by 0.2 point, so test_mode_prediction_mismatch stays open
+with 8.205 %.
+
+At the other corners only the nominal runs were made: ``signoff sim
+signoff/diverserailfilter.toml testmode --corner sf --samples 0`` gave 7.545 % (253.6 kHz
+predicted, 274.3 kHz simulated) at sf, the nearest corner before at 7.95 %, and ``noise
+--corner ff_hot --samples 0`` gave 283.68 uVrms of input noise. ``signoff run -j 2
+signoff/diverserailfilter_core.toml`` ended SIGNOFF PASS, with core_loop_stability of 14.31 %
+at tt, 12.45 % at ss_cold and 14.09 % at ff_hot and sqn at 21229 um2 (14876 um2 for main's sqn,
+from the same extraction flow). The state with single follower sinks and MK at 6 um extracted
+at 16524 um2, so most of the growth comes from the follower sinks, now drawn as two 1 um parts
+each in the sink row. The testmode bench was not run at ss_cold, ff_hot or fs, the thd bench
+only at tt, and the ac, cmfb, startup and idd benches not at all on this state.

@@ -339,15 +339,74 @@ not adopted ("Attempts on missed rows", attempt 4). The plan's way out is to low
 rather than by area, because sixteen times the sensor area would cost the phase that the
 test-mode prediction needs (see "Wide sensors moved the cutoff away from its test-mode
 prediction"), and the headroom for a higher Vsd(sat) has to come from the rail-end margins
-above. Degeneration by a triode pfet of about 21 kohm in each source ("Attempts on missed
-rows", attempt 5) halves the share on the schematic and the sigma of the prediction error goes from 6.45 % to
-3.97 % over five samples, but the drawn sensor loop then needs twice the follower current, and with it the
-extracted prediction misses at the nominal corner, so it was not adopted either.
+above. sqn's sensors and copies are now degenerated instead (see "Degenerated sensors" below).
 
 The thd bench over the same five samples at tt gives thd_low_cm from -48.51 dB to -42.54 dB
 and thd_high_cm from -48.06 dB to -41.19 dB, every sample inside the specification's -40 dB
 (first cut, thd_low_cm: -38.19 dB worst). gain_flatness_mismatch has not been run on these
 cells.
+
+Degenerated sensors
+-------------------
+
+Each of sqn's sensors MS1 and MS2 and copies MP1, MP2, MQ1 and MQ2 has a triode pfet_01v8 of
+W 1 um, L 1.2 um with its gate on vss in its source (MRS1, MRS2, MRP1, MRP2, MRQ1, MRQ2), about
+21 kohm at 0.9 uA. outcopy's four N copies MNP1, MNP2, MNQ1 and MNQ2 get the same (MRNP1,
+MRNP2, MRNQ1, MRNQ2), or gm_fw's damping copies lose their ratio. With gm R near 0.3 the
+share of sigma(G) from these devices falls to about 0.6 of its value, for 59 mV of Vsd at the
+2.8 uA peak ("Attempts on missed rows", attempt 5 under test_mode_prediction_mismatch, for the
+scratch-deck figures).
+
+The degeneration lowers the sensor's effective gm by about 1.3, which slows the drawn sensor
+loop, so the follower sinks M13 and M14 are 2 um wide (two twenty-firsts of I_N, drawn as two
+1 um parts). MK1 and MK2 stay at 4 um, because a wider compensation holds the loop as well but
+moves the cutoff from its prediction (see "Wider loop compensation in sqn moves the cutoff from
+its prediction").
+
+The ten degeneration pfets carry nrd and nrs of 0.14 / W in the schematics, the kit's default
+and what the extraction gives the drawn ones, where every other device carries 0.29 / W. The
+kit puts about 1850 ohm per square on the diffusion of a 1 um pfet, so with 0.29 / W outcopy's
+copies (simulated from the schematic) had 2.6 % more degeneration than sqn's sensors (from the
+extraction), and the filter's Q rose (see "Schematic diffusion squares left outcopy's
+damping copies short").
+
+These figures come from the extracted core, with outcopy from its schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - main's cells
+     - degenerated
+     - run
+   * - test_mode_prediction at tt
+     - 7.06 %
+     - 6.933 %
+     - ``signoff sim signoff/diverserailfilter.toml testmode --corner tt --samples 0``
+   * - test_mode_prediction at sf
+     - 7.95 %
+     - 7.545 %
+     - the same with ``--corner sf``
+   * - test_mode_prediction, 5 samples at tt
+     - 2.93 to 12.69 %
+     - 1.25 to 8.205 %
+     - ``testmode --corner tt -j 2``
+   * - thd_low_cm, 5 samples at tt
+     - -37.49 dB worst
+     - -40.34 dB worst
+     - ``thd --corner tt -j 2``
+   * - input_noise at ff_hot
+     - 287.3 uVrms
+     - 283.68 uVrms
+     - ``noise --corner ff_hot --samples 0``
+   * - core_loop_stability, tt / ss_cold / ff_hot
+     - 19.29 / 17.11 / 13.70 %
+     - 14.31 / 12.45 / 14.09 %
+     - ``signoff run signoff/diverserailfilter_core.toml``
+
+The figures for main's cells come from the core's sign-off run, the clean-clone run of .ci/run
+and, for the nominal prediction at tt, a run of main's present cells in the same way. The
+degeneration does not meet test_mode_prediction_mismatch yet (sample 2 at 8.205 %).
 
 Checks at tt
 ------------
@@ -403,15 +462,16 @@ its first-cut size.
      - added
      - resized
    * - sqn
-     - MCL (pfet_01v8_lvt 2.5/10), MNCL (nfet_01v8 4.17/16), MK4 (pfet_01v8_lvt 4/4)
+     - MCL (pfet_01v8_lvt 2.5/10), MNCL (nfet_01v8 4.17/16), MK4 (pfet_01v8_lvt 4/4), MRS1
+       MRS2 MRP1 MRP2 MRQ1 MRQ2 (pfet_01v8 1/1.2)
      - MC 0.42 to 0.85 um, MNB 1 to 3 um, MNC 1.39 to 4.17 um, MS1 MS2 MP1 MP2 MQ1 MQ2 4/2 to
-       6/1, MPC1 MPC2 MQC1 MQC2 6 to 24 um wide
+       6/1, MPC1 MPC2 MQC1 MQC2 6 to 24 um wide, M13 M14 1 to 2 um wide
    * - sqp
      - MCL (nfet_01v8 2/16), MPCL (pfet_01v8_lvt 2/4), MK4 (nfet_01v8_lvt 4/4), MSD3 MSD4
        (nfet_01v8 0.42/16), MSD5 (nfet_01v8 0.42/4)
      - MC 0.42 to 2.5 um, M5 M6 4.8 to 5.3 um, MS1 MS2 MP1 MP2 MQ1 MQ2 2 to 8 um wide,
        MPC1 MPC2 MQC1 MQC2 10 to 16 um wide
    * - outcopy
-     -
+     - MRNP1 MRNP2 MRNQ1 MRNQ2 (pfet_01v8 1/1.2)
      - MNP1 MNP2 MNQ1 MNQ2 4/2 to 6/1, MNPC1 MNPC2 MNQC1 MNQC2 6 to 24 um wide, MPP1 MPP2
        MPQ1 MPQ2 2 to 8 um wide, MPPC1 MPPC2 MPQC1 MPQC2 10 to 16 um wide, MCNP 0.42 to 2.5 um

@@ -71,13 +71,14 @@ the sensor gates south and the P sinks in the row below.
 =====  =================================================================================
 row    sqn, top to bottom
 =====  =================================================================================
-1      copy cascodes MPC, MQC in wells of their own, MOS capacitors MK1 to MK4, MSD
-2      sinks M11 to M14 and the nb, vcp and vcl sinks
-3      copies and sensors, followers MF and folds M7, M8 in wells of their own, M5, M6
+1      degeneration pfets MRS, MRP, MRQ of the sensors and copies, mirrored about the middle
+2      copy cascodes MPC, MQC in wells of their own, MOS capacitors MK1 to MK4, MSD
+3      sinks M11 to M14 and the nb, vcp and vcl sinks
+4      copies and sensors, followers MF and folds M7, M8 in wells of their own, M5, M6
        and the bias diodes
-4      input quad (deep n-well)
-5      M9, M10 in the middle, the output mirrors, MKL
-6      vcn stack, MSW
+5      input quad (deep n-well)
+6      M9, M10 in the middle, the output mirrors, MKL
+7      vcn stack, MSW
 =====  =================================================================================
 
 =====  =================================================================================
@@ -115,7 +116,7 @@ Wells
 pfets share an n-well where their bodies share a net, so most PMOS devices sit in one vdd well
 per row. A pfet whose body is its own source gets a well of its own, 2 um from the next well:
 in sqn that is M7, M8, MF1, MF2, MPC1, MQC1, MPC2 and MQC2, and in cmbias the input pair XM1P
-and XM3P on sp. Regular-Vt pfets (sqn's MSD, sqp's MKL1 and MKL2, cmbias's trim switches and
+and XM3P on sp. Regular-Vt pfets (sqn's MSD and its degeneration row, sqp's MKL1 and MKL2, cmbias's trim switches and
 inverters) get vdd wells apart from the lvt devices. Every well and every stretch of substrate
 is tapped by the guard rings, whose outer side is strapped to the body net.
 

@@ -417,4 +417,4 @@ C {lab_pin.sym} 1040 1630 0 1 {name=l189 lab=enq2}
 C {lab_pin.sym} 1000 1600 0 0 {name=l190 lab=vss}
 C {lab_pin.sym} 1040 1570 0 1 {name=l191 lab=vdd}
 C {lab_pin.sym} 1040 1600 0 1 {name=l192 lab=vdd}
-T {degeneration exactly as on sqn's sensors, or the damping copies lose their ratio} 40 1540 0 0 0.2 0.2 {}
+T {degeneration exactly as on sqn's sensors, or the damping copies lose their ratio; nrd and nrs at the kit default, which the extraction of sqn gives} 40 1540 0 0 0.2 0.2 {}

@@ -32,3 +32,11 @@ that the extracted cell needs and the prediction pull against each other, so the
 attempt should keep the follower current at a twenty-first of I_N and stabilize the loop in
 another way, or find the part of the drawn cell that moves the cutoff, before degenerating
 the sensors again.
+
+Most of the 2.6 points came from the netlists, not from the drawn cell. outcopy runs from its
+schematic, where the degeneration pfets carried nrd and nrs of 0.29 / W, while the
+extraction of sqn gives the kit's 0.14 / W, so outcopy's damping copies had more degeneration
+than gm_fw's sensors (see "Schematic diffusion squares left outcopy's damping copies
+short"). With the squares matched, two twenty-firsts of I_N in the followers and MK1 and
+MK2 back at 4 um, the same bench gives 6.933 % on main's present cells, against 7.06 % without
+the degeneration (attempt 6 under test_mode_prediction_mismatch in "Attempts on missed rows").
