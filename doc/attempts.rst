@@ -183,6 +183,14 @@ under test_mode_prediction_mismatch below), and it is adopted. On the extracted 
 -40.34 dB (sample 5). thd_high_cm gave -55.56 dB at tt and -44.51 dB at worst over the
 samples (sample 3). Every operating point of the run converged. The run was made at tt only.
 
+Merged with the bias detector's own layout row (see "sqn's off-state clamp held the N cell off
+up to 166 nA of bias"), the same bench gave -42.53 dB at tt and -47.97 dB to -39.72 dB over
+the 5 samples, sample 5 the worst, so the row is missed again by 0.28 dB (``signoff sim
+signoff/diverserailfilter.toml thd --corner tt -j 4``, extracted). thd_high_cm gave -45.49 dB at
+worst. The nominal figure is the same to the last digit. Every device added to a netlist moves
+the mismatch draw of the devices after it, so these 5 samples are other dies than those of
+attempt 3, and the two sets can only be compared by their spread.
+
 test_mode_prediction_mismatch
 -----------------------------
 
