@@ -83,6 +83,15 @@ below is the ac bench (schematic); "not run" means the attempt was not run at th
      - 0.52 dB
      - 0.34 dB
      - 0.37 dB
+   * - 8, extracted
+     - as 7, with sqn's sensors and copies degenerated (attempt 6 under
+       test_mode_prediction_mismatch) and the detector's PMOS in a layout row of their own;
+       ``signoff sim signoff/diverserailfilter.toml ac --samples 0 -j 5``
+     - 0.28 dB
+     - 0.46 dB
+     - 0.53 dB
+     - 0.36 dB
+     - 0.37 dB
 
 Attempts 6 and 7 follow from a DC sweep of the bias on the extracted sqn (a design-time
 scratch deck, not kept): the old detector held k high and the cell off up to 166 nA at ff,
@@ -256,6 +265,10 @@ test_mode_prediction_mismatch
        their extraction, two twenty-firsts of I_N in the followers and MK1 and MK2 at 4 um
      - 6.933 %
      - 8.205 %
+   * - 6, extracted, merged
+     - as 6, with the bias detector's PMOS in a layout row of their own (other dies, see below)
+     - 6.882 %
+     - 6.068 %
 
 The delvto sensitivity of gm_r2r ("Square-law cells", section Mismatch) puts 4.2 % of the
 4.4 % sigma of G per transconductor in sqn's sensors and their copies. The error of the
@@ -571,3 +584,9 @@ from the same extraction flow). The state with single follower sinks and MK at 6
 at 16524 um2, so most of the growth comes from the follower sinks, now drawn as two 1 um parts
 each in the sink row. The testmode bench was not run at ss_cold, ff_hot or fs, the thd bench
 only at tt, and the ac, cmfb, startup and idd benches not at all on this state.
+
+Merged with the bias detector's own layout row, where sqn extracts at 22403 um2, the same
+benches gave 6.882 % at tt and 7.485 % at sf, and over 5 samples at tt 0.35 to 6.07 %
+(``signoff sim signoff/diverserailfilter.toml testmode --corner tt -j 3``, extracted), which
+meets the row. These are other dies than the 5 above, because every added device moves the
+mismatch draw of the devices netlisted after it. The loops bench gave 14.4 % at tt.

@@ -405,8 +405,12 @@ These figures come from the extracted core, with outcopy from its schematic:
      - ``signoff run signoff/diverserailfilter_core.toml``
 
 The figures for main's cells come from the core's sign-off run, the clean-clone run of .ci/run
-and, for the nominal prediction at tt, a run of main's present cells in the same way. The
-degeneration does not meet test_mode_prediction_mismatch yet (sample 2 at 8.205 %).
+and, for the nominal prediction at tt, a run of main's present cells in the same way. In the
+design as drawn now, the bias detector's MSD2 and MBK sit in a layout row of their own, and
+the same benches give 6.882 % at tt, 7.485 % at sf, 0.35 to 6.07 % over 5 samples at tt
+(met), -39.72 dB worst of 5 samples for thd_low_cm (missed by 0.28 dB) and 14.4 % on the loops
+bench at tt. Those samples are other dies than the ones in the table, because every device
+added to a netlist moves the mismatch draw of the devices after it.
 
 Checks at tt
 ------------
