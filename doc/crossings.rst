@@ -55,6 +55,17 @@ The whole filter's gain over common mode (the ac bench) was not run at the cross
 it is not a block's shortest bench; the fast and hot crossing at low supply (ff_hot_low) is the
 one where its notch would be looked for first.
 
+The figures above were made before sqn's bias detector was reworked, sqp's detector
+pull-ups were widened, cmbias's dead zones were refitted and sqn's sensors and copies were
+degenerated. On the final cells the crossings have not been run again, except the trim bench.
+A run of the loops bench at all twelve crossings on an intermediate layout of the new
+detector (before the degeneration, with the detector's PMOS beside MK1 and MK2) gave 20.07 %
+and 20.11 % at ff, 0 C, over the 20 % limit, with g9 and g10 1.2 fF heavier than in the
+layout now drawn. On the five locked corners the final cells give 12.45 % to 14.4 % on the
+same bench (clean-clone run of .ci/run), against 13.61 % to 19.24 % for the detector alone,
+so the doubled follower current of the degenerated sensors leaves more room at the ff, 0 C
+crossings too, but that has not been run.
+
 An earlier round ran gm_r2r's loops bench on the schematic cells at all twelve crossings
 (5.5 % to 8.2 %) and cmfb, func and startup at one crossing each, all met.
 

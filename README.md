@@ -37,7 +37,7 @@ the review's findings with the run that covers each.
 ## Results
 
 The figures below come from one `signoff run signoff/diverserailfilter.toml` of this tree in a
-clean clone (a run of `.ci/run`, 26 minutes on 8 cores), with sqn, sqp and cmbias
+clean clone (a run of `.ci/run`, 31 minutes on 8 cores), with sqn, sqp and cmbias
 simulated as extracted from their layout in gm_in, gm_fw and gm_fb, and outcopy, cmfb and tgate
 as schematics. They are given at tt and at the corner where each is worst of tt, ss_cold,
 ff_hot, sf and fs. doc/datasheet.rst has every row at every corner, and signoff/pending lists
@@ -45,22 +45,22 @@ every row that is not met, with its reason.
 
 | row | limit | tt | worst corner or sample | state |
 |---|---|---|---|---|
-| function_gain (20 kHz, 100 mVpp) | <= 1 dB | 0.13 dB | 0.14 dB (sf) | met |
-| function_stopband (1 MHz) | >= 15 dB | 22.8 dB | 21.1 dB (ff_hot) | met |
+| function_gain (20 kHz, 100 mVpp) | <= 1 dB | 0.12 dB | 0.13 dB (sf) | met |
+| function_stopband (1 MHz) | >= 15 dB | 22.5 dB | 21.0 dB (ff_hot) | met |
 | system_typical (single-ended, test-mode round trip) | <= 1 dB | 0.11 dB | tt only | met |
-| cutoff | 170 to 350 kHz | 270 kHz | 241 to 301 kHz | met |
-| gain_flatness (10 kHz, after the trim search) | <= 0.5 dB | 0.77 dB | 4.20 dB (ff_hot) | open |
-| gain_flatness_mismatch | <= 0.5 dB | | 1.41 dB (worst of 10) | open |
-| thd_low_cm (0.3 V) | <= -40 dB | -43.0 dB | -40.5 dB (ff_hot) | met; -37.5 dB over mismatch, open |
-| thd_high_cm (VDD - 0.3 V) | <= -40 dB | -56.4 dB | -54.9 dB (ff_hot) | met; -40.7 dB over mismatch, met |
-| input_noise | <= 300 uVrms | 283 uVrms | 294 uVrms (ss_cold) | met |
+| cutoff | 170 to 350 kHz | 276 kHz | 245 to 304 kHz | met |
+| gain_flatness (10 kHz, after the trim search) | <= 0.5 dB | 0.28 dB | 0.53 dB (ff_hot) | open |
+| gain_flatness_mismatch | <= 0.5 dB | | 0.74 dB (worst of 10) | open |
+| thd_low_cm (0.3 V) | <= -40 dB | -42.5 dB | -41.4 dB (ff_hot) | met; -39.7 dB over mismatch, open |
+| thd_high_cm (VDD - 0.3 V) | <= -40 dB | -55.6 dB | -53.1 dB (ss_cold) | met; -45.5 dB over mismatch, met |
+| input_noise | <= 300 uVrms | 275 uVrms | 285 uVrms (sf) | met |
 | cmfb1 / cmfb2 phase margin | >= 50 deg | 77 / 74 deg | 75 / 71 deg (fs, ff_hot) | met |
-| supply_current | <= 80 uA | 62.8 uA | tt only | met |
-| test_mode_prediction | <= 8 % | 7.0 % | 7.95 % (sf) | met; 12.7 % over mismatch, open |
-| loop_stability (overshoot of gm_r2r's loops) | <= 20 % | 19.4 % | 19.4 % (tt) | met |
-| startup | <= 100 us | 29.3 us | 33.9 us (ss_cold) | met |
-| model_agreement (model cutoff) | <= 5 % | 0.77 % | 0.84 % (ss_cold) | met |
-| gm_flatness (stretch) | <= 3 % | 7.8 % | 54 % (ss_cold) | missed |
+| supply_current | <= 80 uA | 64.2 uA | tt only | met |
+| test_mode_prediction | <= 8 % | 6.9 % | 8.13 % (ff_hot) | open; 6.1 % over mismatch, met |
+| loop_stability (overshoot of gm_r2r's loops) | <= 20 % | 14.4 % | 14.4 % (tt) | met |
+| startup | <= 100 us | 29.4 us | 33.2 us (ss_cold) | met |
+| model_agreement (model cutoff) | <= 5 % | 0.71 % | 0.76 % (ss_cold) | met |
+| gm_flatness (stretch) | <= 3 % | 3.0 % | 55 % (ss_cold) | missed |
 | logic_bench, logic_reset | 0 | 0, 0 | | met |
 | flow_routing, flow_setup_slack, flow_hold_slack | 0, >= 0, >= 0 | 0, 22.2 ns, 0.26 ns | slow and fast | met |
 
