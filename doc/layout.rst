@@ -174,25 +174,23 @@ trim switch pairs (XMSO, XMSD) and inverters (XMIP, XMIN) sit in rows of their o
 Results
 -------
 
-The figures below come from ``signoff run -j 1 signoff/diverserailfilter_core.toml`` on the
-layouts of this tree (extracted, capacitance only, at the configuration's corners), with the P
-mirror at 85.5 and 84.5 fixed units.
+The figures below come from ``signoff run signoff/diverserailfilter_core.toml`` in the
+clean-clone run of .ci/run (extracted, capacitance only, at the configuration's corners), with
+sqn's degenerated sensors and its bias detector in a row of its own, and the P mirror at 85.5
+and 84.5 fixed units.
 
 ========  ==========  ===========  ===========  =====
 cell      area (um2)  LVS          wiring (fF)  DRC
 ========  ==========  ===========  ===========  =====
-sqn       14289       52 devices   838          clean
-sqp       11477       56 devices   647          clean
+sqn       22403       match        1015         clean
+sqp       11477       56 devices   643          clean
 cmbias    117906      368 devices  7342         clean
 ========  ==========  ===========  ===========  =====
 
-The run signed off (9 minutes with ``-j 1``). On the gm bench, gm_r2r with the extracted
-cells gives a mid-rail gm of 12.95 uS (tt), 12.91 uS (ss_cold) and 12.76 uS (ff_hot), and
-gm_flatness, a stretch row, of 8.32 %, 53.93 % and 41.94 %. The handover of the new cmbias
-sets that row, not the wiring. With the first P mirror (92 and 91 units, 378 devices, 116722
-um2) the gm bench at tt gave 7.85 % (run ``gm`` at tt of this tree before the change). Its
-trim search lands on code 20 in both, and the wider steps of the new mirror take G_P/G_N
-there to 0.998 instead of 1.003.
+The run signed off. On the gm bench, gm_r2r with the extracted cells gives a mid-rail gm of
+13.26 uS (tt), 13.25 uS (ss_cold) and 12.83 uS (ff_hot), and gm_flatness, a stretch row, of
+2.99 %, 54.57 % and 5.95 %. The bench holds vref at 0.75 V at every corner, 76 mV above ss_cold's
+vref_in of 0.674 V, which is the likely cause of that figure (not run otherwise). core_loop_stability is 14.4 %.
 
 DRC is the kit's KLayout deck and Magic's full rules, with density and antenna rules not run.
 The wiring figure is all of the extracted capacitance, most of it between vdd and vss and on

@@ -125,3 +125,13 @@ points had not settled. Faster moves alone (5 us, with the 30 us of settling kep
 of a dB from the way the common mode is moved; a longer settling time than 30 us has not been
 tried. Reading the trim table in one DC sweep was slower (see "Trim search as
 one DC sweep").
+
+Third round
+-----------
+
+The bias detectors, the refitted dead zones and the degenerated sensors add devices to every
+transconductor, and the clean-clone run of .ci/run took 2,078 s (35 minutes) on 8 cores with
+nothing else on the machine, of which the filter's rows took 1,616 s and its planted faults
+217 s, against 1,185 s and 160 s before. That is over the 30 minute aim. No cut was tried in
+this round. An off state that lets the operating points converge by Newton iteration is
+still the first cut to try.

@@ -37,7 +37,7 @@ the review's findings with the run that covers each.
 ## Results
 
 The figures below come from one `signoff run signoff/diverserailfilter.toml` of this tree in a
-clean clone (a run of `.ci/run`, 31 minutes on 8 cores), with sqn, sqp and cmbias
+clean clone (a run of `.ci/run`, 35 minutes on 8 cores), with sqn, sqp and cmbias
 simulated as extracted from their layout in gm_in, gm_fw and gm_fb, and outcopy, cmfb and tgate
 as schematics. They are given at tt and at the corner where each is worst of tt, ss_cold,
 ff_hot, sf and fs. doc/datasheet.rst has every row at every corner, and signoff/pending lists
