@@ -590,3 +590,79 @@ benches gave 6.882 % at tt and 7.485 % at sf, and over 5 samples at tt 0.35 to 6
 (``signoff sim signoff/diverserailfilter.toml testmode --corner tt -j 3``, extracted), which
 meets the row. These are other dies than the 5 above, because every added device moves the
 mismatch draw of the devices netlisted after it. The loops bench gave 14.4 % at tt.
+
+input_noise_over_cm
+-------------------
+
+The limit is 300 uVrms of input-referred noise (inoise_total, 100 Hz to 1 MHz) at every input
+common mode from 0 V to VDD. The noise bench finds the trim code first and then runs one
+.noise analysis at each of 13 (15 at 1.89 V) evenly spaced common modes. At mid-rail only the N
+cell of gm_in carries the input, and the figure is that of input_noise. Below the handover the
+P cell carries it, and at tt the noise is 74 uVrms higher there.
+
+Attempts 1 and 2 were run on scratch copies of the extracted netlists in which sqp's devices
+were edited by hand (the parasitics stay those of the drawn cell), at code 32 and at the
+common modes listed. Attempt 3 was drawn, passed DRC and LVS, and was run through the benches
+on its extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change in sqp
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs
+   * - 0
+     - the shipped cells (noise bench, ``signoff sim signoff/diverserailfilter.toml noise``)
+     - 349.3 uVrms at 0.6 V, code 24
+     - see ``signoff/pending``
+     - see ``signoff/pending``
+     - see ``signoff/pending``
+   * - 1
+     - 50 kohm (an ideal resistor) in the source of each sensor and copy, MC 1 um wide for
+       70 mV more on d1; 0, 0.3, 0.6 and 0.75 V
+     - 276.3 to 281.8 uVrms
+     - 273.1 uVrms, but 478.8 uVrms at 0.6 V
+     - 310.9 to 315.2 uVrms
+     - 291.5 to 308.5 uVrms
+   * - 2
+     - the same with triode nfets (W 1 um, L 12 um, gate on vdd), and the level-shifter
+       sinks M5 and M6 with MB, MBP and MBC at L 16 um, MCL 1 um wide; 0, 0.3 and 0.75 V
+     - 273.4 to 274.4 uVrms
+     - not run
+     - 301.1 to 305.4 uVrms
+     - 282.8 to 299.9 uVrms
+   * - 3
+     - triode nfets of L 16 um, MC and MCL 0.7 um wide, sinks as in 2; drawn and extracted
+     - not run
+     - 295.3 uVrms from 0 V to 0.29 V (code 10, run stopped there)
+     - 302.2 uVrms at 0 V, 296.4 to 297.6 uVrms from 0.14 to 0.68 V (code 30)
+     - not run
+
+Attempt 3 was not adopted. Its thd bench at ff_hot gave -24.37 dB for thd_low_cm, against
+-41.38 dB for the shipped cells, and the cells bench at ff_hot (schematic) gave sqp a deviation
+from linear of -10.4 % at 0.2 V differential (+1.27 % before) and M1 and M3 margins of -23 and
+-31.5 mV at a 0 V input. The ac bench was started at fs and stopped before its result.
+
+The attempts show where the noise comes from and why it is hard to move. At tt and 0.3 V the
+noise analysis puts 238 uVrms of the 338 uVrms on sqp of gm_in. Of sqp's share, 47 % comes
+from the sensors MS1 and MS2, 24 % from the four copies and 18 % from the level-shifter sinks
+M5 and M6, and about 55 % of the sensors' and copies' part is flicker noise. The sensors and
+copies run in weak inversion at 2.1 uA, where their gm is 41 uS, three times the cell's G, so
+each of them is as noisy as a whole input pair. Their noise falls only with a lower gm for the
+same current, that is with degeneration or a stronger inversion, and both need drain voltage.
+At a 0 V input the P input pair's drains can sit no higher than the pair's threshold, about
+0.25 V at ff, 70 C, and the sensors and sinks below them already use most of it. A
+degeneration that takes the noise under the limit (attempt 3) drops 130 mV at the standing
+current and twice that at the peak current of a 400 mVpp input, which drives the sensors and
+then the input pair out of saturation. The next attempt should leave the drains where they
+are and lower the current of the sensors and copies (the sensor bias M13 and M14 and the
+sensors' share of the level-shifter current), with larger sensors and copies for their
+flicker noise.
+
+At ss, 70 C and 1.71 V the limit is missed at every common mode, also at mid-rail where sqp
+carries nothing. There gm_fw's N cell alone puts about 290 uVrms at the input, because the
+cutoff is lowest at that corner and the integrators' noise is referred to the input through
+the filter's roll-off up to 1 MHz. A P cell without noise would still leave about 385 uVrms.

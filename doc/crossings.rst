@@ -25,6 +25,10 @@ ff_hot_rc_high     ff        1.89 V   70 C    high
 ss_cold_rc_low     ss        1.71 V   0 C     low
 =================  ========  =======  ======  ============
 
+The noise over the input common mode at ss, 70 C and 1.71 V with high R and C is not a
+crossing run but a row of the sign-off configuration (input_noise_over_cm_ss_hot), judged in
+every CI run.
+
 What was run
 ------------
 

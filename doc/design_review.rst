@@ -350,3 +350,9 @@ otherwise; ``signoff/pending`` lists everything still open.
        the budget.
      - trim bench: G_P/G_N at code 32 at 27 C, 1.8 V and at the corner
      - built: the trim bench prints G_P/G_N at code 32 at 27 C, 1.8 V and at the corner
+   * - N1
+     - Noise over 300 uVrms where sqp carries the input; the bench ran at mid-rail only.
+     - high
+     - none yet: degeneration needs drain room
+     - noise bench over common mode
+     - open

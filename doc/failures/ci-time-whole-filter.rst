@@ -135,3 +135,14 @@ nothing else on the machine, of which the filter's rows took 1,616 s and its pla
 217 s, against 1,185 s and 160 s before. That is over the 30 minute aim. No cut was tried in
 this round. An off state that lets the operating points converge by Newton iteration is
 still the first cut to try.
+
+Fourth round
+------------
+
+The noise bench now runs one .noise analysis at each of 13 common modes (15 at 1.89 V) after
+the trim search. ngspice has no noise analysis with KLU, and each analysis solves the whole
+filter's operating point from scratch with Sparse 1.3, in about 40 s at tt. One run took
+12 minutes at tt with another run beside it (``signoff sim signoff/diverserailfilter.toml noise
+--corner tt``), against about a minute before. The bench runs at the five corners and once
+more for input_noise_over_cm_ss_hot, and the planted fault gm_in_bias_half reruns it at every
+corner. No cut was tried.
