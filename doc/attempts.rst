@@ -615,11 +615,11 @@ on its extraction.
      - ff_hot
      - fs
    * - 0
-     - the shipped cells (noise bench, ``signoff sim signoff/diverserailfilter.toml noise``)
-     - 349.3 uVrms at 0.6 V, code 24
-     - see ``signoff/pending``
-     - see ``signoff/pending``
-     - see ``signoff/pending``
+     - the shipped cells (noise bench in the clean-clone run of .ci/run)
+     - 349.3 uVrms (code 24)
+     - 393.4 uVrms (code 15)
+     - 371.9 uVrms (code 34)
+     - 363.7 uVrms (code 33)
    * - 1
      - 50 kohm (an ideal resistor) in the source of each sensor and copy, MC 1 um wide for
        70 mV more on d1; 0, 0.3, 0.6 and 0.75 V

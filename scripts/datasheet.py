@@ -67,8 +67,13 @@ def main(run, command):
         name = row["name"]
         cells = [name, limit(row), row.get("unit", "")]
         for where in corners + ["mismatch"]:
-            number = values[name].get(where)
-            cells.append("" if number is None else "%.4g" % number)
+            # a row measured at a corner under other conditions (its "at") names them
+            texts = []
+            for key, number in values[name].items():
+                corner, _, condition = key.partition(" ")
+                if corner == where:
+                    texts.append("%.4g" % number + (" (%s)" % condition if condition else ""))
+            cells.append(", ".join(texts))
         cells.append(", ".join(sorted(SOURCES.get(source, source) for source in sources[name])) or "")
         table.append(cells)
     for cells in table:

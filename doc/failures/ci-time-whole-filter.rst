@@ -145,4 +145,8 @@ filter's operating point from scratch with Sparse 1.3, in about 40 s at tt. One 
 12 minutes at tt with another run beside it (``signoff sim signoff/diverserailfilter.toml noise
 --corner tt``), against about a minute before. The bench runs at the five corners and once
 more for input_noise_over_cm_ss_hot, and the planted fault gm_in_bias_half reruns it at every
-corner. No cut was tried.
+corner. The clean-clone run of .ci/run took 5,258 s (88 minutes) on 8 cores with nothing else
+on the machine, against 2,078 s before. The filter's rows took 3,601 s, of which the last 12
+minutes went to the input_noise_over_cm_ss_hot run, started after the other benches, and its
+planted faults 1,342 s against 217 s, most of it gm_in_bias_half's noise runs. No cut was
+tried. This is nearly three times the 30 minute aim.

@@ -8,11 +8,11 @@ at the five corners. No noise run was made at the crossings of supply and temper
 
 The bench now finds the trim code as the tester does and runs a .noise analysis at every
 common mode on a grid of at most 0.15 V with both ends, and prints the largest as
-in_noise_worst_uvrms (row input_noise_over_cm). With the shipped cells it gives 349.3 uVrms at
-tt (0.6 V, code 24, ``signoff sim signoff/diverserailfilter.toml noise --corner tt``), against
-274.9 uVrms at mid-rail, and 457.2 uVrms at ss, 70 C, 1.71 V with high R and C (0.57 V,
-code 15), which is kept as the row input_noise_over_cm_ss_hot. Both rows stand in
-``signoff/pending`` with the figures of the other corners.
+in_noise_worst_uvrms (row input_noise_over_cm). With the shipped cells the clean-clone run of
+.ci/run gives 349.3 uVrms at tt (at 0.6 V, against 274.9 uVrms at mid-rail), 393.4 uVrms at
+ss_cold, 371.9 uVrms at ff_hot, 357.7 uVrms at sf and 363.7 uVrms at fs, and 457.2 uVrms at
+ss, 70 C, 1.71 V with high R and C (at 0.57 V), which is kept as the row
+input_noise_over_cm_ss_hot. Both rows stand in ``signoff/pending``.
 
 Cause. A noise analysis at tt and 0.3 V with the contribution of every device (a design-time
 scratch copy of the bench's deck, not kept) puts 238 uVrms of the 338 uVrms on sqp of gm_in,

@@ -37,7 +37,7 @@ the review's findings with the run that covers each.
 ## Results
 
 The figures below come from one `signoff run signoff/diverserailfilter.toml` of this tree in a
-clean clone (a run of `.ci/run`, 35 minutes on 8 cores), with sqn, sqp and cmbias
+clean clone (a run of `.ci/run`, 88 minutes on 8 cores), with sqn, sqp and cmbias
 simulated as extracted from their layout in gm_in, gm_fw and gm_fb, and outcopy, cmfb and tgate
 as schematics. They are given at tt and at the corner where each is worst of tt, ss_cold,
 ff_hot, sf and fs. doc/datasheet.rst has every row at every corner, and signoff/pending lists
@@ -53,7 +53,9 @@ every row that is not met, with its reason.
 | gain_flatness_mismatch | <= 0.5 dB | | 0.74 dB (worst of 10) | open |
 | thd_low_cm (0.3 V) | <= -40 dB | -42.5 dB | -41.4 dB (ff_hot) | met; -39.7 dB over mismatch, open |
 | thd_high_cm (VDD - 0.3 V) | <= -40 dB | -55.6 dB | -53.1 dB (ss_cold) | met; -45.5 dB over mismatch, met |
-| input_noise | <= 300 uVrms | 275 uVrms | 285 uVrms (sf) | met |
+| input_noise (mid-rail) | <= 300 uVrms | 275 uVrms | 285 uVrms (sf) | met |
+| input_noise_over_cm (0 V to VDD, after the trim search) | <= 300 uVrms | 349 uVrms | 393 uVrms (ss_cold) | open |
+| input_noise_over_cm_ss_hot (ss, 70 C, 1.71 V) | <= 300 uVrms | | 457 uVrms | open |
 | cmfb1 / cmfb2 phase margin | >= 50 deg | 77 / 74 deg | 75 / 71 deg (fs, ff_hot) | met |
 | supply_current | <= 80 uA | 64.2 uA | tt only | met |
 | test_mode_prediction | <= 8 % | 6.9 % | 8.13 % (ff_hot) | open; 6.1 % over mismatch, met |
