@@ -118,7 +118,8 @@ silent in a transient. input_noise is taken at mid-rail, where gm_in's N cell al
 input_noise_over_cm is the largest over the input common mode, on a grid of at most 0.15 V
 from 0 V to VDD after the trim search, and input_noise_over_cm_ss_hot is the same at ss,
 70 C, 1.71 V with high R and C. Below the handover, where sqp carries the input, the noise at
-tt is 74 uVrms higher than at mid-rail, and both rows are open. The rows still open are listed, with their reasons, in
+tt is 74 uVrms higher than at mid-rail (clean-clone run of .ci/run, extracted core), and both
+rows are open. The rows still open are listed, with their reasons, in
 ``signoff/pending``.
 
 .. include:: datasheet_figures.rst

@@ -3,19 +3,19 @@ The input noise is over its limit wherever the P cell carries the input
 
 The specification's noise limit of 300 uVrms names no common mode, and the input takes any
 common mode from 0 V to VDD, so it holds over that whole range. The noise bench used to run
-at mid-rail only, where gm_in's N cell alone carries the input, and it gave 275 to 285 uVrms
-at the five corners. No noise run was made at the crossings of supply and temperature.
+at mid-rail only, where gm_in's N cell alone carries the input, and it gave 270 to 285 uVrms
+at the five corners (extracted core). No noise run was made at the crossings of supply and temperature.
 
 The bench now finds the trim code as the tester does and runs a .noise analysis at every
 common mode on a grid of at most 0.15 V with both ends, and prints the largest as
 in_noise_worst_uvrms (row input_noise_over_cm). With the shipped cells the clean-clone run of
-.ci/run gives 349.3 uVrms at tt (at 0.6 V, against 274.9 uVrms at mid-rail), 393.4 uVrms at
+.ci/run (extracted core) gives 349.3 uVrms at tt (at 0.6 V, against 274.9 uVrms at mid-rail), 393.4 uVrms at
 ss_cold, 371.9 uVrms at ff_hot, 357.7 uVrms at sf and 363.7 uVrms at fs, and 457.2 uVrms at
 ss, 70 C, 1.71 V with high R and C (at 0.57 V), which is kept as the row
 input_noise_over_cm_ss_hot. Both rows stand in ``signoff/pending``.
 
 Cause. A noise analysis at tt and 0.3 V with the contribution of every device (a design-time
-scratch copy of the bench's deck, not kept) puts 238 uVrms of the 338 uVrms on sqp of gm_in,
+scratch copy of the bench's deck on the extracted core, not kept) puts 238 uVrms of the 338 uVrms on sqp of gm_in,
 against about 134 uVrms for sqn of gm_in at mid-rail (from the difference of the two totals). sqp's sensors and copies are nfets in
 weak inversion at 2.1 uA, with a gm of 41 uS against the cell's G of 13 uS, and about half of
 their noise is flicker noise of 16 um2 devices. Its level-shifter sinks M5 and M6 add 18 % of
@@ -23,7 +23,7 @@ sqp's share, since their noise goes straight into the level-shifter current.
 
 Two effects make the figure worse at some corners. Across the handover each cell runs at a
 fraction of its bias and its loops are slow, so gm_in's own roll-off lowers the filter's
-gain near 1 MHz, where the integrators' noise is referred to the input. At ss_cold and code
+gain near 1 MHz, where the integrators' noise is referred to the input. In the same scratch decks, at ss_cold and code
 32 the gain at 1 MHz falls by 5.4 dB at 0.6 V against mid-rail, and the noise there rises to
 560 uVrms. At ss, 70 C and 1.71 V the cutoff is lowest, and gm_fw's N cell alone gives about
 290 uVrms at the input, so that corner misses the limit even at mid-rail, where sqp carries
