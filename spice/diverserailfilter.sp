@@ -75,11 +75,13 @@ xgfb outn outp n1p n1n vhalf vref_int ib_fb vss vss vss vss vss vdd fb_sn1 fb_sn
 * damping: gm_fw's second output pair, crossed into node 1
 xdamp fw_sn1 fw_sn2 fw_sp1 fw_sp2 n1n n1p vdd vss outcopy
 
-* integrating capacitors, each split in two halves with swapped plates
-xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 W=37 L=37 MF=1 m=1
-xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 W=37 L=37 MF=1 m=1
-xc2a outp outn sky130_fd_pr__cap_mim_m3_1 W=52 L=52 MF=1 m=1
-xc2b outn outp sky130_fd_pr__cap_mim_m3_1 W=52 L=52 MF=1 m=1
+* integrating capacitors, each split in two halves with swapped plates; C1 about half of C2 in
+* total node capacitance for Q = 0.707, both sized so that the cutoff's spread over the ranges
+* (ss, 70 C, 1 pF per side lowest; ff, 0 C, unloaded highest) sits inside 170 to 350 kHz
+xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 W=39 L=39 MF=1 m=1
+xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 W=39 L=39 MF=1 m=1
+xc2a outp outn sky130_fd_pr__cap_mim_m3_1 W=54.8 L=54.8 MF=1 m=1
+xc2b outn outp sky130_fd_pr__cap_mim_m3_1 W=54.8 L=54.8 MF=1 m=1
 
 * common-mode feedback
 xcm1 n1p n1n cs1p cs1n vcmo ib_cm1 vdd vss cmfb
