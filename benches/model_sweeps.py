@@ -19,6 +19,12 @@ import measure  # noqa: E402
 AMPLITUDES_VPP = np.round(np.arange(0.05, 0.8001, 0.05), 3)
 SNR_AMPLITUDES_VPP = (0.1, 0.4, 0.8)
 DRIVES = ("differential", "single_ended")
+# The quasi-static model does not follow a single-ended tone that moves the input common mode
+# through the handover at the signal rate, so its mid-rail single-ended dynamic range is not given.
+WITHDRAWN = ("mid", "single_ended")
+WITHDRAWN_NOTE = ("The mid single-ended entry is withdrawn: with single-ended drive at mid-rail, where the tone "
+                  "moves the common mode through the handover, the model's THD and dynamic range do not hold; on "
+                  "transistors a 400 mVpp single-ended tone at mid-rail fails -40 dB.")
 LIMITS = ROOT / "signoff" / "diverserailfilter.limits.toml"
 THD_ROW = "thd_low_cm"
 
@@ -192,7 +198,9 @@ def write_rst(path, records, failures, run, limit_db):
         for name in names:
             for drive in DRIVES:
                 amplitude, open_ended, value = found["range"][(drive, name)]
-                if amplitude is None:
+                if (name, drive) == WITHDRAWN:
+                    rows.append([name, drive.replace("_", "-"), "withdrawn", "withdrawn"])
+                elif amplitude is None:
                     rows.append([name, drive.replace("_", "-"), "none", "none"])
                 else:
                     rows.append([name, drive.replace("_", "-"),
@@ -201,6 +209,7 @@ def write_rst(path, records, failures, run, limit_db):
         lines += ["Dynamic range: the largest amplitude up to which THD stays at or under %g dB, over the "
                   "noise." % limit_db, ""]
         lines += rst_table(["common mode", "drive", "amplitude (mVpp)", "dynamic range (dB)"], rows)
+        lines += [WITHDRAWN_NOTE, ""]
     for corner, reason in failures:
         lines += ["The model could not be fitted at %s: %s" % (corner, reason), ""]
     Path(path).write_text("\n".join(lines))

@@ -663,6 +663,67 @@ sensors' share of the level-shifter current), with larger sensors and copies for
 flicker noise.
 
 At ss, 70 C and 1.71 V the limit is missed at every common mode, also at mid-rail where sqp
-carries nothing. There gm_fw's N cell alone puts about 290 uVrms at the input, because the
-cutoff is lowest at that corner and the integrators' noise is referred to the input through
-the filter's roll-off up to 1 MHz. A P cell without noise would still leave about 385 uVrms.
+carries nothing, so a P cell without noise would not meet it there. That miss has its own row
+and attempts, under input_noise_ss_hot below.
+
+input_noise_ss_hot
+------------------
+
+The limit is the same 300 uVrms, here at mid-rail at ss, 70 C and 1.71 V with high R and C,
+where gm_in's N cell alone carries the input and the cutoff is the lowest of the ranges. Every
+run below is a scratch copy of the noise bench's deck on the extracted core with C1 and C2 as
+shipped (2 x 39 x 39 um and 2 x 54.8 x 54.8 um), at code 32 and mid-rail only, with the devices
+or top-level sizes edited by hand; it also took the operating point's supply current and the
+cutoff. The scratch deck reads 413.7 uVrms where ``signoff sim`` of the same point reads
+410.3 uVrms, so the attempts are compared with the first row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - input noise
+     - cutoff (1 pF per side)
+     - supply current at this corner
+   * - 0
+     - the shipped circuit
+     - 413.7 uVrms
+     - 189.9 kHz
+     - 50.8 uA
+   * - 1
+     - the CMFBs' mirrors longer for a lower gm at the same current: the ib sinks at L 16 um
+       (from 4 um), the ctrl sources and their diode at L 8 um (from 2 um)
+     - 396.0 uVrms
+     - 190.2 kHz
+     - 50.7 uA
+   * - 2
+     - every transconductor's bias 1.5 uA (pbias copies 3 um wide), with C1 and C2 at 2 x 42.5
+       x 42.5 um and 2 x 59.7 x 59.7 um to bring the cutoff back
+     - 412.7 uVrms (369.9 uVrms at 225.3 kHz before the larger C1 and C2)
+     - 189.4 kHz
+     - 66.5 uA
+   * - 3
+     - sqn's level-shifter sinks M11 and M12 at twice the width (50 nA) for a lower noise
+       voltage on g9 and g10, M5 and M6 4.86 um wide for the same current into d3 and d4
+     - 491.6 uVrms
+     - 181.0 kHz
+     - 48.6 uA
+
+None was adopted. Attempt 1 is the only one that helps, by 4 %, and the CMFB loops were not
+run with it. Attempt 2 shows that more bias buys no noise at the same cutoff: G rises by 19 %,
+but the devices in weak inversion that carry most of the noise (sensors, copies, mirrors) raise
+their gm with the current as fast, and C1 and C2 must grow with G, which raises the weight of
+gm_fw's noise again. It would also take the supply current at tt to about 80 uA. Attempt 3 moves
+the cell's operating point: the cutoff falls and the noise rises.
+
+The contributions at this point (the same scratch deck with the noise of every device, shipped
+circuit, input-referred) are gm_fw 320.9 uVrms, gm_in 141.8 uVrms, gm_fb 141.6 uVrms, the
+output CMFB 141.5 uVrms, the node-1 CMFB 66.7 uVrms and outcopy 55.3 uVrms; every P cell gives
+under 1 uVrms. gm_fw's noise leads because it is injected at node 2 and reaches the input
+weighted by f C1 / G, up to 1 MHz against a cutoff of 190 kHz. In gm_fw's N cell the input quad
+gives 39 % of the power, the output mirrors 12 %, the level-shifter sinks M11 and M12 11 %,
+M5 and M6 9 %, the sensors 8 % and their degeneration 6 %. Without any of the cells' devices
+outside the quads the figure would still be about 290 uVrms, so the row needs a quieter sqn and
+CMFB together, or a larger G for the same current; the next attempt should raise the inversion
+of sqn's mirrors and sensors, whose gm is several times the cell's G.
+

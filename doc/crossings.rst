@@ -25,9 +25,12 @@ ff_hot_rc_high     ff        1.89 V   70 C    high
 ss_cold_rc_low     ss        1.71 V   0 C     low
 =================  ========  =======  ======  ============
 
-The noise over the input common mode at ss, 70 C and 1.71 V with high R and C is not a
-crossing run but a row of the sign-off configuration (input_noise_over_cm_ss_hot), judged in
-every CI run.
+Four crossings that the locked corners do not reach are not crossing runs but rows of the
+sign-off configuration, judged in every CI run: the noise over the input common mode and at
+mid-rail at ss, 70 C and 1.71 V with high R and C (input_noise_over_cm_ss_hot and
+input_noise_ss_hot), and the cutoff at ff, 0 C and 1.89 V with low R and C, with 1 pF per side
+and unloaded (cutoff_ff_cold and cutoff_ff_cold_no_load), and at ss, 70 C and 1.71 V with high
+R and C (cutoff_ss_hot). The crossings below ran no noise or cutoff bench.
 
 What was run
 ------------

@@ -124,6 +124,10 @@ rows are open. The rows still open are listed, with their reasons, in
 
 .. include:: datasheet_figures.rst
 
+gain_flatness is open at ff_hot and ss_cold: at ss_cold a notch near 0.73 V, narrower than the
+ac bench's 5 mV steps, goes below -0.5 dB between the bench's points, so the figure above for
+ss_cold is the bench's grid and not the depth of the notch.
+
 Supply current over the input common mode, from the idd bench at tt (extracted core, the average
 over 20 us at each common mode, clean-clone run of .ci/run). supply_current is the largest of
 the three.
@@ -149,7 +153,12 @@ ss_cold (0.84 %), 303.2 against 301.0 kHz at ff_hot (0.72 %), 271.2 against 269.
 input common mode there is 0.63, 1.10, 3.24, 0.86 and 0.48 dB, and its THD at 0.3 V is -42.7,
 -48.1, -39.9, -48.6 and -40.4 dB. The model's THD against amplitude, noise, SNR and dynamic
 range at tt, ss_cold and ff_hot come from ``make model-sweeps`` on the extracted core and are
-recorded in doc/model.rst. They are the model's figures, not transistor transients.
+recorded in doc/model.rst. They are the model's figures, not transistor transients. With
+single-ended drive at mid-rail, where the tone moves the common mode through the handover, the
+model's THD and dynamic range do not hold: on transistors a 400 mVpp single-ended tone at
+mid-rail fails -40 dB, and so does a differential one with the common mode inside the handover.
+The model's records and its trim codes come from an earlier state of sqn, sqp and cmbias, whose
+codes were lower than the shipped cells take.
 
 Recorded runs outside the rows: ``make review`` (schematic, tt) and ``make
 overload`` (extracted core, tt, ss_cold and ff_hot). In the overload run inp is held at 0 V and

@@ -356,3 +356,21 @@ otherwise; ``signoff/pending`` lists everything still open.
      - none yet: degeneration needs drain room
      - noise bench over common mode
      - open
+   * - N2
+     - Noise over 300 uVrms at mid-rail at ss, 70 C, 1.71 V, lowest cutoff; gm_fw leads.
+     - high
+     - none yet: more bias buys no noise
+     - row input_noise_ss_hot
+     - open
+   * - F1
+     - Cutoff over 350 kHz at ff, 0 C, 1.89 V, unloaded; no bench ran cold or without load.
+     - high
+     - C1 and C2 11 % larger
+     - cutoff bench, three crossing rows
+     - met
+   * - E1
+     - Datasheet: gain_flatness also missed at ss_cold; model THD single-ended at mid-rail; trim table stale.
+     - medium
+     - documents corrected
+     - none, documents only
+     - done

@@ -97,6 +97,14 @@ G_in over common mode after the trim. The dynamic range is the largest amplitude
 to which THD stays at or under the -40 dB of the THD rows, over the noise. A dash in the THD
 tables, where the fitted curves end or gm_fb can't balance gm_in, counts as a miss.
 
+With single-ended drive at mid-rail, where the tone moves the common mode through the handover,
+the model's THD and dynamic range do not hold: on transistors a 400 mVpp single-ended tone at
+mid-rail fails -40 dB, and so does a differential one with the common mode inside the handover.
+The quasi-static model does not follow a common mode that crosses the handover at the signal
+rate, so the records mark the mid-rail single-ended dynamic range as withdrawn. The records and
+the model's trim codes below come from an earlier state of sqn, sqp and cmbias; the shipped
+cells take higher codes (see "P trim" in the datasheet).
+
 Agreement
 ---------
 

@@ -25,9 +25,9 @@ Two effects make the figure worse at some corners. Across the handover each cell
 fraction of its bias and its loops are slow, so gm_in's own roll-off lowers the filter's
 gain near 1 MHz, where the integrators' noise is referred to the input. In the same scratch decks, at ss_cold and code
 32 the gain at 1 MHz falls by 5.4 dB at 0.6 V against mid-rail, and the noise there rises to
-560 uVrms. At ss, 70 C and 1.71 V the cutoff is lowest, and gm_fw's N cell alone gives about
-290 uVrms at the input, so that corner misses the limit even at mid-rail, where sqp carries
-nothing.
+560 uVrms. At ss, 70 C and 1.71 V the cutoff is lowest, and that corner misses the limit even
+at mid-rail, where sqp carries nothing; the N cells, the CMFBs and outcopy give that miss
+(doc/failures/n-path-noise-slow-hot.rst).
 
 Three attempts on sqp are recorded in "Attempts on missed rows". Degenerating the sensors and
 copies takes the noise under the limit at tt and close to it at ff_hot, but it needs drain

@@ -49,7 +49,7 @@ every row that is not met, with its reason.
 | function_stopband (1 MHz) | >= 15 dB | 22.5 dB | 21.0 dB (ff_hot) | met |
 | system_typical (single-ended, test-mode round trip) | <= 1 dB | 0.11 dB | tt only | met |
 | cutoff | 170 to 350 kHz | 276 kHz | 245 to 304 kHz | met |
-| gain_flatness (10 kHz, after the trim search) | <= 0.5 dB | 0.28 dB | 0.53 dB (ff_hot) | open |
+| gain_flatness (10 kHz, after the trim search) | <= 0.5 dB | 0.28 dB | 0.53 dB (ff_hot); at ss_cold a notch near 0.73 V, narrower than the ac bench's 5 mV steps, goes below -0.5 dB | open at ff_hot and ss_cold |
 | gain_flatness_mismatch | <= 0.5 dB | | 0.74 dB (worst of 10) | open |
 | thd_low_cm (0.3 V) | <= -40 dB | -42.5 dB | -41.4 dB (ff_hot) | met; -39.7 dB over mismatch, open |
 | thd_high_cm (VDD - 0.3 V) | <= -40 dB | -55.6 dB | -53.1 dB (ss_cold) | met; -45.5 dB over mismatch, met |
