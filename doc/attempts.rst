@@ -708,16 +708,26 @@ cutoff. The scratch deck reads 413.7 uVrms where ``signoff sim`` of the same poi
      - 491.6 uVrms
      - 181.0 kHz
      - 48.6 uA
+   * - 4
+     - attempt 1 without the longer PMOS: the CMFBs' ib sinks, their diode and the tails at
+       L 16 um, the PMOS at 2 um
+     - 398.7 uVrms
+     - 190.0 kHz
+     - 50.7 uA
 
-None was adopted. Attempt 1 is the only one that helps, by 4 %, and the CMFB loops were not
-run with it. Attempt 2 shows that more bias buys no noise at the same cutoff: G rises by 19 %,
+Attempt 4 is adopted. With the longer PMOS of attempt 1 the cmfb bench gave phase margins of 37
+to 42 deg for the node-1 loop and 32 to 38 deg for the output loop at the five corners
+(schematic cmfb, extracted core), against at least 50 deg, because the PMOS gates on ctrl set
+the loop's second pole. Attempt 4 leaves them at 75 to 79 and 71 to 75 deg. In the noise
+bench's own mid-rail point at this corner (``signoff sim`` on the extracted core) it takes the
+figure from 410.3 to 395.4 uVrms, so the row stays open. Attempt 2 shows that more bias buys no noise at the same cutoff: G rises by 19 %,
 but the devices in weak inversion that carry most of the noise (sensors, copies, mirrors) raise
 their gm with the current as fast, and C1 and C2 must grow with G, which raises the weight of
 gm_fw's noise again. It would also take the supply current at tt to about 80 uA. Attempt 3 moves
 the cell's operating point: the cutoff falls and the noise rises.
 
-The contributions at this point (the same scratch deck with the noise of every device, shipped
-circuit, input-referred) are gm_fw 320.9 uVrms, gm_in 141.8 uVrms, gm_fb 141.6 uVrms, the
+The contributions at this point (the same scratch deck with the noise of every device,
+attempt 0, input-referred) are gm_fw 320.9 uVrms, gm_in 141.8 uVrms, gm_fb 141.6 uVrms, the
 output CMFB 141.5 uVrms, the node-1 CMFB 66.7 uVrms and outcopy 55.3 uVrms; every P cell gives
 under 1 uVrms. gm_fw's noise leads because it is injected at node 2 and reaches the input
 weighted by f C1 / G, up to 1 MHz against a cutoff of 190 kHz. In gm_fw's N cell the input quad

@@ -196,7 +196,11 @@ Common-mode feedback
 
 Each cmfb is an NMOS differential-difference pair that compares (sensep + sensen)/2 with vcmo,
 a PMOS diode on the reference side, and PMOS copies that inject 1 uA into each node at balance
-against a fixed 1 uA sink, which gives +-1 uA of range. The sense gates are separate pins, tied
+against a fixed 1 uA sink, which gives +-1 uA of range. The sinks are two units per node, and
+each node's sinks and injectors are its own devices, so their noise is differential at the
+node and reaches the input as the integrators' does; the sinks, their diode and the tails are
+therefore 16 um long for a low gm at their current. The PMOS devices stay 2 um long, because
+their gate capacitance on ctrl sets the loop's second pole. The sense gates are separate pins, tied
 to their nodes in the filter, so that the cmfb bench can break the loop there and inject a
 common-mode test signal. The grounded 0.4 pF per side sets the dominant pole whatever the
 output load, so the output loop holds 72 deg at tt and 69 deg at ff_hot, the worse of no load and 1 pF.

@@ -15,16 +15,16 @@ C {ipin.sym} -600 -120 0 0 {name=p4 lab=ib}
 C {iopin.sym} -400 -80 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -40 0 0 {name=p6 lab=vss}
 T {bias and tails} 0 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MIB1 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MIB1 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1 uA diode, two W = 1 units so that every mirror here is built of one unit} 40 -260 0 0 0.2 0.2 {}
+T {1 uA diode, two W = 1 units so that every mirror here is built of one unit; L = 16 for a low gm at 0.5 uA, since the sinks' noise is differential at the nodes} 40 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MT1 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MT1 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 220 -230 0 0 {name=l5 lab=tail1}
 C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 220 -170 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 220 -200 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MT2 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MT2 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 420 -230 0 0 {name=l9 lab=tail2}
 C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 420 -170 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 420 -200 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MSP1 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MSP1 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 620 -230 0 0 {name=l13 lab=inp}
 C {lab_pin.sym} 580 -200 0 0 {name=l14 lab=ib}
 C {lab_pin.sym} 620 -170 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 620 -200 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MSN1 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MSN1 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 400 470 0 0 {name=l55 lab=inn}
 C {lab_pin.sym} 400 530 0 0 {name=l56 lab=vss}
 T {Mirror ratios here come from unit counts, not from W. At W = 1 the narrow-width Vt shift makes a device carry about 14 % less than half of a W = 2 one.} 1000 -360 0 0 0.2 0.2 {}
 T {second units} 1000 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MIB2 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MIB2 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 1020 -230 0 0 {name=l57 lab=ib}
 C {lab_pin.sym} 980 -200 0 0 {name=l58 lab=ib}
 C {lab_pin.sym} 1020 -170 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1020 -200 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MSP2 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MSP2 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 1220 -230 0 0 {name=l61 lab=inp}
 C {lab_pin.sym} 1180 -200 0 0 {name=l62 lab=ib}
 C {lab_pin.sym} 1220 -170 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1220 -200 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=MSN2 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=MSN2 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -9,7 +9,8 @@ signal there. The row input_noise_ss_hot keeps that figure from the same run as
 input_noise_over_cm_ss_hot, so the bench shows this miss apart from the P cell's.
 
 Cause. A noise analysis with the contribution of every device (a design-time scratch copy of
-the noise bench's mid-rail point on the extracted core, code 32, not kept) gives 413.7 uVrms,
+the noise bench's mid-rail point on the extracted core, code 32, not kept), made before the
+CMFB change below, gives 413.7 uVrms,
 of which gm_fw gives 320.9 uVrms, gm_in and gm_fb 141.8 and 141.6 uVrms, the output CMFB
 141.5 uVrms, the node-1 CMFB 66.7 uVrms and outcopy 55.3 uVrms, all input-referred; every P
 cell gives under 1 uVrms. Referred to the output the N cells of gm_in and gm_fb weigh as much
@@ -20,7 +21,10 @@ rest; those devices run near weak inversion, with a gm several times the cell's 
 
 Neither a larger bias nor a larger C helps by itself. C1 and C2 went up by 11 % to centre the
 cutoff in its window (doc/failures/cutoff-centring.rst), which raised this figure by 7 %. Three
-recorded attempts (doc/attempts.rst, input_noise_ss_hot) gave at best 396.0 uVrms, with the
-CMFBs' mirrors made longer, and a 1.5 times larger bias, with C1 and C2 brought along to keep
-the cutoff, gave 412.7 uVrms for 16 uA more. The circuit is unchanged by them, and the row
-stays in ``signoff/pending``.
+recorded attempts (doc/attempts.rst, input_noise_ss_hot) did not meet it: a 1.5 times larger
+bias, with C1 and C2 brought along to keep the cutoff, gave 412.7 uVrms for 16 uA more, and
+sqn's level-shifter branch at twice the current made it worse. The CMFBs' NMOS sinks, their
+diode and tails are now 16 um long instead of 4 um, for a lower gm at the same current, which
+takes the figure from 410.3 to 395.4 uVrms (``signoff sim`` of the noise bench's mid-rail
+point, extracted core); longer PMOS as well would have gained a little more but cost the CMFB
+loops 35 deg of phase margin. The row stays in ``signoff/pending``.
