@@ -615,7 +615,8 @@ on its extraction.
      - ff_hot
      - fs
    * - 0
-     - the shipped cells (noise bench in the clean-clone run of .ci/run)
+     - the cells as shipped, with C1 and C2 then of 2 x 37 x 37 um and 2 x 52 x 52 um (noise
+       bench in a clean-clone run of .ci/run)
      - 349.3 uVrms (code 24)
      - 393.4 uVrms (code 15)
      - 371.9 uVrms (code 34)
@@ -640,6 +641,10 @@ on its extraction.
      - 295.3 uVrms from 0 V to 0.29 V (code 10, run stopped there)
      - 302.2 uVrms at 0 V, 296.4 to 297.6 uVrms from 0.14 to 0.68 V (code 30)
      - not run
+
+With C1 and C2 now 11 % larger, for the cutoff's window, and the CMFBs' sinks longer, the
+shipped circuit gives 352.8, 405.3, 375.1, 362.2 and 367.1 uVrms at tt, ss_cold, ff_hot, sf and
+fs (clean-clone run of .ci/run); attempts 1 to 3 were not run again.
 
 Attempt 3 was not adopted. Its thd bench at ff_hot gave -24.37 dB for thd_low_cm, against
 -41.38 dB for the shipped cells, and the cells bench at ff_hot (schematic) gave sqp a deviation

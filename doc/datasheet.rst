@@ -119,8 +119,12 @@ input_noise_over_cm is the largest over the input common mode, on a grid of at m
 from 0 V to VDD after the trim search, and input_noise_over_cm_ss_hot is the same at ss,
 70 C, 1.71 V with high R and C. Below the handover, where sqp carries the input, the noise at
 tt is 74 uVrms higher than at mid-rail (clean-clone run of .ci/run, extracted core), and both
-rows are open. The rows still open are listed, with their reasons, in
-``signoff/pending``.
+rows are open. input_noise holds at mid-rail at the five locked corners; at ss, 70 C, 1.71 V
+with high R and C, where the cutoff is lowest, the mid-rail figure is over the limit as well
+(row input_noise_ss_hot, open). The cutoff rows at the crossings (cutoff_ff_cold,
+cutoff_ff_cold_no_load and cutoff_ss_hot) come from the cutoff bench, which measures the
+mid-rail cutoff against the 100 Hz gain with 1 pF per side and unloaded. The rows still open
+are listed, with their reasons, in ``signoff/pending``.
 
 .. include:: datasheet_figures.rst
 
@@ -138,20 +142,20 @@ the three.
    * - input common mode
      - supply current
    * - 0 V
-     - 62.8 uA
+     - 64.1 uA
    * - VDD/2
-     - 51.0 uA
+     - 53.1 uA
    * - VDD
-     - 50.9 uA
+     - 53.0 uA
 
 The model bench (``benches/model.py``) fits the Python model to runs of gm_r2r (extracted core)
 and of the filter's nodes at each corner, and compares its cutoff with an AC run of the whole
-filter at the same corner: 272.1 against 270.0 kHz at tt (0.77 %), 243.2 against 241.2 kHz at
-ss_cold (0.84 %), 303.2 against 301.0 kHz at ff_hot (0.72 %), 271.2 against 269.0 kHz at sf
-(0.82 %) and 273.3 against 271.3 kHz at fs (0.74 %), in
-``signoff sim signoff/diverserailfilter.toml model``. The model's own gain deviation over the
-input common mode there is 0.63, 1.10, 3.24, 0.86 and 0.48 dB, and its THD at 0.3 V is -42.7,
--48.1, -39.9, -48.6 and -40.4 dB. The model's THD against amplitude, noise, SNR and dynamic
+filter at the same corner: 249.7 against 248.1 kHz at tt (0.66 %), 222.4 against 220.8 kHz at
+ss_cold (0.71 %), 275.1 against 273.4 kHz at ff_hot (0.63 %), 247.9 against 246.2 kHz at sf
+(0.69 %) and 249.2 against 247.6 kHz at fs (0.64 %), in the model bench of the clean-clone
+run of .ci/run. The model's own gain deviation over the input common mode there is 0.38,
+0.82, 0.49, 0.76 and 0.34 dB at code 32, its own trim search finds codes 24, 16, 33, 19 and 33,
+and its THD at 0.3 V is -41.9, -44.1, -40.6, -46.3 and -41.1 dB. The model's THD against amplitude, noise, SNR and dynamic
 range at tt, ss_cold and ff_hot come from ``make model-sweeps`` on the extracted core and are
 recorded in doc/model.rst. They are the model's figures, not transistor transients. With
 single-ended drive at mid-rail, where the tone moves the common mode through the handover, the
@@ -178,10 +182,11 @@ gives a range of -18.14 % to +20.68 % of G_P at tt, -16.81 % to +18.40 % at ss, 
 +18.07 % at sf, -19.14 % to +22.46 % at ff and -19.03 % to +22.31 % at fs, in monotonic steps
 of 0.51 % to 0.70 %.
 
-The codes below are those the ac bench's own search found in the clean-clone sign-off run,
-made before the P mirror was cut to 85.5 and 84.5 fixed units, which widened the code's steps
-by about 7 %. The thd bench found the same codes and ratios in its runs. G_P/G_N is measured at 0.3 V and
-VDD - 0.3 V at 27 C and 1.8 V, before the trim (code 32) and after it. No run saturated.
+The codes below are those the ac bench's own search printed in the clean-clone run of .ci/run
+that the figures table comes from (extracted core, shipped cells); the thd bench's search found
+the same codes and ratios at the five corners and in its five samples, which are the ac bench's
+first five. G_P/G_N is measured at 0.3 V and VDD - 0.3 V at 27 C and 1.8 V, before the trim
+(code 32) and after it. No run saturated.
 
 .. list-table::
    :header-rows: 1
@@ -192,80 +197,80 @@ VDD - 0.3 V at 27 C and 1.8 V, before the trim (code 32) and after it. No run sa
      - G_P/G_N at code 32
      - G_P/G_N trimmed
    * - tt
+     - 24
+     - no
+     - 1.048
+     - 0.998
+   * - ss_cold
+     - 15
+     - no
+     - 1.099
+     - 0.998
+   * - ff_hot
+     - 34
+     - no
+     - 0.984
+     - 0.997
+   * - sf
      - 19
      - no
-     - 1.079
+     - 1.076
      - 1.001
-   * - ss_cold
-     - 9
-     - no
-     - 1.132
-     - 1.001
-   * - ff_hot
-     - 30
-     - no
-     - 1.011
-     - 0.998
-   * - sf
-     - 13
-     - no
-     - 1.107
-     - 1.002
    * - fs
-     - 30
+     - 33
      - no
-     - 1.011
-     - 0.999
+     - 0.995
+     - 1.001
    * - tt, sample 1
      - 32
      - no
-     - 0.998
-     - 0.998
-   * - tt, sample 2
-     - 18
-     - no
-     - 1.085
      - 1.001
+     - 1.001
+   * - tt, sample 2
+     - 30
+     - no
+     - 1.010
+     - 0.999
    * - tt, sample 3
-     - 15
+     - 36
      - no
-     - 1.102
-     - 0.997
+     - 0.974
+     - 0.998
    * - tt, sample 4
-     - 18
+     - 23
      - no
-     - 1.087
+     - 1.056
      - 0.999
    * - tt, sample 5
-     - 17
-     - no
-     - 1.087
-     - 0.998
-   * - tt, sample 6
      - 35
      - no
-     - 0.984
-     - 1.002
+     - 0.979
+     - 0.998
+   * - tt, sample 6
+     - 27
+     - no
+     - 1.032
+     - 0.998
    * - tt, sample 7
-     - 17
+     - 19
      - no
-     - 1.091
-     - 1.001
+     - 1.085
+     - 1.002
    * - tt, sample 8
-     - 5
+     - 23
      - no
-     - 1.168
-     - 0.998
-   * - tt, sample 9
-     - 7
-     - no
-     - 1.158
+     - 1.054
      - 0.999
-   * - tt, sample 10
-     - 18
+   * - tt, sample 9
+     - 22
      - no
-     - 1.078
-     - 0.998
+     - 1.062
+     - 1.000
+   * - tt, sample 10
+     - 19
+     - no
+     - 1.082
+     - 0.999
 
 The gain over common mode after the trim is the gain_flatness row above. The whole filter's
 gain over common mode is not simulated at code 32 again.
@@ -273,17 +278,16 @@ gain over common mode is not simulated at code 32 again.
 The model gives the gain error over common mode before the trim beside the one after it. Its
 figures come from gm_in alone on the extracted core at each corner, in the model bench's runs
 of ``make model-sweeps`` (doc/model.rst), where the model's own copy of the tester's search set
-the code.
+the code. That run was made on an earlier state of sqn, sqp and cmbias, whose codes were lower
+than the shipped cells take (19, 9 and 29 below, against the codes above), so the table below
+describes that state and not the shipped cells.
 
 .. include:: model_trim.rst
 
-The model's search found the codes of the ac bench at tt and ss_cold, and 29 against 30 at
-ff_hot. Its common-mode grid is 25 mV, so it steps over the notch 20 to 60 mV under vref_in
-that the ac bench's 5 mV steps find in the whole filter: after the trim at tt the model gives
-0.33 dB where gain_flatness gives 0.77 dB. The trimmed figure to quote is therefore
-gain_flatness, and the model's is there to set beside the untrimmed one. At ff_hot the trim
-does not help, because the worst point is the handover at 0.8 V, where G_in falls by 3.2 dB
-before the trim and 3.4 dB after it.
+On that earlier state the model's search found the codes that the ac bench found then at tt
+and ss_cold, and 29 against 30 at ff_hot. Its common-mode grid is 25 mV, so it steps over
+narrow notches that the ac bench's 5 mV steps find in the whole filter. The trimmed figure to
+quote is therefore gain_flatness, and the model's is there to set beside the untrimmed one.
 
 Offset
 ------

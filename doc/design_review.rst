@@ -81,8 +81,8 @@ otherwise; ``signoff/pending`` lists everything still open.
      - Mid-rail is N alone in gm_in as in the integrators; total node capacitance used; long
        input devices.
      - testmode bench and its mismatch row
-     - met at the five corners on the extracted core (5.9 to 7.95 %, 8 us steps); 12.7 % over
-       mismatch, open (clean-clone run of .ci/run)
+     - met at the five corners on the extracted core (5.56 to 7.15 %); 6.98 % over mismatch,
+       met (clean-clone run of .ci/run)
    * - R10
      - Overload and lead-off are undefined.
      - medium
@@ -367,7 +367,7 @@ otherwise; ``signoff/pending`` lists everything still open.
      - high
      - C1 and C2 11 % larger
      - cutoff bench, three crossing rows
-     - met
+     - met: 190 to 333 kHz (clean-clone run of .ci/run)
    * - E1
      - Datasheet: gain_flatness also missed at ss_cold; model THD single-ended at mid-rail; trim table stale.
      - medium

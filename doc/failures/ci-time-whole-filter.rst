@@ -150,3 +150,12 @@ on the machine, against 2,078 s before. The filter's rows took 3,601 s, of which
 minutes went to the input_noise_over_cm_ss_hot run, started after the other benches, and its
 planted faults 1,342 s against 217 s, most of it gm_in_bias_half's noise runs. No cut was
 tried. This is nearly three times the 30 minute aim.
+
+Fifth round
+-----------
+
+The cutoff bench adds two short runs (ff at 0 C, ss at 70 C), and the row input_noise_ss_hot
+reads a figure of the noise run that input_noise_over_cm_ss_hot already makes. The
+clean-clone run of .ci/run of the change that centres the cutoff took 5,218 s (87 minutes) on
+8 cores with nothing else on the machine: 3,271 s for the filter's rows and 1,641 s for its
+planted faults. No cut was tried, and the run is still nearly three times the 30 minute aim.

@@ -8,11 +8,15 @@ at the five corners (extracted core). No noise run was made at the crossings of 
 
 The bench now finds the trim code as the tester does and runs a .noise analysis at every
 common mode on a grid of at most 0.15 V with both ends, and prints the largest as
-in_noise_worst_uvrms (row input_noise_over_cm). With the shipped cells the clean-clone run of
-.ci/run (extracted core) gives 349.3 uVrms at tt (at 0.6 V, against 274.9 uVrms at mid-rail), 393.4 uVrms at
-ss_cold, 371.9 uVrms at ff_hot, 357.7 uVrms at sf and 363.7 uVrms at fs, and 457.2 uVrms at
+in_noise_worst_uvrms (row input_noise_over_cm). With the shipped circuit the clean-clone run of
+.ci/run (extracted core) gives 352.8 uVrms at tt (at 0.6 V, against 278.7 uVrms at mid-rail), 405.3 uVrms at
+ss_cold, 375.1 uVrms at ff_hot, 362.2 uVrms at sf and 367.1 uVrms at fs, and 468.1 uVrms at
 ss, 70 C, 1.71 V with high R and C (at 0.57 V), which is kept as the row
-input_noise_over_cm_ss_hot. Both rows stand in ``signoff/pending``.
+input_noise_over_cm_ss_hot. Both rows stand in ``signoff/pending``. These figures include C1 and
+C2 11 % larger, which centre the cutoff in its window (doc/failures/cutoff-centring.rst) and
+raise the noise, and the CMFBs' longer sinks, which lower it; before both changes the same
+bench gave 349.3, 393.4, 371.9, 357.7, 363.7 and 457.2 uVrms, so together they added 0.9 to
+3.0 %.
 
 Cause. A noise analysis at tt and 0.3 V with the contribution of every device (a design-time
 scratch copy of the bench's deck on the extracted core, not kept) puts 238 uVrms of the 338 uVrms on sqp of gm_in,

@@ -11,7 +11,7 @@ the input transconductor is trimmed once in production (a 6-bit code on ptrim0 t
 by the tester in test mode), so the gain over common mode is trimmed and the offset is not. The
 input cell and its bias generator are drawn in Magic and every whole-filter bench simulates
 their extraction. The filter runs from 1.71 V to 1.89 V and 0 C to 70 C, and draws about
-62 uA at typical.
+64 uA at typical.
 
 ```
              vcm_in (two 1.2 Mohm kit resistors)
@@ -37,7 +37,7 @@ the review's findings with the run that covers each.
 ## Results
 
 The figures below come from one `signoff run signoff/diverserailfilter.toml` of this tree in a
-clean clone (a run of `.ci/run`, 88 minutes on 8 cores), with sqn, sqp and cmbias
+clean clone (a run of `.ci/run`, 87 minutes on 8 cores), with sqn, sqp and cmbias
 simulated as extracted from their layout in gm_in, gm_fw and gm_fb, and outcopy, cmfb and tgate
 as schematics. They are given at tt and at the corner where each is worst of tt, ss_cold,
 ff_hot, sf and fs. doc/datasheet.rst has every row at every corner, and signoff/pending lists
@@ -45,23 +45,25 @@ every row that is not met, with its reason.
 
 | row | limit | tt | worst corner or sample | state |
 |---|---|---|---|---|
-| function_gain (20 kHz, 100 mVpp) | <= 1 dB | 0.12 dB | 0.13 dB (sf) | met |
-| function_stopband (1 MHz) | >= 15 dB | 22.5 dB | 21.0 dB (ff_hot) | met |
-| system_typical (single-ended, test-mode round trip) | <= 1 dB | 0.11 dB | tt only | met |
-| cutoff | 170 to 350 kHz | 276 kHz | 245 to 304 kHz | met |
+| function_gain (20 kHz, 100 mVpp) | <= 1 dB | 0.11 dB | 0.12 dB (sf) | met |
+| function_stopband (1 MHz) | >= 15 dB | 24.3 dB | 22.8 dB (ff_hot) | met |
+| system_typical (single-ended, test-mode round trip) | <= 1 dB | 0.10 dB | tt only | met |
+| cutoff | 170 to 350 kHz | 248 kHz | 220 to 273 kHz | met |
+| cutoff at the crossings (cutoff bench, mid-rail) | 170 to 350 kHz | | 190 kHz (ss, 70 C, 1.71 V, 1 pF per side) to 333 kHz (ff, 0 C, 1.89 V, unloaded) | met |
 | gain_flatness (10 kHz, after the trim search) | <= 0.5 dB | 0.28 dB | 0.53 dB (ff_hot); at ss_cold a notch near 0.73 V, narrower than the ac bench's 5 mV steps, goes below -0.5 dB | open at ff_hot and ss_cold |
 | gain_flatness_mismatch | <= 0.5 dB | | 0.74 dB (worst of 10) | open |
-| thd_low_cm (0.3 V) | <= -40 dB | -42.5 dB | -41.4 dB (ff_hot) | met; -39.7 dB over mismatch, open |
-| thd_high_cm (VDD - 0.3 V) | <= -40 dB | -55.6 dB | -53.1 dB (ss_cold) | met; -45.5 dB over mismatch, met |
-| input_noise (mid-rail) | <= 300 uVrms | 275 uVrms | 285 uVrms (sf) | met |
-| input_noise_over_cm (0 V to VDD, after the trim search) | <= 300 uVrms | 349 uVrms | 393 uVrms (ss_cold) | open |
-| input_noise_over_cm_ss_hot (ss, 70 C, 1.71 V) | <= 300 uVrms | | 457 uVrms | open |
-| cmfb1 / cmfb2 phase margin | >= 50 deg | 77 / 74 deg | 75 / 71 deg (fs, ff_hot) | met |
-| supply_current | <= 80 uA | 64.2 uA | tt only | met |
-| test_mode_prediction | <= 8 % | 6.9 % | 8.13 % (ff_hot) | open; 6.1 % over mismatch, met |
+| thd_low_cm (0.3 V) | <= -40 dB | -42.6 dB | -41.4 dB (ff_hot) | met; -39.7 dB over mismatch, open |
+| thd_high_cm (VDD - 0.3 V) | <= -40 dB | -54.7 dB | -52.3 dB (ss_cold) | met; -45.6 dB over mismatch, met |
+| input_noise (mid-rail, the five locked corners) | <= 300 uVrms | 279 uVrms | 290 uVrms (sf) | met |
+| input_noise_over_cm (0 V to VDD, after the trim search) | <= 300 uVrms | 353 uVrms | 405 uVrms (ss_cold) | open |
+| input_noise_over_cm_ss_hot (ss, 70 C, 1.71 V) | <= 300 uVrms | | 468 uVrms | open |
+| input_noise_ss_hot (mid-rail, ss, 70 C, 1.71 V) | <= 300 uVrms | | 395 uVrms | open |
+| cmfb1 / cmfb2 phase margin | >= 50 deg | 77 / 73 deg | 75 / 71 deg (fs, ff_hot) | met |
+| supply_current | <= 80 uA | 64.1 uA | tt only | met |
+| test_mode_prediction | <= 8 % | 6.0 % | 7.2 % (ff_hot) | met; 7.0 % over mismatch, met |
 | loop_stability (overshoot of gm_r2r's loops) | <= 20 % | 14.4 % | 14.4 % (tt) | met |
 | startup | <= 100 us | 29.4 us | 33.2 us (ss_cold) | met |
-| model_agreement (model cutoff) | <= 5 % | 0.71 % | 0.76 % (ss_cold) | met |
+| model_agreement (model cutoff) | <= 5 % | 0.66 % | 0.71 % (ss_cold) | met |
 | gm_flatness (stretch) | <= 3 % | 3.0 % | 55 % (ss_cold) | missed |
 | logic_bench, logic_reset | 0 | 0, 0 | | met |
 | flow_routing, flow_setup_slack, flow_hold_slack | 0, >= 0, >= 0 | 0, 22.2 ns, 0.26 ns | slow and fast | met |
