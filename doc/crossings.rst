@@ -37,14 +37,23 @@ What was run
 
 Every block's shortest bench ran at all twelve crossings on the extracted core (sqn, sqp and
 cmbias as drawn, in all three transconductors), with ``scripts/crossings.py --only BENCH``,
-one bench at a time. The benches without a trim search run gm_in at code 32.
+one bench at a time. After C1 and C2 grew by 11 % and the CMFB's sinks became 16 um long, the
+cmfb, func and start-up benches were run again at all twelve crossings, the three benches side
+by side and each bench's crossings one after another. The benches without a trim search run
+gm_in at code 32.
 
-- gm_r2r (loops): met everywhere, 13.2 % to 19.6 % overshoot against 20 %. The worst are ff at
+- gm_r2r (loops, gm_r2r alone, which neither change touches): met everywhere, 13.2 % to 19.6 % overshoot against 20 %. The worst are ff at
   0 C (19.59 % at both supplies), above the 19.29 % of tt.
-- cmfb: met everywhere, phase margins 75.5 deg and 71.5 deg at the least against 50 deg.
-- start-up: met everywhere, settled in 26.9 us to 34.0 us. The tone's gain after start-up is
-  0.90 dB from its expected value at fs, 70 C, 1.71 V, against a limit of 1 dB, where the other
-  crossings give 0.05 dB to 0.13 dB.
+- cmfb: met everywhere, phase margins 74.8 deg and 70.9 deg at the least against 50 deg (run
+  again with C1 and C2 11 % larger and the CMFB's 16 um sinks).
+- start-up (run again with the same two changes): settled in 26.7 us to 33.3 us everywhere. The
+  tone's gain after start-up is 0.83 dB from its expected value at fs, 70 C, 1.71 V (0.90 dB
+  before the two changes), against a limit of 1 dB, where the other crossings give 0.04 dB to
+  0.12 dB. The common-mode error is 0.67 mV to 3.37 mV at ten crossings. At fs, 70 C, 1.71 V and
+  at ff, 70 C, 1.89 V with high R and C it is 0.52 mV and 0.63 mV. The run's cm_error_mv is printed in mV
+  (benches/startup_post.py), but ``signoff sim`` judged those two values too small for the unit
+  and set the row aside as not measured, so the generated table says "did not run" there. The
+  startup [[bench]] does not give ``as_printed = ["cm_error_mv"]``, which would tell it the unit.
 - cmbias and its P trim (trim bench, 27 C and 1.8 V, no locked row): steps of 0.51 % to
   0.6993 % of G_P everywhere, and a range of -16.81 % to +18.40 % at ss, -16.67 % to +18.07 %
   at sf, -19.14 % to +22.46 % at ff and -19.03 % to +22.31 % at fs. That meets the architecture's
@@ -53,10 +62,11 @@ one bench at a time. The benches without a trim search run gm_in at code 32.
   the range. The trim bench was run again at all twelve crossings after the P mirror was cut to
   85.5 and 84.5 fixed units (``scripts/crossings.py --only trim``). The other benches' figures
   are from the first mirror, whose P output at code 32 was 0.05 % higher.
-- the filter with its controller and switches (func): met everywhere, gain error 0.06 dB to 0.15 dB and
-  stopband 20.7 dB to 25.3 dB, except that at fs, 70 C, 1.71 V the gain error is 0.85 dB
-  against 1 dB. That crossing is the one where start-up's tone gain is also near its limit,
-  so it is the first place to look when the gain at 20 kHz moves.
+- the filter with its controller and switches (func, run again with C1 and C2 11 % larger and
+  the CMFB's 16 um sinks): met everywhere, gain error 0.05 dB to 0.14 dB and stopband 22.2 dB
+  to 26.9 dB, except that at fs, 70 C, 1.71 V the gain error is 0.78 dB (0.85 dB before the two
+  changes) against 1 dB. That crossing is the one where start-up's tone gain is also near its
+  limit, so it is the first place to look when the gain at 20 kHz moves.
 
 The whole filter's gain over common mode (the ac bench) was not run at the crossings, because
 it is not a block's shortest bench; the fast and hot crossing at low supply (ff_hot_low) is the
