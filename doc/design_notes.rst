@@ -16,9 +16,9 @@ a second output pair of gm_fw (outcopy) is crossed onto node 1 as the damping te
 capacitor is two cap_mim_m3_1 halves with swapped plates: 2 x 39 x 39 um for C1 and
 2 x 54.8 x 54.8 um for C2. Each node also carries 0.4 pF of MIM to vss per side inside its CMFB, which
 counts at half in the differential node capacitance. With G near 13 uS this puts the cutoff at
-248 kHz at tt (ac bench, clean-clone run of .ci/run). G rises as the temperature falls on the
+248 kHz at tt (ac bench, clean-clone run of .ci/run, extracted core). G rises as the temperature falls on the
 fixed 1 uA bias, so the cutoff spans 190 kHz (ss, 70 C, 1.71 V, high R and C, 1 pF per side) to
-333 kHz (ff, 0 C, 1.89 V, low R and C, unloaded) in the cutoff bench, and C1 and C2 are sized to
+333 kHz (ff, 0 C, 1.89 V, low R and C, unloaded) in the cutoff bench of the same run, and C1 and C2 are sized to
 centre that span in the 170 to 350 kHz window (doc/failures/cutoff-centring.rst).
 
 Every transconductor is the same SPICE subcircuit gm_r2r: an N cell (sqn), a P cell (sqp) with
@@ -207,7 +207,7 @@ their gate capacitance on ctrl sets the loop's second pole. The sense gates are 
 to their nodes in the filter, so that the cmfb bench can break the loop there and inject a
 common-mode test signal. The grounded 0.4 pF per side sets the dominant pole whatever the
 output load, so the output loop holds 73 deg at tt and 71 deg at ff_hot, the worse of no load and 1 pF
-(clean-clone run of .ci/run).
+(cmfb bench, clean-clone run of .ci/run, extracted core with the CMFB as schematic).
 
 Controller and switches
 -----------------------
