@@ -642,9 +642,79 @@ on its extraction.
      - 302.2 uVrms at 0 V, 296.4 to 297.6 uVrms from 0.14 to 0.68 V (code 30)
      - not run
 
-With C1 and C2 now 11 % larger, for the cutoff's window, and the CMFBs' sinks longer, the
-shipped circuit gives 352.8, 405.3, 375.1, 362.2 and 367.1 uVrms at tt, ss_cold, ff_hot, sf and
-fs (clean-clone run of .ci/run); attempts 1 to 3 were not run again.
+With C1 and C2 11 % larger, for the cutoff's window, and the CMFBs' sinks longer, the circuit
+of that time gave 352.8, 405.3, 375.1, 362.2 and 367.1 uVrms at tt, ss_cold, ff_hot, sf and fs
+(clean-clone run of .ci/run); attempts 1 to 3 were not run again.
+
+Attempts 4 to 6 and the G/4 run below were made on top of attempt 5, a damping of G/2, which
+lowers the noise of the other blocks; it was not adopted (see input_noise_ss_hot below), so
+none of them is in the shipped circuit. The figures are the noise bench's worst over the common
+mode (mid-rail in parentheses), from ``signoff sim signoff/diverserailfilter.toml noise --corner X --samples 0`` on the extracted
+core, except where a scratch copy is named. "ss hot" is ss, 70 C, 1.71 V with high R and C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+     - ss hot
+   * - 5
+     - outcopy's copies at half width, so the damping is G/2, with C1 2 x 28.9 x 28.9 um and C2
+       2 x 74 x 74 um for the same Q and cutoff
+     - 301.9 (213.5)
+     - 305.8 (215.1)
+     - 327.2 (224.3)
+     - 306.4 (221.1)
+     - 313.9 (209.2)
+     - 370.3 (283.6)
+   * - 4
+     - on 5, sqp's sensors, copies and PMOS output mirrors at four times the area and the same
+       W/L (scratch copy of the bench with the extracted sqp edited by hand; the runs were
+       stopped after 0.75 V at tt, 1.43 V at ss_cold and 1.22 V at ff_hot)
+     - 279.9
+     - 312.5
+     - 304.1
+     - not run
+     - not run
+     - 354.5 at 0.57 V only
+   * - 6
+     - on 5, sqp's front end (quad, level-shifter sinks and folds, shunt and fold sources, loop
+       compensation, sensors, followers, sensor bias) at twice the width and current, the
+       copies unchanged, so G_P stays; drawn, DRC and LVS clean
+     - not run
+     - 273.8 (215.6)
+     - 284.6 (224.7)
+     - not run
+     - not run
+     - 332.2 (284.2)
+
+Attempt 5 works on the noise that the integrators add, which the N path's row shares (see
+input_noise_ss_hot below). Attempt 4 lowers the sensors' flicker noise but slows the P cell
+at part bias: the handover point at ss_cold (0.71 V) rose from 287.9 to 312.5 uVrms.
+
+Attempt 6 halves the front end's share of sqp's noise, which the sensors (about half of it),
+the level-shifter sinks and the quad make up, for 9.4 uA more at ff_hot and 0 V (scratch
+operating point). Its first drawn state split the quad into two parts of 1.05 um, which falls
+in another of the kit's width bins than the 0.525 um parts of the shipped quad: the untrimmed
+G_P/G_N rose by 3 % at ff_hot and gain_flatness went from 0.528 to 0.553 dB there. Drawn
+with four parts of 0.525 um per device (twice the others' parts), the trim codes and
+gain_flatness came back (ff_hot code 34 and 0.5288 dB, ss_cold code 15 and 0.4553 dB, ac
+bench). The cell adds devices, and every device added moves the mismatch draw of the devices
+after it, so its samples are other dies than the shipped design's. On those dies
+thd_low_cm_mismatch read -36.63 dB (2 of 5 samples over the limit), where attempt 5 alone reads
+-39.79 dB and the shipped circuit -39.73 dB. A run over more samples, which would tell a worse
+cell from other dies, was not made, and attempt 5 under it was not adopted either. It is kept on the branch
+attempt/sqp-front-end-x2, on the shipped damping.
+
+With attempt 6, a damping of G/4 (outcopy's copies at a quarter, C1 2 x 19.6 x 19.6 um and C2
+2 x 104.7 x 104.7 um, scratch) gave 275.3 uVrms at ss hot and 0.57 V, against 323.0 uVrms with
+G/2 in the same scratch deck. It was not taken further: node 1 would swing 5.7 times the
+output near the cutoff, and quarter-width copies spread G_d, and with it Q, over mismatch.
 
 Attempt 3 was not adopted. Its thd bench at ff_hot gave -24.37 dB for thd_low_cm, against
 -41.38 dB for the shipped cells, and the cells bench at ff_hot (schematic) gave sqp a deviation
@@ -667,20 +737,21 @@ are and lower the current of the sensors and copies (the sensor bias M13 and M14
 sensors' share of the level-shifter current), with larger sensors and copies for their
 flicker noise.
 
-At ss, 70 C and 1.71 V the limit is missed at every common mode, also at mid-rail where sqp
-carries nothing, so a P cell without noise would not meet it there. That miss has its own row
-and attempts, under input_noise_ss_hot below.
+At ss, 70 C and 1.71 V the limit was also missed at mid-rail, where sqp carries nothing. That
+miss has its own row and attempts, under input_noise_ss_hot below, where attempt 5 meets it but
+was not adopted.
 
 input_noise_ss_hot
 ------------------
 
 The limit is the same 300 uVrms, here at mid-rail at ss, 70 C and 1.71 V with high R and C,
 where gm_in's N cell alone carries the input and the cutoff is the lowest of the ranges. Every
-run below is a scratch copy of the noise bench's deck on the extracted core with C1 and C2 as
-shipped (2 x 39 x 39 um and 2 x 54.8 x 54.8 um), at code 32 and mid-rail only, with the devices
-or top-level sizes edited by hand; it also took the operating point's supply current and the
-cutoff. The scratch deck reads 413.7 uVrms where ``signoff sim`` of the same point reads
-410.3 uVrms, so the attempts are compared with the first row.
+run of attempts 0 to 4 is a scratch copy of the noise bench's deck on the extracted core with
+C1 and C2 as they were then (2 x 39 x 39 um and 2 x 54.8 x 54.8 um), at code 32 and mid-rail
+only, with the devices or top-level sizes edited by hand; it also took the operating point's
+supply current and the cutoff. The scratch deck reads 413.7 uVrms where ``signoff sim`` of the
+same point reads 410.3 uVrms, so those attempts are compared with the first row. Attempt 5
+was run on the benches themselves.
 
 .. list-table::
    :header-rows: 1
@@ -719,13 +790,45 @@ cutoff. The scratch deck reads 413.7 uVrms where ``signoff sim`` of the same poi
      - 398.7 uVrms
      - 190.0 kHz
      - 50.7 uA
+   * - 5
+     - on 4, outcopy's copies at half width, so the damping is G/2, with C1 2 x 28.9 x 28.9 um
+       and C2 2 x 74 x 74 um for the same Q and cutoff
+     - 283.6 uVrms (noise bench, ``signoff sim``)
+     - 194.4 kHz (cutoff bench)
+     - 49.2 uA
+
+Attempt 5 meets the row, but it was not adopted. The noise that gm_fw and the output CMFB
+inject at node 2 reaches the input through (s C1 + G_d) / G^2, which is up to 1 MHz mostly
+s C1. With G_d at G/2, C1 can be half of what it was in total, for the same Q, and C2 twice,
+for the same cutoff, so both terms halve and that noise counts a quarter in power. The node-1
+swing near the cutoff rises from 1.4 to 2.6 times the output. With attempt 5 the noise bench
+gave 209 to 224 uVrms at mid-rail at the locked corners, the cutoff bench 314.4 kHz (322.9 kHz
+unloaded) at ff, 0 C, 1.89 V, the cmfb bench 76.5 / 73.2 deg at tt and 74.6 / 70.9 deg at
+ff_hot, and thd_low_cm_mismatch read -39.79 dB over its 5 samples at tt.
+
+The testmode bench's prediction models Q from C1 and C2 alone, so it needs the damping ratio.
+With 0.5 it sat 5.0 % high at tt. The output conductances on node 1 add to the damping and the
+integrators' excess phase takes some back, and 0.53, fitted to the tt response of the extracted
+filter, centres it: 0.26 % at tt and 0.30 to 2.82 % at the other four corners. Over the 5
+samples at tt it read 3.83, 7.04, 13.58, 3.86 and 1.71 % (19.6 % for sample 3 with 0.5). On sample 3 the simulated cutoff is 222.9 kHz, 10 % under
+nominal, while its test G is 2 % over nominal, so G_in there is about 12 % off the integrators'
+sqrt(G_fw G_fb). The shipped circuit's cutoff on the same die is 222.5 kHz, but its prediction
+sits about 6 % low at tt (6.05 % in the clean-clone run of .ci/run), which brings that die to
+6.98 %. test_mode_prediction_mismatch is met today through that offset, and a centred
+prediction needs the spread of G_in against gm_fw's and gm_fb's G lowered first. Attempt 5 is
+kept on the branch attempt/damping-half.
+
+Each N copy of attempt 5 was also tried as two devices of the sensor's size in series, for
+twice the area against mismatch. The pair gives less than half of the sensor's current, so the
+damping fell: the filter peaked by 0.57 dB at tt (scratch deck) and the unloaded cutoff at
+ff, 0 C, 1.89 V rose to 380.9 kHz (cutoff bench), and that state was dropped.
 
 Attempt 4 is adopted. With the longer PMOS of attempt 1 the cmfb bench gave phase margins of 37
 to 42 deg for the node-1 loop and 32 to 38 deg for the output loop at the five corners
 (schematic cmfb, extracted core), against at least 50 deg, because the PMOS gates on ctrl set
 the loop's second pole. Attempt 4 leaves them at 75 to 79 and 71 to 75 deg. In the noise
 bench's own mid-rail point at this corner (``signoff sim`` on the extracted core) it takes the
-figure from 410.3 to 395.4 uVrms, so the row stays open. Attempt 2 shows that more bias buys no noise at the same cutoff: G rises by 19 %,
+figure from 410.3 to 395.4 uVrms, which left the row open. Attempt 2 shows that more bias buys no noise at the same cutoff: G rises by 19 %,
 but the devices in weak inversion that carry most of the noise (sensors, copies, mirrors) raise
 their gm with the current as fast, and C1 and C2 must grow with G, which raises the weight of
 gm_fw's noise again. It would also take the supply current at tt to about 80 uA. Attempt 3 moves
@@ -738,7 +841,6 @@ under 1 uVrms. gm_fw's noise leads because it is injected at node 2 and reaches 
 weighted by f C1 / G, up to 1 MHz against a cutoff of 190 kHz. In gm_fw's N cell the input quad
 gives 39 % of the power, the output mirrors 12 %, the level-shifter sinks M11 and M12 11 %,
 M5 and M6 9 %, the sensors 8 % and their degeneration 6 %. Without any of the cells' devices
-outside the quads the figure would still be about 290 uVrms, so the row needs a quieter sqn and
-CMFB together, or a larger G for the same current; the next attempt should raise the inversion
-of sqn's mirrors and sensors, whose gm is several times the cell's G.
+outside the quads the figure would still have been about 290 uVrms. This is why attempt 5 lowers
+the weight with which gm_fw's noise reaches the input, rather than that noise itself.
 

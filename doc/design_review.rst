@@ -353,13 +353,13 @@ otherwise; ``signoff/pending`` lists everything still open.
    * - N1
      - Noise over 300 uVrms where sqp carries the input; the bench ran at mid-rail only.
      - high
-     - none yet: degeneration needs drain room
+     - none yet: degeneration needs drain room; a twice-wider front end waits on more samples
      - noise bench over common mode
      - open
    * - N2
      - Noise over 300 uVrms at mid-rail at ss, 70 C, 1.71 V, lowest cutoff; gm_fw leads.
      - high
-     - none yet: more bias buys no noise
+     - none yet: damping G/2 meets it, but breaks test_mode_prediction_mismatch
      - row input_noise_ss_hot
      - open
    * - F1

@@ -27,4 +27,15 @@ sqn's level-shifter branch at twice the current made it worse. The CMFBs' NMOS s
 diode and tails are now 16 um long instead of 4 um, for a lower gm at the same current, which
 takes the figure from 410.3 to 395.4 uVrms (``signoff sim`` of the noise bench's mid-rail
 point, extracted core); longer PMOS as well would have gained a little more but cost the CMFB
-loops 35 deg of phase margin. The row stays in ``signoff/pending``.
+loops 35 deg of phase margin.
+
+The weight of the node-2 noise is (s C1 + G_d) / (G_in G_fw) for the damping G_d, and changing
+the damping meets the row. With outcopy's copies at half width (G_d = G/2), C1 at half its
+total and C2 at twice, that noise counts a quarter in power, and the noise bench gave
+283.6 uVrms here and 209 to 224 uVrms at the locked corners (``signoff sim``, extracted core).
+It was not adopted. The testmode bench then needs the damping ratio in its prediction, and once
+the prediction is centred one of the five mismatch samples at tt reads 13.6 %: on that die the
+cutoff is 10 % under nominal while the test G is 2 % over. The shipped prediction sits about
+6 % low at tt, which hides the same die's error (6.98 %). The spread of G_in against the
+integrators' G has to come down before the damping can change ("Attempts on missed rows",
+input_noise_ss_hot, attempt 5). The row stays in ``signoff/pending``.

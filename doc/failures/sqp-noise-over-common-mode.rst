@@ -37,3 +37,14 @@ Three attempts on sqp are recorded in "Attempts on missed rows". Degenerating th
 copies takes the noise under the limit at tt and close to it at ff_hot, but it needs drain
 voltage that the P cell does not have at a 0 V input, and the drawn version broke thd_low_cm
 at ff_hot (-24.4 dB). The cells are unchanged, and both rows stay open.
+
+Three more attempts sat on a damping of G/2, which lowers the integrators' share of the noise
+but was not adopted (doc/failures/n-path-noise-slow-hot.rst). On it the noise bench gave 301.9
+to 327.2 uVrms over the common mode at the locked corners and 370.3 uVrms at ss, 70 C, 1.71 V.
+At ff_hot and 0 V sqp then gives 66 % of the noise power: its two sensors 31 %, the
+level-shifter sinks 13 % and the four copies 16 % (scratch copy of the bench's deck with the
+noise of every device). Four times the sensors' and copies' area took ff_hot to 304.1 uVrms but
+slowed the handover at ss_cold. A front end at twice the width and current with the copies
+unchanged met the limit at ss_cold (273.8 uVrms) and ff_hot (284.6 uVrms) for 9.4 uA more. It
+adds devices and so draws other dies for the mismatch rows, on which thd_low_cm_mismatch read
+-36.63 dB, and a comparison over more samples has not been run.
