@@ -501,8 +501,8 @@ predicted, 280.4 kHz simulated) against 7.0 % before, and the noise bench at ff_
 278.6 kHz simulated), so the larger follower current accounts for half a point and the drawn
 cell for the rest (2.6 points, where main's cells lose 1.1 when drawn) (see "Degenerated sensors move the extracted cutoff from its prediction").
 The attempt breaks test_mode_prediction at the nominal corner, so it was not adopted, and sqn
-and outcopy stay as they were. The drawn second state is kept on the branch
-sensor-degen-tried.
+and outcopy stay as they were. The drawn second state is not kept in the repository; the sizes
+above describe it.
 
 The samples ran on the extracted second state all the same, to see what the degeneration does
 to the spread once drawn. ``signoff sim signoff/diverserailfilter.toml testmode --corner tt
@@ -708,8 +708,8 @@ bench). The cell adds devices, and every device added moves the mismatch draw of
 after it, so its samples are other dies than the shipped design's. On those dies
 thd_low_cm_mismatch read -36.63 dB (2 of 5 samples over the limit), where attempt 5 alone reads
 -39.79 dB and the shipped circuit -39.73 dB. A run over more samples, which would tell a worse
-cell from other dies, was not made, and attempt 5 under it was not adopted either. It is kept on the branch
-attempt/sqp-front-end-x2, on the shipped damping.
+cell from other dies, was not made, and attempt 5 under it was not adopted either. The state is
+not kept in the repository; the sizes above describe it.
 
 With attempt 6, a damping of G/4 (outcopy's copies at a quarter, C1 2 x 19.6 x 19.6 um and C2
 2 x 104.7 x 104.7 um, scratch) gave 275.3 uVrms at ss hot and 0.57 V, against 323.0 uVrms with
@@ -815,8 +815,11 @@ nominal, while its test G is 2 % over nominal, so G_in there is about 12 % off t
 sqrt(G_fw G_fb). The shipped circuit's cutoff on the same die is 222.5 kHz, but its prediction
 sits about 6 % low at tt (6.05 % in the clean-clone run of .ci/run), which brings that die to
 6.98 %. test_mode_prediction_mismatch is met today through that offset, and a centred
-prediction needs the spread of G_in against gm_fw's and gm_fb's G lowered first. Attempt 5 is
-kept on the branch attempt/damping-half.
+prediction needs the spread of G_in against gm_fw's and gm_fb's G lowered first (see "What the
+prediction's spread is made of" below). Attempt 5 is not kept in the repository: outcopy's N
+copies MNP and MNQ 3 um by 1 um with cascodes 12 um wide, its N mirrors MND and MNN 0.5 um and
+their cascodes 1 um wide, its P copies 4 um with cascodes 8 um, its P mirrors and their cascodes
+2 um, and its degeneration pfets 2.4 um long, with C1 and C2 as in the table.
 
 Each N copy of attempt 5 was also tried as two devices of the sensor's size in series, for
 twice the area against mismatch. The pair gives less than half of the sensor's current, so the
@@ -844,3 +847,85 @@ M5 and M6 9 %, the sensors 8 % and their degeneration 6 %. Without any of the ce
 outside the quads the figure would still have been about 290 uVrms. This is why attempt 5 lowers
 the weight with which gm_fw's noise reaches the input, rather than that noise itself.
 
+
+What the prediction's spread is made of
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Attempt 5 waits on test_mode_prediction_mismatch, so the spread of the prediction error was
+taken apart. Every run here is a scratch copy (not kept) of the testmode bench's own two decks
+at tt, with signoff's mismatch switch and ``.option seed`` set to 1 to 19; signoff's five
+samples are seeds 1 to 5, and the copies give the same figures as the bench on them (sample 3:
+13.61 uS, 238.1 kHz predicted, 222.5 kHz simulated). On the shipped circuit (extracted core)
+the error, signed as predicted over simulated less one, reads over the 19 draws:
+
+.. list-table:: Shipped prediction over 19 mismatch draws at tt (extracted core)
+   :header-rows: 1
+
+   * - draws
+     - signed error
+   * - nominal
+     - -6.05 %
+   * - seeds 1 to 5 (signoff's samples)
+     - -1.61, +0.56, +6.97, -3.09, -3.66 %
+   * - seeds 6 to 12
+     - -6.85, -9.74, -6.35, -5.62, -7.33, -4.78, -10.69 %
+   * - seeds 13 to 19
+     - -7.93, -9.39, -6.22, -3.56, -10.29, -13.55, -6.28 %
+
+The mean is -5.76 % and the sigma 4.60 %. Five of the 19 draws (seeds 7, 12, 14, 17 and 18)
+miss 8 %, none of them among signoff's five, so test_mode_prediction_mismatch is met on its
+samples only because its seeds fall where the offset helps. A prediction centred on the mean
+would miss on seed 3 alone (12.7 % from the mean). Neither meets the row over the population
+until the sigma is under about 3 %.
+
+The same decks, with the complex voltages of the input, node 1 and node 2 written out, give
+each transconductor's G on each draw: node 2's equation gives G_fw from s C2 V2 / V1, and node
+1's, fitted from 2 kHz to 400 kHz, gives G_in, G_fb and the damping G_d, with C1 and C2 from the
+MIM currents of the same run. A gate source of one Pelgrom sigma on one device of gm_fb (xmpfb)
+moves only G_fb in that fit, by -1.2 %. Over the 19 draws the simulated cutoff over G_in has a
+sigma of 4.73 %, made of G_in / sqrt(G_fw G_fb) (3.33 %) and G_d / G_fw (2.50 %), which sets
+Q. On sample 3, G_fb is 7.5 % under nominal and G_in 1.8 % over.
+
+Each transconductor's G has a sigma of 2.82 % on the schematic, 73 % of its variance from
+sqn's sensors and copies ("Square-law cells", section "Degenerated sensors", for the
+sensitivity of each device). The top level's bias copies xmpin, xmpfw and xmpfb (2 um by 4 um) add 1.2 % each (gate
+source on the filter deck above). In outcopy, each N copy moves G_d by 0.7 % and its N mirror
+by 0.05 %.
+
+Three scratch states on the schematic (``signoff sim`` of the testmode bench at tt for the
+nominal, a configuration without the cells' layout keys, and the AC decks over seeds 1 to 19
+for the spread; the schematic's draws are other dies than the extracted core's) show what
+larger sensors buy:
+
+.. list-table:: Spread of the prediction with larger sensors (tt, schematic, 19 draws)
+   :header-rows: 1
+
+   * - state
+     - sigma of cutoff over G_in
+     - G_in / sqrt(G_fw G_fb)
+     - G_d / G_fw
+     - fc_error_pct, nominal
+   * - the shipped cells
+     - 4.90 %
+     - 3.31 %
+     - 2.15 %
+     - 4.791 %
+   * - sqn's sensors and copies and outcopy's N copies 12 um by 2 um (four times the area, the
+       same W/L)
+     - 3.47 %
+     - 2.46 %
+     - 1.32 %
+     - 9.985 %
+   * - as above, with sqn's MB 8 um by 16 um and the top level's pbias mirrors 4 um by 8 um
+     - 3.09 %
+     - 2.12 %
+     - 1.29 %
+     - 10.04 %
+
+Four times the sensors' area takes the sigma from 4.9 to 3.5 %, and with the bias mirrors to
+3.1 %, where the largest of the 19 draws lies 5.0 % from their mean. But the larger sensor
+gates double the excess phase of G (at 100 kHz, -0.92 to -1.8 degrees in gm_fw), and the
+cutoff rises 7 % against its prediction, which takes test_mode_prediction at tt to 10 %. The
+next attempt has to speed up the sensor loop as it enlarges the sensors (sqn's followers and
+MK1 and MK2, see test_mode_prediction_mismatch above), then draw sqn; none of these states was
+drawn, and no bench other than testmode was run on them.

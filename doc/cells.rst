@@ -281,8 +281,8 @@ only leakage.
 Mismatch
 --------
 
-A delvto sensitivity run of gm_r2r at tt (sqn, sqp and cmbias at code 32, a design-time
-scratch deck, not kept) moves one device at a time by its own Pelgrom sigma (the kit's
+A delvto sensitivity run of gm_r2r at tt, on the cells before the degeneration below (sqn, sqp
+and cmbias at code 32, a design-time scratch deck, not kept) moves one device at a time by its own Pelgrom sigma (the kit's
 mismatch coefficients: 5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt,
 3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8) and reads G at mid-rail (vcm = VDD/2,
 vref = 0.3 VDD, as in the integrators) and G_P/G_N (vcm of 0.3 V against 1.5 V, vref 0.742 V).
@@ -327,7 +327,7 @@ vref = 0.3 VDD, as in the integrators) and G_P/G_N (vcm of 0.3 V against 1.5 V, 
      - 4.40
      - 4.81
 
-The sensors and their copies alone give 4.2 % of sigma(G) per transconductor: a sensor's
+The sensors and their copies alone gave 4.2 % of sigma(G) per transconductor: a sensor's
 threshold error goes straight into the ratio of copy to sensor, at the gm/I of a sensor in
 moderate inversion. The test-mode prediction goes as G_in / sqrt(G_fw G_fb), so this is about
 5.4 % sigma of the prediction. The testmode bench over its five fixed-seed samples at tt gives
@@ -411,6 +411,43 @@ the same benches give 6.882 % at tt, 7.485 % at sf, 0.35 to 6.07 % over 5 sample
 (met), -39.72 dB worst of 5 samples for thd_low_cm (missed by 0.28 dB) and 14.4 % on the loops
 bench at tt. Those samples are other dies than the ones in the table, because every device
 added to a netlist moves the mismatch draw of the devices after it.
+
+The circuit as it is now (with the CMFBs' longer sinks and the larger C1 and C2) gives 0.56 to
+6.98 % over the five samples at tt (``signoff sim signoff/diverserailfilter.toml testmode
+--corner tt -j 5``, extracted core), and its nominal prediction sits 6.05 % under the simulated
+cutoff. Over seeds 1 to 19 the error misses 8 % on five draws, none of them among the five
+samples (see "The test-mode prediction meets its mismatch row on its own samples only").
+
+A delvto sensitivity run of the present gm_r2r alone (schematic, tt, both inputs at 0.9 V,
+outputs held at 1.08 V, vref 0.54 V as in the integrators, each of its 485 devices moved in turn by a gate
+source of its own Pelgrom sigma, G at 10 kHz; scratch, not kept) gives 2.82 % sigma of G per
+transconductor:
+
+.. list-table:: Sensitivity of G to one sigma of each device's threshold, present cells (tt, schematic)
+   :header-rows: 1
+
+   * - devices
+     - G, each
+     - share of the variance
+   * - sqn sensors MS1, MS2 (6 um by 1 um)
+     - +1.38 %
+     - 48 %
+   * - sqn copies MP1, MP2, MQ1, MQ2
+     - -0.70 %
+     - 25 %
+   * - sqn quad M1 to M4
+     - +-0.37 %
+     - 7 %
+   * - sqn bias input MB
+     - +0.70 %
+     - 6 %
+   * - sqn M5 to M8
+     - -0.32, -0.24 %
+     - 4 %
+   * - cmbias, all 368 devices
+     - 0.84 % in all
+     - 9 %
+
 
 Checks at tt
 ------------

@@ -239,8 +239,9 @@ otherwise; ``signoff/pending`` lists everything still open.
      - A delvto sensitivity run of gm_r2r names the devices that set sigma(G) and
        sigma(G_P/G_N), and they are sized to 1 % per transconductor.
      - the sensitivity table in doc/cells.rst; the three mismatch rows
-     - open: sigma(G) 4.4 % per transconductor, 4.2 % of it from sqn's sensors and copies, not
-       resized yet; test_mode_prediction_mismatch 11.18 % (doc/cells.rst)
+     - open: sigma(G) 2.82 % per transconductor with degenerated sensors, 73 % of its variance
+       from sqn's sensors and copies; test_mode_prediction_mismatch met on its 5 samples (6.98 %)
+       but missed on 5 of 19 draws (doc/cells.rst)
    * - D6
      - The ac and gm benches reached their operating point only through ngspice's fallbacks.
      - medium

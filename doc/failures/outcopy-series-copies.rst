@@ -12,4 +12,4 @@ bench, ``signoff sim``).
 
 Fix. The copies were made half as wide at the sensor's length, which keeps the ratio at one
 half. That state of the damping change was not adopted either ("Attempts on missed rows",
-input_noise_ss_hot, attempt 5), and is kept on the branch attempt/damping-half.
+input_noise_ss_hot, attempt 5), where its sizes are given.

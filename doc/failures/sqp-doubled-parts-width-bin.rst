@@ -11,5 +11,4 @@ ff_hot went from 0.528 to 0.553 dB (ac bench, ``signoff sim``, extracted core).
 Fix. Every doubled device is drawn as twice as many parts of its old width (four parts of
 0.525 um per quad device, two parts for the others). The same benches then gave code 34 and
 0.5288 dB at ff_hot and code 15 and 0.4553 dB at ss_cold. The attempt itself was not adopted
-("Attempts on missed rows", input_noise_over_cm, attempt 6) and is kept on the branch
-attempt/sqp-front-end-x2.
+("Attempts on missed rows", input_noise_over_cm, attempt 6), which describes it.

@@ -60,7 +60,7 @@ every row that is not met, with its reason.
 | input_noise_ss_hot (mid-rail, ss, 70 C, 1.71 V) | <= 300 uVrms | | 395 uVrms | open |
 | cmfb1 / cmfb2 phase margin | >= 50 deg | 77 / 73 deg | 75 / 71 deg (fs, ff_hot) | met |
 | supply_current | <= 80 uA | 64.1 uA | tt only | met |
-| test_mode_prediction | <= 8 % | 6.0 % | 7.2 % (ff_hot) | met; 7.0 % over mismatch, met |
+| test_mode_prediction | <= 8 % | 6.0 % | 7.2 % (ff_hot) | met; 7.0 % over its 5 mismatch samples, met, but 5 of 14 further draws miss (pending) |
 | loop_stability (overshoot of gm_r2r's loops) | <= 20 % | 14.4 % | 14.4 % (tt) | met |
 | startup | <= 100 us | 29.4 us | 33.2 us (ss_cold) | met |
 | model_agreement (model cutoff) | <= 5 % | 0.66 % | 0.71 % (ss_cold) | met |
