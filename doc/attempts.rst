@@ -692,7 +692,17 @@ core, except where a scratch copy is named. "ss hot" is ss, 70 C, 1.71 V with hi
      - not run
      - not run
      - 332.2 (284.2)
+   * - 7
+     - the damping of G/2 with sqn's sensors and copies at 12 um by 2 um (input_noise_ss_hot,
+       attempt 6); sqp as shipped; drawn, DRC and LVS clean
+     - 292.9 (204.2)
+     - 317.9 (204.2)
+     - 317.7 (216.6)
+     - 299.7 (212.3)
+     - 305.2 (199.4)
+     - 358.8 (269.2)
 
+Attempt 7 meets the row at sf only, and breaks gain_flatness (input_noise_ss_hot, attempt 6).
 Attempt 5 works on the noise that the integrators add, which the N path's row shares (see
 input_noise_ss_hot below). Attempt 4 lowers the sensors' flicker noise but slows the P cell
 at part bias: the handover point at ss_cold (0.71 V) rose from 287.9 to 312.5 uVrms.
@@ -796,6 +806,14 @@ was run on the benches themselves.
      - 283.6 uVrms (noise bench, ``signoff sim``)
      - 194.4 kHz (cutoff bench)
      - 49.2 uA
+   * - 6
+     - 5 with sqn's sensors and copies 12 um by 2 um, outcopy's N copies 6 um by 2 um, sqn's MB
+       8 um by 16 um, the top level's pbias copies 4 um by 8 um, M13 and M14 4 um and MK1 and MK2
+       6 um wide, C1 2 x 27.1 x 27.1 um and C2 2 x 80.69 x 80.69 um, the prediction's damping
+       0.468; drawn, DRC and LVS clean
+     - 269.2 uVrms (noise bench, ``signoff sim``)
+     - 188.5 kHz (cutoff bench)
+     - not run
 
 Attempt 5 meets the row, but it was not adopted. The noise that gm_fw and the output CMFB
 inject at node 2 reaches the input through (s C1 + G_d) / G^2, which is up to 1 MHz mostly
@@ -929,3 +947,54 @@ cutoff rises 7 % against its prediction, which takes test_mode_prediction at tt 
 next attempt has to speed up the sensor loop as it enlarges the sensors (sqn's followers and
 MK1 and MK2, see test_mode_prediction_mismatch above), then draw sqn; none of these states was
 drawn, and no bench other than testmode was run on them.
+
+Attempt 6 drew the last state with the damping of G/2 of attempt 5. On the larger sensor
+gates the sensor loop rang (core_loop_stability 29.82 % at tt), so M13 and M14 are 4 um wide
+(four twenty-firsts of I_N, four 1 um parts) and MK1 and MK2 6 um wide, which signs the core
+off (``signoff run signoff/diverserailfilter_core.toml``: DRC and LVS clean,
+core_loop_stability 12.55 % at worst, sqn 33695 um2). C1 and C2 were set from a fit of the
+tt response so that its shape and cutoff (248.1 kHz) match the shipped filter's, and the
+prediction's damping was fitted to that response (0.468). The figures, from ``signoff sim
+signoff/diverserailfilter.toml BENCH --corner X`` on the extracted core:
+
+.. list-table:: Attempt 6 on the filter benches (extracted core)
+   :header-rows: 1
+
+   * - bench
+     - shipped circuit
+     - attempt 6
+   * - testmode, tt / ss_cold / ff_hot / sf / fs
+     - 6.05 / 5.63 / 7.15 / 6.58 / 5.56 %
+     - 0.007 / 1.51 / 2.94 / 0.12 / 0.60 %
+   * - testmode, 5 samples at tt
+     - 0.56 to 6.98 %
+     - 1.45 to 3.75 %
+   * - noise, mid-rail at ss, 70 C, 1.71 V (input_noise_ss_hot)
+     - 395.4 uVrms
+     - 269.2 uVrms
+   * - noise, mid-rail at the locked corners
+     - 273 to 290 uVrms
+     - 199.4 to 216.6 uVrms
+   * - cutoff, ff, 0 C, 1.89 V loaded / unloaded; ss, 70 C, 1.71 V
+     - 317.3 / 332.8 / 190.2 kHz
+     - 321.7 / 329.7 / 188.5 kHz
+   * - thd_low_cm, 5 samples at tt
+     - -39.73 dB worst
+     - -42.07 dB worst
+   * - cmfb at ff_hot
+     - 74.96 / 70.93 deg (worst corners)
+     - 74.4 / 70.9 deg
+   * - loops at tt
+     - 14.4 %
+     - 12.55 %
+   * - ac, gain_flatness at ss_cold / ff_hot / sf / fs
+     - 0.46 / 0.53 / 0.36 / 0.37 dB
+     - 1.54 / 0.543 / 0.571 / 0.377 dB
+
+It was not adopted: gain_flatness, met at sf and missed at ss_cold and ff_hot, went over the
+limit at sf and much further at ss_cold. The untrimmed G_P/G_N moved, so every corner takes
+another trim code (tt 32, ss_cold 22, ff_hot 43, sf 26 and fs 41), and at ff_hot the trim
+bench's untrimmed ratio fell from 0.976 to 0.925 (see "Longer sensors move sqn's G and with it
+the trim"). The idd, func, startup and model benches were not run on it, and the ac bench over
+its 10 samples and the noise bench with the planted gm_in fault were started and stopped
+unfinished.

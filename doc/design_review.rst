@@ -360,7 +360,8 @@ otherwise; ``signoff/pending`` lists everything still open.
    * - N2
      - Noise over 300 uVrms at mid-rail at ss, 70 C, 1.71 V, lowest cutoff; gm_fw leads.
      - high
-     - none yet: damping G/2 meets it, but breaks test_mode_prediction_mismatch
+     - none yet: damping G/2 meets it; larger sqn sensors then hold the prediction but move the
+       trim and break gain_flatness
      - row input_noise_ss_hot
      - open
    * - F1

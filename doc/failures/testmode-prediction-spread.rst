@@ -22,5 +22,8 @@ outcopy) with sqn's MB and the top level's bias mirrors four times larger takes 
 3.1 % (schematic, 19 draws), enough for a centred prediction. It doubles G's excess phase, and
 the cutoff rises 7 % over its prediction (10 % at tt), so the sensor loop has to be made
 faster before sqn is drawn with it ("Attempts on missed rows", input_noise_ss_hot, "What the
-prediction's spread is made of"). The row testmode_prediction_offset in signoff/pending holds
-the fault until then.
+prediction's spread is made of"). Drawn with the damping of G/2, faster followers and a
+damping fitted at tt, that state gave 1.45 to 3.75 % over the five samples and 0.007 to 2.94 %
+at the five corners, but it moved the trim and broke gain_flatness ("Longer sensors move sqn's
+G and with it the trim"), so it was not adopted. The row testmode_prediction_offset in
+signoff/pending holds the fault until a state holds both the prediction and the flatness.
