@@ -906,9 +906,9 @@ Q. On sample 3, G_fb is 7.5 % under nominal and G_in 1.8 % over.
 
 Each transconductor's G has a sigma of 2.82 % on the schematic, 73 % of its variance from
 sqn's sensors and copies ("Square-law cells", section "Degenerated sensors", for the
-sensitivity of each device). The top level's bias copies xmpin, xmpfw and xmpfb (2 um by 4 um) add 1.2 % each (gate
-source on the filter deck above). In outcopy, each N copy moves G_d by 0.7 % and its N mirror
-by 0.05 %.
+sensitivity of each device). The top level's bias copies xmpin, xmpfw and xmpfb (2 um by 4 um)
+add 1.2 % each (gate source on the filter deck above). In outcopy, each N copy moves G_d by 0.7
+% and its N mirror by 0.05 %.
 
 Three scratch states on the schematic (``signoff sim`` of the testmode bench at tt for the
 nominal, a configuration without the cells' layout keys, and the AC decks over seeds 1 to 19
@@ -945,8 +945,9 @@ Four times the sensors' area takes the sigma from 4.9 to 3.5 %, and with the bia
 gates double the excess phase of G (at 100 kHz, -0.92 to -1.8 degrees in gm_fw), and the
 cutoff rises 7 % against its prediction, which takes test_mode_prediction at tt to 10 %. The
 next attempt has to speed up the sensor loop as it enlarges the sensors (sqn's followers and
-MK1 and MK2, see test_mode_prediction_mismatch above), then draw sqn; none of these states was
-drawn, and no bench other than testmode was run on them.
+MK1 and MK2, see test_mode_prediction_mismatch above), then draw sqn. None of these three states
+was drawn as run here, and no bench other than testmode was run on them; attempt 6 below draws
+the last of them with the damping of G/2.
 
 Attempt 6 drew the last state with the damping of G/2 of attempt 5. On the larger sensor
 gates the sensor loop rang (core_loop_stability 29.82 % at tt), so M13 and M14 are 4 um wide

@@ -282,10 +282,11 @@ Mismatch
 --------
 
 A delvto sensitivity run of gm_r2r at tt, on the cells before the degeneration below (sqn, sqp
-and cmbias at code 32, a design-time scratch deck, not kept) moves one device at a time by its own Pelgrom sigma (the kit's
-mismatch coefficients: 5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt,
-3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8) and reads G at mid-rail (vcm = VDD/2,
-vref = 0.3 VDD, as in the integrators) and G_P/G_N (vcm of 0.3 V against 1.5 V, vref 0.742 V).
+and cmbias at code 32, a design-time scratch deck, not kept) moves one device at a time by its
+own Pelgrom sigma (the kit's mismatch coefficients: 5.456 mV um for nfet_01v8_lvt, 10.89 mV um
+for pfet_01v8_lvt, 3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8) and reads G at mid-
+rail (vcm = VDD/2, vref = 0.3 VDD, as in the integrators) and G_P/G_N (vcm of 0.3 V against 1.5
+V, vref 0.742 V).
 
 .. list-table:: Sensitivity of G to one sigma of each device's threshold, % (tt, schematic)
    :header-rows: 1
@@ -419,11 +420,11 @@ cutoff. Over seeds 1 to 19 the error misses 8 % on five draws, none of them amon
 samples (see "The test-mode prediction meets its mismatch row on its own samples only").
 
 A delvto sensitivity run of the present gm_r2r alone (schematic, tt, both inputs at 0.9 V,
-outputs held at 1.08 V, vref 0.54 V as in the integrators, each of its 485 devices moved in turn by a gate
-source of its own Pelgrom sigma, G at 10 kHz; scratch, not kept) gives 2.82 % sigma of G per
-transconductor:
+outputs held at 1.08 V, vref 0.54 V as in the integrators, each of its 485 devices moved in
+turn by a gate source of its own Pelgrom sigma, G at 10 kHz; scratch, not kept) gives 2.82 %
+sigma of G per transconductor:
 
-.. list-table:: Sensitivity of G to one sigma of each device's threshold, present cells (tt, schematic)
+.. list-table:: Sensitivity of G to each device's threshold, present cells (tt, schematic)
    :header-rows: 1
 
    * - devices
